@@ -1,0 +1,158 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and arithmetic, with no
+simulation. The reviewers had the specification and the plan only. A second
+reading of the plan added four cases (R1 to R4). Each row gives the failing
+case, its severity, the fix taken into the design, and the run that covers it.
+A run marked pending is listed in ``signoff/pending`` with its reason.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The supply-rejection bench ran the first integrator open loop. At tt over
+       20 seeds an offset above about 2 mV clips the output within one 10 kHz
+       period, and the open loop multiplies a per-clock supply error by 130,
+       which the running loop does not, so the figure reads 36 dB wrong.
+     - blocks supply_rejection
+     - The psrr bench runs bias, clockgen, trimdac, sc1 and opamp1, loaded by
+       sc2 and opamp2. A trim search comes first, then two runs of 64 clocks
+       with the same DAC bits, with and without the tone. The difference splits
+       into a per-clock increment and a direct part, and the figure is what the
+       running loop puts at the first op-amp's output. A range guard is printed.
+     - psrr at four corners and 20 samples; ``tests/test_psrr.py`` checks the
+       split on synthetic differences. The long closed-loop tone run is pending.
+   * - 2
+     - The settling budget did not close at slow (57.5 ns against 55 ns), the
+       falling side needed 28 to 32 ns to return from VDD, and the bench read
+       the end-of-phase value, so a slow integrator passed against its own
+       unfinished output.
+     - blocks settling
+     - Unity gain of 65 MHz or more with 60 degrees at 4.7 pF, turn-on and slew
+       within 12 ns. The step cycle holds phase 2 for 1 us and the figure is the
+       last exit from the 0.1 % band around the true final value.
+     - settling at every corner, with slew and common-mode return printed. The
+       crossing runs outside CI are pending.
+   * - 3
+     - The first op-amp's offset reaches the input multiplied by about 2, so a
+       2.5 mV op-amp offset left one draw in 80 beyond the trim range.
+     - blocks offset_calibrated
+     - First op-amp offset sigma of 1.2 mV or less including charge injection.
+       The offset is taken from the drift of the switched sc1, opamp1 and
+       trimdac, and the model applies the factor.
+     - trim bench, pending (not built yet).
+   * - 4
+     - A plain six-step search leaves up to one LSB, 0.67 mV worst case with
+       counting error.
+     - blocks offset_calibrated
+     - A seventh, rounding count keeps k or k + 1, whichever count is nearer
+       N/2. Codes saturate at 0 and 63 with a flag.
+     - calibration bench, pending (not built yet).
+   * - 5
+     - At cold, short-channel NMOS switches do not conduct near 0.5 V, so the
+       reference loses 11 % and input peaks lose 80 mV. The comparator's NMOS
+       pair has the same problem at 0.54 V.
+     - blocks sndr at cold
+     - Signal-side switches are NMOS of 0.5 um length (about 1 kohm at 0.55 V,
+       1.08 V gate, -20 C, 10 um wide). The comparator pair uses long channels.
+     - the modulator bench at cold; the sampling bench at the crossings and the
+       tracking error in the sndr bench are pending.
+   * - 6
+     - Nothing held the first op-amp's input common mode at VSS. With a floating
+       phase-2 return, the summing node keeps its power-up charge, which leaves
+       the PMOS tail 0.06 V at cold.
+     - blocks function rows at cold
+     - In phase 2 each sampling and feedback capacitor is split in halves
+       returned to refp and refn, so the summing nodes return towards VSS by
+       half every clock.
+     - the modulator bench prints ``sum_cm_mv`` at the end of phase 2 at every
+       corner.
+   * - 7
+     - At fast with the 1 ms ramp a PMOS-side bias voltage is at 73 % of its
+       final value 5 us after the crossing, and at slow VDD ends exactly at
+       1.08 V, so a crossing measure can void the run.
+     - blocks startup as benched
+     - Judge the reference currents and VDD - V for PMOS-side outputs, start
+       timing where VDD first reaches min(1.08 V, vdd) - 1 mV, take the final
+       value after 20 us of flat VDD, floor the figure at zero.
+     - startup at four corners and both ramps.
+   * - 8
+     - The CI time left out psrr and underestimated the modulator (1.6 to 3.7 s
+       a clock).
+     - blocks the CI aim
+     - The short psrr pair, a VDD ramp of 1 us in the modulator bench, and each
+       bench's time limit set from the measured cost.
+     - a whole ``signoff run`` with the time of each bench recorded in the
+       README.
+   * - 9
+     - The noise budget left out the first op-amp's noise in phase 2.
+     - costs margin
+     - gm of 0.75 mS or more and the op-amp term in the model's noise.
+     - ``.noise`` of opamp1 feeding the sndr bench, pending (not built yet).
+   * - 10
+     - The first integrator reaches 1.37 of full scale at -6 dBFS, against
+       +-0.68 V from a 0.2 V to VDD - 0.2 V range at 1.08 V.
+     - costs margin
+     - Output range 0.15 V to VDD - 0.15 V per side. The model clips at the
+       range measured at the corner.
+     - model SNDR sweep at slow and cold, pending (not built yet).
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A bias that never leaves its zero-current state on a slow ramp compares
+       its outputs with their own leakage-level values after 20 us, stays
+       inside the band and passes with 0 us.
+     - blocks startup
+     - The start-up bench takes the reference current from an operating point
+       seeded in the started state at the same corner and prints no
+       ``settle_us`` unless the final current is within 5 % of it.
+     - startup at four corners and both ramps.
+   * - R2
+     - A second integrator that loses its charge every clock, or Cfb2 driven
+       from the held bit, keeps the fraction of ones within 0.01, so the
+       function and agreement rows pass, and the model still reports over
+       80 dB.
+     - hides a broken loop
+     - The modulator bench compares both integrators' increments at every clock
+       with the model's equations on the recorded bits, and prints no
+       ``model_error`` where they differ by more than the measured block
+       errors allow.
+     - pending (not built yet, it comes with the model).
+   * - R3
+     - A signed offset or model error passes a lone upper limit at any negative
+       value.
+     - hides a miss
+     - ``offset_after_mv`` and ``model_error`` are defined as magnitudes, and
+       each measurement is tested with a known error of either sign.
+     - pending (not built yet, it comes with the trim bench and the model).
+   * - R4
+     - The psrr figure left out the supply tone that the second integrator
+       forces onto the first op-amp's output: an opamp2 term of 2 mV/V would
+       read as a pass while the output sees -46 dB.
+     - blocks supply_rejection_mismatch
+     - From the same two runs the psrr bench extracts the second integrator's
+       per-clock supply increment, after removing the interstage share of the
+       first op-amp's output difference, and adds twice its magnitude to the
+       sum in ``rejection_db``.
+     - psrr, with ``tests/test_psrr.py`` on a synthetic pair.

@@ -1,0 +1,86 @@
+import math
+import os
+import sys
+
+import numpy as np
+
+
+def read_samples(path):
+    """time and value columns of an ngspice wrdata file with one shared time grid"""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < 2 or data.shape[1] % 2:
+        raise ValueError(f"{path}: expected time and value column pairs, found {data.shape[1]} columns")
+    time = data[:, 0]
+    for column in range(2, data.shape[1], 2):
+        if not np.array_equal(data[:, column], time):
+            raise ValueError(f"{path}: the vectors do not share one time grid")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"{path}: holds values that are not finite")
+    return time, data[:, 1::2]
+
+
+def split_supply(supply, difference):
+    """k_int and k_dir in difference[n] = k_int * sum(supply[:n+1]) + k_dir * supply[n]"""
+    supply = np.asarray(supply, dtype=float)
+    difference = np.asarray(difference, dtype=float)
+    if supply.shape != difference.shape or supply.size < 4:
+        raise ValueError("supply and difference need the same length, four samples or more")
+    basis = np.column_stack([np.cumsum(supply), supply])
+    (k_int, k_dir), *_ = np.linalg.lstsq(basis, difference, rcond=None)
+    return float(k_int), float(k_dir)
+
+
+def second_increment(first, second_before, second_after, supply):
+    """interstage gain and k_int2 in second_after - second_before = gain * first + k_int2 * supply"""
+    step = np.asarray(second_after, dtype=float) - np.asarray(second_before, dtype=float)
+    basis = np.column_stack([np.asarray(first, dtype=float), np.asarray(supply, dtype=float)])
+    (gain, k_int2), *_ = np.linalg.lstsq(basis, step, rcond=None)
+    return float(gain), float(k_int2)
+
+
+def rejection_db(k_int, k_dir, k_int2):
+    """tone at opamp1's output in the running loop against the tone on vdd"""
+    total = 2 * abs(k_int) + abs(k_dir) + 2 * abs(k_int2)
+    return -20 * math.log10(total) if total > 0 else math.inf
+
+
+def analyse(quiet_path, tone_path):
+    """samples on a grid of half clock periods: y1 is read at whole periods, y2 half a period later"""
+    time, quiet = read_samples(quiet_path)
+    tone_time, tone = read_samples(tone_path)
+    if not np.array_equal(time, tone_time) or quiet.shape != tone.shape or quiet.shape[1] < 3:
+        raise ValueError("the two runs need the same grid and the columns y1, y2, supply")
+    period = 2 * (time[1] - time[0])
+    started = np.flatnonzero(np.abs(tone[:, 2] - quiet[:, 2]) > 1e-5)
+    if not len(started):
+        raise ValueError("the supply of the two runs never differs, so there is no tone")
+    tone_start = time[started[0]]
+    phase = time / period
+    first_ends = np.flatnonzero((np.abs(phase - np.round(phase)) < 1e-6) & (time > tone_start + period / 2))
+    first_ends = first_ends[(first_ends - 1 >= 0) & (first_ends + 1 < len(time))]
+    if len(first_ends) < 8:
+        raise ValueError(f"only {len(first_ends)} samples after the tone starts")
+    difference = tone - quiet
+    first, second, supply = difference[:, 0], difference[:, 1], difference[:, 2]
+    k_int, k_dir = split_supply(supply[first_ends], first[first_ends])
+    gain, k_int2 = second_increment(first[first_ends], second[first_ends - 1], second[first_ends + 1], supply[first_ends])
+    return {
+        "rejection_db": rejection_db(k_int, k_dir, k_int2),
+        "k_int": k_int,
+        "k_dir": k_dir,
+        "k_int2": k_int2,
+        "gain2": gain,
+        "out1_max_mv": 1000 * float(np.max(np.abs(tone[first_ends, 0]))),
+        "samples": len(first_ends),
+    }
+
+
+def main():
+    folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
+    figures = analyse(os.path.join(folder, "psrr_quiet.txt"), os.path.join(folder, "psrr_tone.txt"))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,85 @@
+# kapmod
+
+kapmod is a second-order, single-loop, fully differential switched op-amp
+sigma-delta modulator for the readout chip of a digital MEMS microphone, in
+IHP SG13G2. It converts a 16 kHz band to a one-bit stream at 8.192 MHz
+(oversampling ratio 256) from a single 1.08 to 1.32 V supply over -20 to 85 C.
+Start-up offset calibration trims the first integrator through a 6-bit
+capacitive DAC.
+
+The loop uses the modified switched op-amp technique. Each op-amp is switched
+off outside its integrating phase and its outputs are then pulled to VDD, so no
+switch sits at an op-amp output. The op-amp input common mode is VSS and the
+output common mode is VDD/2. Each integrator has a half delay, and the
+coefficients are Boser-Wooley (0.5 for input and feedback into the first
+integrator, 0.5 for the interstage and feedback gains into the second).
+
+## Block diagram
+
+```
+ inp,inn --> sc1 --> opamp1 --> sc2 --> opamp2 --> comparator --> fblogic --> bitstream
+ refp,refn -> ^      (phase 2)   ^      (phase 1)   (decides at     |  (SR latch, half-delay
+ trimdac ---> |                  |                   end of phase 1) |   latch, DAC decode)
+              +----- DAC1 <------+------ DAC2 <----------------------+
+ clk --> clockgen --> p1, p2, p1d, p2d and complements    bias --> opamp1, opamp2, comparator
+```
+
+| Cell | Function |
+|---|---|
+| clockgen | non-overlapping phases p1, p2 and delayed p1d, p2d with complements |
+| bias | self-biased constant-gm reference with rppd and start-up, three 10 uA outputs |
+| opamp1, opamp2 | folded-cascode two-stage switched op-amps with switched-capacitor CMFB |
+| sc1 | first integrator network: 3 pF sampling, 3 pF DAC, 6 pF integrating capacitors, calibration short |
+| trimdac | 6-bit trim into the first integrator's summing nodes, 0.355 mV a code |
+| sc2 | second integrator network: 0.5 pF sampling and DAC, 0.25 pF common-mode removal, 1 pF integrating |
+| comparator | preamplifier and regenerative latch with return-to-zero outputs |
+| fblogic | SR latch, half-delay latch and DAC decode |
+| kapmod | top level |
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| inp, inn | analog in | common mode 0.25 V, full scale +-0.5 V differential |
+| refp, refn | analog in | 0.5 V and 0 V from the bench, full scale |
+| clk | digital in | 8.192 MHz, 50 % duty, phase 1 while high |
+| trim0 to trim5 | digital in | trim code k adds -(k - 32) LSB to the input, LSB 0.355 mV |
+| cal_short | digital in | high shorts the input for calibration |
+| bitstream | digital out | 1 = positive, valid from the phase 2 edge after each decision |
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command of this machine, as well as
+ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
+is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+stands in `signoff/pending`, a row each with its reason.
+
+The test command is
+
+```
+make test
+```
+
+It builds the Python environment, runs the measurement tests and then
+`signoff run` on each configuration in `signoff/`. `.ci/run` installs what it
+needs and calls it. `make` alone runs the modulator at +0.3 of full scale at
+the typical corner and prints the fraction of ones. `make sim BENCH=settling
+CORNER=slow` runs one bench at one corner.
+
+BENCH_TIMES
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells | one SPICE subcircuit a cell |
+| benches | ngspice bench decks |
+| kapmod | Python measurement code |
+| signoff | configuration, locked limits and the pending list |
+| tests | tests of the measurement code, with their inputs in tests/cases |
+| doc | design review and design notes |
