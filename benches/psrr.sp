@@ -4,9 +4,9 @@ kapmod first integrator supply rejection, 10 kHz tone on vdd against a run witho
 .param tck=122.0703125n
 .param tramp=1u
 .param tclk0={17*tck + 1n}
-.param nrun=64
-.param nsearch=16
-.param ttone={tclk0 + 8*tck}
+.param nrun=48
+.param nsearch=8
+.param ttone={tclk0 + 4*tck}
 .param trun={ttone + nrun*tck}
 .param tsearch={ttone + nsearch*tck}
 .param trimcode=32

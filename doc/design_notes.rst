@@ -56,3 +56,28 @@ The plan gives clockgen and fblogic 50 uA together. Sized for 1 pF on each
 early and delayed phase, the two draw 58.9 uA at tt, and the 1 pF loads alone
 take about 51 uA. With the real loads of sc1, sc2 and trimdac plus estimated
 wiring, they draw 22.6 uA at tt and 26.2 uA at fast, inside the budget.
+
+Fitted interstage gain in the supply-rejection figure
+-----------------------------------------------------
+
+The first version of the psrr measurement fitted the interstage gain together
+with the second integrator's supply increment. With transistors the first
+integrator's output difference between the two runs is only 10 to 20 uV, so
+the fitted gain came out at 0.16 instead of 0.5 and loaded its error into
+the second-integrator term, which read 1.0e-3 per clock and pulled the figure
+at tt down to 48.6 dB. The interstage gain is now the design value Cs2/Cint2
+= 0.5. On the same tt runs (64 clocks, reltol 1e-5) the second-integrator
+term reads -5.0e-5 and the figure 54.9 dB.
+
+Simulation time of the whole modulator
+--------------------------------------
+
+The whole modulator holds about 350 MOS devices. With reltol 1e-4 and a 2 ns
+maximum step one run of 288 clocks took 25 minutes at tt, too long for eight
+runs and the supply-rejection samples in one CI run. With reltol 1e-3 and a
+5 ns maximum step the same run took 12.6 minutes and gave the same 166 ones
+in 256 clocks at +0.3 of full scale, with power 0.551 mW against 0.551 mW.
+The supply-rejection bench cannot follow, because it subtracts two runs whose
+difference is 10 to 20 uV: at reltol 1e-4 its samples were dominated by
+numerical noise and the figure fell from 54.9 to 38.2 dB, so it keeps
+reltol 1e-5.

@@ -4,6 +4,9 @@ import sys
 
 import numpy as np
 
+# cs2/cint2, the share of the first integrator's output that the second takes each clock
+INTERSTAGE_GAIN = 0.5
+
 
 def read_samples(path):
     """time and value columns of an ngspice wrdata file with one shared time grid"""
@@ -30,12 +33,12 @@ def split_supply(supply, difference):
     return float(k_int), float(k_dir)
 
 
-def second_increment(first, second_before, second_after, supply):
-    """interstage gain and k_int2 in second_after - second_before = gain * first + k_int2 * supply"""
+def second_increment(first, second_before, second_after, supply, gain=INTERSTAGE_GAIN):
+    """k_int2 in second_after - second_before = gain * first + k_int2 * supply"""
     step = np.asarray(second_after, dtype=float) - np.asarray(second_before, dtype=float)
-    basis = np.column_stack([np.asarray(first, dtype=float), np.asarray(supply, dtype=float)])
-    (gain, k_int2), *_ = np.linalg.lstsq(basis, step, rcond=None)
-    return float(gain), float(k_int2)
+    step = step - gain * np.asarray(first, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    return float(np.dot(supply, step) / np.dot(supply, supply))
 
 
 def rejection_db(k_int, k_dir, k_int2):
@@ -63,13 +66,12 @@ def analyse(quiet_path, tone_path):
     difference = tone - quiet
     first, second, supply = difference[:, 0], difference[:, 1], difference[:, 2]
     k_int, k_dir = split_supply(supply[first_ends], first[first_ends])
-    gain, k_int2 = second_increment(first[first_ends], second[first_ends - 1], second[first_ends + 1], supply[first_ends])
+    k_int2 = second_increment(first[first_ends], second[first_ends - 1], second[first_ends + 1], supply[first_ends])
     return {
         "rejection_db": rejection_db(k_int, k_dir, k_int2),
         "k_int": k_int,
         "k_dir": k_dir,
         "k_int2": k_int2,
-        "gain2": gain,
         "out1_max_mv": 1000 * float(np.max(np.abs(tone[first_ends, 0]))),
         "samples": len(first_ends),
     }

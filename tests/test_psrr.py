@@ -59,7 +59,6 @@ def test_analyse_finds_first_and_second_integrator_terms(tmp_path):
     assert figures["k_int"] == pytest.approx(4e-4, rel=0.02)
     assert figures["k_dir"] == pytest.approx(-1e-3, rel=0.02)
     assert figures["k_int2"] == pytest.approx(2e-4, rel=0.02)
-    assert figures["gain2"] == pytest.approx(0.5, rel=0.02)
     expected = -20 * math.log10(2 * 4e-4 + 1e-3 + 2 * 2e-4)
     assert figures["rejection_db"] == pytest.approx(expected, abs=0.2)
 
