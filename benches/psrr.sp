@@ -73,7 +73,7 @@ Xtrim trim0 trim1 trim2 trim3 trim4 trim5 refp refn p1d p2d sp sn vdd 0 trimdac
 Xop1 a1p a1n o1p o1n p2d p2db iop1 vdd 0 opamp1
 Xsc2 o1p o1n refp refn f2p f2n p1 p2 p1d p2d p2db a2p a2n o2p o2n vdd 0 sc2
 Xop2 a2p a2n o2p o2n p1d p1db iop2 vdd 0 opamp2
-XMcmp icmp icmp 0 0 sg13_lv_nmos w=2u l=1u  ; comparator's bias input
+XMcmp icmp icmp 0 0 sg13_lv_nmos w=6u l=1u ng=2  ; comparator bias diode
 Cco2p o2p 0 20f  ; comparator input
 Cco2n o2n 0 20f
 

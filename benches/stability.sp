@@ -6,7 +6,7 @@ stability of opamp1 and opamp2 in their integrators
 
 vdd vdd 0 {vdd}
 xbias vdd 0 iop1 iop2 icmp bias
-XMcmp icmp icmp 0 0 sg13_lv_nmos w=2u l=1u  ; comparator bias diode
+XMcmp icmp icmp 0 0 sg13_lv_nmos w=6u l=1u ng=2  ; comparator bias diode
 
 * clocks, 0.3 ns edges through 100 ohm, dc levels hold the on state for ac
 vp1 p1_s 0 dc 0 pulse(0 {vdd} 2n 0.3n 0.3n 58.7n {per})

@@ -12,11 +12,11 @@ xbias vdd 0 iop1 iop2 icmp bias
 
 * consumer diodes behind current probes
 vprobe1 iop1 load1 0
-xload1 load1 load1 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xload1 load1 load1 0 0 sg13_lv_nmos w=2u l=0.5u ng=1  ; opamp1 bias diode
 vprobe2 iop2 load2 0
-xload2 load2 load2 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xload2 load2 load2 0 0 sg13_lv_nmos w=2u l=0.5u ng=1  ; opamp2 bias diode
 vprobe3 icmp load3 0
-xload3 load3 load3 0 0 sg13_lv_nmos w=2u l=1u ng=1
+xload3 load3 load3 0 0 sg13_lv_nmos w=6u l=1u ng=2  ; comparator bias diode
 
 * started levels for the reference operating point
 * The nodesets also reach the transient's initial point, where vramp is at 0 V

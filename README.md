@@ -50,7 +50,30 @@ integrator, 0.5 for the interstage and feedback gains into the second).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from ngspice on the schematics (no layout is drawn yet),
+with the kit's corner models, run through `signoff sim` one bench at a time
+on the cells of this revision. None comes from the model, which is not
+written yet. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C),
+cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
+
+| Row | Limit | tt | slow | cold | fast | Bench |
+|---|---|---|---|---|---|---|
+| fraction of ones at +0.3 of full scale | 0.63 to 0.67 | 0.648 | 0.652 | 0.648 | 0.648 | modulator |
+| fraction of ones at -0.3 of full scale | 0.33 to 0.37 | 0.352 | 0.348 | 0.352 | 0.352 | modulator |
+| total power at +0.3 of full scale (mW) | at most 0.8 at tt | 0.551 | 0.485 | 0.328 | 0.648 | modulator |
+| summing-node common mode, end of phase 2 (mV) | within +-50 | -5.1 | -6.2 | -5.4 | -4.7 | modulator |
+| first integrator settling to 0.1 % (ns) | at most 55 | 36.6 | 33.5 | 41.3 | 32.2 | settling |
+| slewing done, within 10 % (ns) | | 10.6 | 12.4 | 15.0 | 8.7 | settling |
+| opamp1 phase margin (deg) | at least 55 | 69.2 | 74.4 | 71.8 | 64.8 | stability |
+| opamp1 CMFB phase margin (deg) | at least 55 | 104.3 | 104.8 | 104.7 | 104.1 | stability |
+| opamp2 phase margin (deg) | at least 55 | 72.0 | 76.9 | 75.4 | 68.2 | stability |
+| opamp2 CMFB phase margin (deg) | at least 55 | 105.6 | 106.3 | 105.1 | 105.4 | stability |
+| bias start-up, 10 us and 1 ms ramps (us) | at most 5 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | startup |
+| bias output current (uA) | | 10.2 | 11.4 | 7.3 | 9.6 | startup |
+PSRR_ROWS
+The offset, SNDR, model-agreement, logic and flow rows have no figure yet:
+their parts are not built, and each stands in `signoff/pending`.
+
 
 ## Sign-off
 
