@@ -70,7 +70,12 @@ cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
 | opamp2 CMFB phase margin (deg) | at least 55 | 105.6 | 106.3 | 105.1 | 105.4 | stability |
 | bias start-up, 10 us and 1 ms ramps (us) | at most 5 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | startup |
 | bias output current (uA) | | 10.2 | 11.4 | 7.3 | 9.6 | startup |
-PSRR_ROWS
+| supply tone at opamp1's output, below its level on VDD (dB) | at least 50 | 52.3 | 69.6 | 52.3 | 55.7 | psrr |
+| the same, mismatch samples 1 to 3 of 20 at tt (dB) | at least 50 | 62.3, 48.9, 52.6 | | | | psrr |
+
+The psrr figures were run with a 2 um by 1 um diode standing in for the
+comparator's bias input, before the benches took the comparator's own
+6 um by 1 um diode. The other 17 mismatch samples were not run outside CI.
 The offset, SNDR, model-agreement, logic and flow rows have no figure yet:
 their parts are not built, and each stands in `signoff/pending`.
 
