@@ -39,9 +39,7 @@ Rcal 0 cal_short 1k
 Xdut inp inn refp refn clk trim0 trim1 trim2 trim3 trim4 trim5 cal_short bitstream vdd 0 kapmod
 Cload bitstream 0 50f  ; decimator input
 
-* a looser reltol halves the run time, and at tt it gave the same 166 ones in 256 as 1e-4
-.option reltol=1e-3
-.tran 0.2n {tstop} 0 5n
+.tran 0.2n {tstop} 0 2n
 .csparam tck={tck}
 .csparam tcount0={tcount0}
 .csparam ncount={ncount}
@@ -86,6 +84,13 @@ while clock < ncount
   let clock = clock + 1
 end
 let ones_fraction = ones/ncount
-print power_mw ones_fraction undecided_bits
+
+* a run that stopped early must not yield a fraction
+let reached = time[count - 1]
+if reached lt tend
+  echo "ones_fraction not printed: the transient stopped at $&reached s"
+else
+  print power_mw ones_fraction undecided_bits
+end
 .endc
 .end

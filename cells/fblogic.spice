@@ -1,7 +1,7 @@
 .subckt fblogic q qb p1d p2 p2b p2d f1p f1n f2p f2n bitstream vdd vss
 
 * sr latch, d set by q and reset by qb
-XM1 d qb vss vss sg13_lv_nmos w=0.3u l=0.13u
+XM1 d qb vss vss sg13_lv_nmos w=0.3u l=0.13u  ; minimum nor latch, loads are a few gates
 XM2 d db vss vss sg13_lv_nmos w=0.3u l=0.13u
 XM3 ds qb vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XM4 d db ds vdd sg13_lv_pmos w=0.8u l=0.13u
@@ -11,7 +11,7 @@ XM7 dbs q vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XM8 db d dbs vdd sg13_lv_pmos w=0.8u l=0.13u
 
 * half-delay latch, transparent while p2 is high
-XM9 ms d vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XM9 ms d vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; clocked inverter, minimum
 XM10 m p2b ms vdd sg13_lv_pmos w=0.6u l=0.13u
 XM11 m p2 mn vss sg13_lv_nmos w=0.3u l=0.13u
 XM12 mn d vss vss sg13_lv_nmos w=0.3u l=0.13u
@@ -29,13 +29,13 @@ XM21 a1p p1d a1ps vss sg13_lv_nmos w=0.8u l=0.13u
 XM22 a1ps d1 vss vss sg13_lv_nmos w=0.8u l=0.13u
 XM23 a1p p1d vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XM24 a1p d1 vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-XM25 f1p a1p vss vss sg13_lv_nmos w=1.5u l=0.13u
+XM25 f1p a1p vss vss sg13_lv_nmos w=1.5u l=0.13u  ; driver for about 0.3 pF of switch gates
 XM26 f1p a1p vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 XM27 a1n p1d a1ns vss sg13_lv_nmos w=0.8u l=0.13u
 XM28 a1ns d1b vss vss sg13_lv_nmos w=0.8u l=0.13u
 XM29 a1n p1d vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XM30 a1n d1b vdd vdd sg13_lv_pmos w=0.8u l=0.13u
-XM31 f1n a1n vss vss sg13_lv_nmos w=1.5u l=0.13u
+XM31 f1n a1n vss vss sg13_lv_nmos w=1.5u l=0.13u  ; driver, as f1p
 XM32 f1n a1n vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2
 
 * second dac decode, each output interlocked on the other so they never overlap
@@ -45,7 +45,7 @@ XM35 a2pt f2nb vss vss sg13_lv_nmos w=0.6u l=0.13u
 XM36 a2p p2d vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 XM37 a2p d vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 XM38 a2p f2nb vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-XM39 f2p a2p vss vss sg13_lv_nmos w=0.6u l=0.13u
+XM39 f2p a2p vss vss sg13_lv_nmos w=0.6u l=0.13u  ; driver for about 0.1 pF
 XM40 f2p a2p vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 XM41 a2n p2d a2ns vss sg13_lv_nmos w=0.6u l=0.13u
 XM42 a2ns db a2nt vss sg13_lv_nmos w=0.6u l=0.13u
@@ -53,7 +53,7 @@ XM43 a2nt f2pb vss vss sg13_lv_nmos w=0.6u l=0.13u
 XM44 a2n p2d vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 XM45 a2n db vdd vdd sg13_lv_pmos w=0.4u l=0.13u
 XM46 a2n f2pb vdd vdd sg13_lv_pmos w=0.4u l=0.13u
-XM47 f2n a2n vss vss sg13_lv_nmos w=0.6u l=0.13u
+XM47 f2n a2n vss vss sg13_lv_nmos w=0.6u l=0.13u  ; driver, as f2p
 XM48 f2n a2n vdd vdd sg13_lv_pmos w=1.2u l=0.13u
 * interlock inverters switch low, so one output rises only once the other is well down
 XM49 f2pb f2p vss vss sg13_lv_nmos w=0.6u l=0.13u
@@ -62,7 +62,7 @@ XM51 f2nb f2n vss vss sg13_lv_nmos w=0.6u l=0.13u
 XM52 f2nb f2n vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
 * bitstream buffer
-XM53 bitstream db vss vss sg13_lv_nmos w=0.5u l=0.13u
+XM53 bitstream db vss vss sg13_lv_nmos w=0.5u l=0.13u  ; drives the decimator input, 50 fF
 XM54 bitstream db vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * wire loads, estimated

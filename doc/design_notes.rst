@@ -72,12 +72,35 @@ term reads -5.0e-5 and the figure 54.9 dB.
 Simulation time of the whole modulator
 --------------------------------------
 
-The whole modulator holds about 350 MOS devices. With reltol 1e-4 and a 2 ns
-maximum step one run of 288 clocks took 25 minutes at tt, too long for eight
-runs and the supply-rejection samples in one CI run. With reltol 1e-3 and a
-5 ns maximum step the same run took 12.6 minutes and gave the same 166 ones
-in 256 clocks at +0.3 of full scale, with power 0.551 mW against 0.551 mW.
-The supply-rejection bench cannot follow, because it subtracts two runs whose
-difference is 10 to 20 uV: at reltol 1e-4 its samples were dominated by
-numerical noise and the figure fell from 54.9 to 38.2 dB, so it keeps
-reltol 1e-5.
+The whole modulator holds about 350 MOS devices, and one run of 288 clocks
+with reltol 1e-4 and a 2 ns maximum step takes 25 minutes at tt. A looser
+reltol of 1e-3 with a 5 ns step halved that and gave the same 166 ones in 256
+clocks at tt and +0.3 of full scale, so it was taken into the bench. The
+first clean-clone CI run then showed it wrong everywhere else: at tt and
+-0.3 of full scale ngspice stopped with a time step too small at 5 us, and
+at slow, cold and fast it returned fractions from 0.09 to 1.0, against
+0.348 to 0.652 with reltol 1e-4 at the same corners. The cause was a
+tolerance change checked at one corner and one input only. The bench is back
+at reltol 1e-4 and 2 ns, the setting that met the function rows at every
+corner, and it now prints no fraction when the transient stops early, since
+its bit count had read a truncated run as all ones.
+
+The supply-rejection bench subtracts two runs whose difference is 10 to
+20 uV. At reltol 1e-4 its samples were dominated by numerical noise and the
+figure at tt fell from 54.9 to 38.2 dB, so it runs at reltol 1e-5. Even there
+the figure is not settled to better than a few dB: moving the comparator's
+bias diode in the bench, which does not reach the first integrator, moved tt
+from 52.3 to 57.2 dB and mismatch sample 3 from 52.6 to 49.5 dB.
+
+Supply rejection under mismatch
+-------------------------------
+
+The first cut meets the supply-rejection row at all four corners (52.3 dB at
+tt and cold, the thinnest), but mismatch sample 2 at tt gives 48.9 dB. In
+that sample the second integrator's supply increment is -9.9e-4 a clock,
+which the loop doubles at the first op-amp's output, and the direct part is
+1.4e-3. Without mismatch the second integrator's term stays below 1.2e-4.
+This is the case that the second reading of the plan predicted (R4), and the
+row stands in the pending list until opamp2's rejection under mismatch is
+improved. The psrr runs at the four corners and samples 1 to 3 took about
+20 minutes each, so the other 17 samples were left to the CI run.
