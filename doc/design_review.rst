@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading and arithmetic, with no
-simulation. The reviewers had the specification and the plan only. A second
-reading of the plan added four cases (R1 to R4). Each row gives the failing
-case, its severity, the fix taken into the design, and the run that covers it.
+Before design work the plan was worked through against the specification by
+reading and arithmetic, with no simulation, by readers who had the
+specification and the plan only. A second reading of the plan added four
+cases (R1 to R4). Each row gives the failing case, its severity, the fix
+taken into the design, and the run that covers it.
 A run marked pending is listed in ``signoff/pending`` with its reason.
 
 First review

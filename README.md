@@ -70,12 +70,12 @@ cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
 | opamp2 CMFB phase margin (deg) | at least 55 | 105.6 | 106.3 | 105.1 | 105.4 | stability |
 | bias start-up, 10 us and 1 ms ramps (us) | at most 5 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | startup |
 | bias output current (uA) | | 10.2 | 11.4 | 7.3 | 9.6 | startup |
-| supply tone at opamp1's output, below its level on VDD (dB) | at least 50 | 52.3 | 69.6 | 52.3 | 55.7 | psrr |
-| the same, mismatch samples 1 to 3 of 20 at tt (dB) | at least 50 | 62.3, 48.9, 52.6 | | | | psrr |
+| supply tone at opamp1's output, below its level on VDD (dB) | at least 50 | 57.2 | 63.4 | 58.7 | 57.5 | psrr |
+| the same, mismatch samples at tt (dB) | at least 50 | PSRR_SAMPLES | | | | psrr |
 
-The psrr figures were run with a 2 um by 1 um diode standing in for the
-comparator's bias input, before the benches took the comparator's own
-6 um by 1 um diode. The other 17 mismatch samples were not run outside CI.
+The psrr figures come from the clean-clone CI run of this revision. They
+move by a few dB with changes that do not reach the first integrator (see
+the design notes), so a margin of less than about 5 dB is not a margin.
 The offset, SNDR, model-agreement, logic and flow rows have no figure yet:
 their parts are not built, and each stands in `signoff/pending`.
 
@@ -99,7 +99,26 @@ needs and calls it. `make` alone runs the modulator at +0.3 of full scale at
 the typical corner and prints the fraction of ones. `make sim BENCH=settling
 CORNER=slow` runs one bench at one corner.
 
-BENCH_TIMES
+## Bench times
+
+Each bench runs one ngspice process on one core, and `signoff run` spreads
+the runs over the machine's cores. The times below are wall times of single
+runs with all eight cores busy, from the clean-clone CI run of this
+revision, except the modulator, whose CI run used a looser tolerance that
+was then withdrawn (see the design notes). Its times are from `signoff sim`
+runs of the current bench at each corner.
+
+| Bench | Runs in `signoff run` | Time a run |
+|---|---|---|
+| modulator | 8 (four corners, +-0.3 of full scale) | 25 to 29.5 min |
+| psrr | 24 (four corners, 20 mismatch samples at tt) | 17.5 to 19.5 min |
+| settling | 4 | 4 min |
+| stability | 4 | 15 to 25 s |
+| startup | 8 (four corners, two ramps) | under 1 min |
+
+That is about 700 core-minutes, so a whole `signoff run` takes about 95
+minutes on eight cores, against an aim of 30. The psrr mismatch samples are
+two thirds of it.
 
 ## Layout of the repository
 
