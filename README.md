@@ -71,7 +71,7 @@ cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
 | bias start-up, 10 us and 1 ms ramps (us) | at most 5 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | startup |
 | bias output current (uA) | | 10.2 | 11.4 | 7.3 | 9.6 | startup |
 | supply tone at opamp1's output, below its level on VDD (dB) | at least 50 | 57.2 | 63.4 | 58.7 | 57.5 | psrr |
-| the same, mismatch samples at tt (dB) | at least 50 | PSRR_SAMPLES | | | | psrr |
+| the same, 20 mismatch samples at tt (dB) | at least 50 | 47.4 to 67.0, 7 below 50 | | | | psrr |
 
 The psrr figures come from the clean-clone CI run of this revision. They
 move by a few dB with changes that do not reach the first integrator (see
