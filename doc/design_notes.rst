@@ -95,12 +95,14 @@ from 52.3 to 57.2 dB and mismatch sample 3 from 52.6 to 49.5 dB.
 Supply rejection under mismatch
 -------------------------------
 
-The first cut meets the supply-rejection row at all four corners (52.3 dB at
-tt and cold, the thinnest), but mismatch sample 2 at tt gives 48.9 dB. In
-that sample the second integrator's supply increment is -9.9e-4 a clock,
-which the loop doubles at the first op-amp's output, and the direct part is
-1.4e-3. Without mismatch the second integrator's term stays below 1.2e-4.
-This is the case that the second reading of the plan predicted (R4), and the
-row stands in the pending list until opamp2's rejection under mismatch is
-improved. The psrr runs at the four corners and samples 1 to 3 took about
-20 minutes each, so the other 17 samples were left to the CI run.
+The first cut meets the supply-rejection row at all four corners (57.2 dB at
+tt is the thinnest in the clean-clone CI run), but 7 of the 20 mismatch
+samples at tt fall below 50 dB, the worst at 47.4 dB (sample 11). Two terms
+grow with mismatch. In sample 11 the direct part at the first op-amp's
+output is 3.7e-3 against 1.2e-3 to 2.3e-3 at the corners. In sample 2 the
+second integrator's supply increment is -9.3e-4 a clock, which the loop
+doubles at the first op-amp's output, while without mismatch it stays below
+1.2e-4. The second term is the case that the second reading of the plan
+predicted (R4). The row stands in the pending list until the op-amps'
+rejection under mismatch is improved. The trim search found codes from 11 to
+47 in those samples, all inside the range.
