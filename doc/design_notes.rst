@@ -99,10 +99,10 @@ The first cut meets the supply-rejection row at all four corners (57.2 dB at
 tt is the thinnest in the clean-clone CI run), but 7 of the 20 mismatch
 samples at tt fall below 50 dB, the worst at 47.4 dB (sample 11). Two terms
 grow with mismatch. In sample 11 the direct part at the first op-amp's
-output is 3.7e-3 against 1.2e-3 to 2.3e-3 at the corners. In sample 2 the
+output is 3.7e-3 against 0.4e-3 to 1.3e-3 at the corners. In sample 2 the
 second integrator's supply increment is -9.3e-4 a clock, which the loop
-doubles at the first op-amp's output, while without mismatch it stays below
-1.2e-4. The second term is the case that the second reading of the plan
+doubles at the first op-amp's output, while without mismatch it stays within
+1.5e-4. The second term is the case that the second reading of the plan
 predicted (R4). The row stands in the pending list until the op-amps'
 rejection under mismatch is improved. The trim search found codes from 11 to
 47 in those samples, all inside the range.
