@@ -103,10 +103,11 @@ CORNER=slow` runs one bench at one corner.
 
 Each bench runs one ngspice process on one core, and `signoff run` spreads
 the runs over the machine's cores. The times below are wall times of single
-runs with all eight cores busy, from the clean-clone CI run of this
-revision, except the modulator, whose CI run used a looser tolerance that
-was then withdrawn (see the design notes). Its times are from `signoff sim`
-runs of the current bench at each corner.
+runs with all eight cores busy, from the clean-clone CI run of the
+revision before this one. That run's modulator bench used a looser
+tolerance, which was then withdrawn (see the design notes). The modulator
+times are from a clean-clone `signoff sim` of the current bench at all four
+corners, whose eight runs took 25.6 minutes side by side.
 
 | Bench | Runs in `signoff run` | Time a run |
 |---|---|---|
