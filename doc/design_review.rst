@@ -27,7 +27,7 @@ First review
        which the running loop does not, so the figure reads 36 dB wrong.
      - blocks supply_rejection
      - The psrr bench runs bias, clockgen, trimdac, sc1 and opamp1, loaded by
-       sc2 and opamp2. A trim search comes first, then two runs of 64 clocks
+       sc2 and opamp2. A trim search comes first, then two runs of 48 clocks
        with the same DAC bits, with and without the tone. The difference splits
        into a per-clock increment and a direct part, and the figure is what the
        running loop puts at the first op-amp's output. A range guard is printed.
