@@ -2,8 +2,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 XIN ?= 0.3
 VENV := build/venv
+CROSSINGS := cold fast_hot_low slow_bcs fast_wcs
+CROSSING_BENCHES := startup stability settling decision sampling
+JOBS ?= 2
 
-.PHONY: run sim test pytest signoff venv
+.PHONY: run sim test pytest signoff venv crossings layout layout-png
 
 run: venv
 	signoff sim signoff/kapmod.toml modulator --corner $(CORNER) --at xin=$(XIN)
@@ -20,8 +23,25 @@ $(VENV)/bin/python: requirements.txt
 
 test: pytest signoff
 
+# the drawn first op-amp, rebuilt every time because the script runs in seconds
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/opamp1.py
+
+# picture for the documentation, outside CI
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/png.py
+
 pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-signoff: venv
+signoff: venv layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# each block's shortest bench once at the crossings of the ranges, outside CI
+# Every crossing runs even after one fails, and the target fails at the end.
+crossings: venv
+	@status=0; for corner in $(CROSSINGS); do \
+	  echo "== crossing $$corner"; \
+	  signoff sim signoff/crossings/kapmod.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) \
+	    --out build/crossings/$$corner || status=1; \
+	done; exit $$status

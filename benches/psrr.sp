@@ -3,14 +3,19 @@ kapmod first integrator supply rejection, 10 kHz tone on vdd against a run witho
 
 .param tck=122.0703125n
 .param tramp=1u
-.param tclk0={17*tck + 1n}
-.param nrun=48
+.param tclk0={8*tck + 1n}
+.param nrun=16
 .param nsearch=8
 .param ttone={tclk0 + 4*tck}
 .param trun={ttone + nrun*tck}
 .param tsearch={ttone + nsearch*tck}
 .param trimcode=32
 .param tone=0
+.param tone_v=0.75
+.param null=0
+.param tmax=2n
+.param tmax_null=1.9n
+.option reltol=5e-5
 .csparam tck={tck}
 .csparam thalf={tck/2}
 .param lsb_drift=0.1775m
@@ -18,10 +23,19 @@ kapmod first integrator supply rejection, 10 kHz tone on vdd against a run witho
 .csparam tsearch={tsearch}
 .csparam ttone={ttone}
 .csparam lsb_drift={lsb_drift}
+.csparam tmax={tmax}
+.csparam tmax_null={tmax_null}
+.csparam nrun={nrun}
+.csparam null={null}
 
+* The tone is 0.75 V at 10 kHz, of which only the first 16 clocks are run,
+* so that vdd moves by about 90 mV and one way only: up from 1.08 V and
+* 1.2 V, down from 1.32 V. A smaller tone drowns in the difference that two
+* quiet runs leave from their time steps alone (null=1 runs that pair).
+.param tone_sign={vdd > 1.25 ? -1 : 1}
 * supply ramp with the tone added in series once the loop has settled
 Vsupply vramp 0 PWL(0 0 {tramp} {vdd})
-Vtone vsrc vramp SIN(0 {10m*tone} 10k {ttone})
+Vtone vsrc vramp SIN(0 {tone_sign*tone_v*tone} 10k {ttone})
 Rsupply vsrc vdd 0.5
 
 * reference, shorted input at the common mode, clock
@@ -77,41 +91,58 @@ XMcmp icmp icmp 0 0 sg13_lv_nmos w=6u l=1u ng=2  ; comparator bias diode
 Cco2p o2p 0 20f  ; comparator input
 Cco2n o2n 0 20f
 
-.option reltol=1e-5 vntol=1e-7 abstol=1e-13
 
 .control
 save v(o1p) v(o1n) v(o2p) v(o2n) v(vdd)
-* trim search: drift per clock of the first integrator at mid-code
-tran $&thalf $&tsearch 0 2n
+
+* quiet run at mid-code
+tran $&thalf $&trun 0 $&tmax
 let vd = v(o1p) - v(o1n)
 let t0 = ttone - 1e-9
 let t1 = tsearch - 1e-9
 meas tran yfirst find vd at=$&t0
 meas tran ylast find vd at=$&t1
 let drift = (ylast - yfirst)/(tsearch - ttone)*tck
-let code = 32 + floor(drift/lsb_drift + 0.5)
-if code gt 63
-  let code = 63
-end
-if code lt 0
-  let code = 0
-end
 let search_drift_mv = drift*1000
+let code = 32
+
+* trim and run again where the offset would carry the output more than
+* 0.15 V over the run, since the running loop keeps it centred
+if abs(drift)*nrun gt 0.15
+  let code = 32 + floor(drift/lsb_drift + 0.5)
+  if code gt 63
+    let code = 63
+  end
+  if code lt 0
+    let code = 0
+  end
+  alterparam trimcode=$&code
+  reset
+  tran $&thalf $&trun 0 $&tmax
+end
 let trim_code = code
 print search_drift_mv trim_code
-
-* the pair of runs with the same bits, sampled at the end of every phase
-alterparam trimcode=$&code
-reset
-tran $&thalf $&trun 0 2n
 linearize v(o1p) v(o1n) v(o2p) v(o2n) v(vdd)
 let y1 = v(o1p) - v(o1n)
 let y2 = v(o2p) - v(o2n)
 let supply = v(vdd)
 wrdata psrr_quiet.txt y1 y2 supply
+
+* null pair: the quiet run again with another maximum step
+if null gt 0
+  reset
+  tran $&thalf $&trun 0 $&tmax_null
+  linearize v(o1p) v(o1n) v(o2p) v(o2n) v(vdd)
+  let y1 = v(o1p) - v(o1n)
+  let y2 = v(o2p) - v(o2n)
+  let supply = v(vdd)
+  wrdata psrr_null.txt y1 y2 supply
+end
+
+* tone run with the same bits
 alterparam tone=1
 reset
-tran $&thalf $&trun 0 2n
+tran $&thalf $&trun 0 $&tmax
 linearize v(o1p) v(o1n) v(o2p) v(o2n) v(vdd)
 let y1 = v(o1p) - v(o1n)
 let y2 = v(o2p) - v(o2n)

@@ -52,6 +52,7 @@ Xsc2 o1p o1n refp refn f2p f2n p1 p2 p1d p2d p2db a2p a2n o2p o2n vdd 0 sc2
 Xop2 a2p a2n o2p o2n p1d p1db iop2 vdd 0 opamp2
 XMcmp icmp icmp 0 0 sg13_lv_nmos w=6u l=1u ng=2  ; comparator bias diode
 
+.csparam tck={tck}
 .tran 0.05n {tend}
 .save v(o1p) v(o1n) v(p2d) v(vdd)
 
@@ -85,6 +86,13 @@ let cm_return_ns = (tcm - ton)*1e9
 let slew_ns = (tslew - ton)*1e9
 let step_mv = step*1000
 let out_cm_mv = cmfinal*1000
-print settle_ns cm_return_ns slew_ns step_mv out_cm_mv
+
+* common-mode and differential errors where a running phase 2 would end
+let tend2 = ton + tck/2 - 3e-9
+meas tran cm_end find vcm at=$&tend2
+meas tran vd_end find vd at=$&tend2
+let cm_end_mv = (cm_end - cmfinal)*1000
+let error_end_uv = (vd_end - vfinal)*1e6
+print settle_ns cm_return_ns slew_ns step_mv out_cm_mv cm_end_mv error_end_uv
 .endc
 .end

@@ -151,49 +151,64 @@ print out_cm1_v out_cm2_v
 echo "tran_cm1_v = $cm1"
 echo "tran_cm2_v = $cm2"
 
-* voltage injection, differential at the outputs and across the gate resistors
+* differential and common-mode loops are injected in runs of their own, because
+* the drawn op-amp's small asymmetries turn a common-mode drive into a
+* differential reading
+* voltage injection, differential at the outputs
 alter vpr1p acmag = 0.5
 alter vpr1n acmag = -0.5
 alter vpr2p acmag = 0.5
 alter vpr2n acmag = -0.5
-alter ivc1 acmag = 1
-alter ivc2 acmag = 1
 ac dec 20 10 10g
 set vrun = $curplot
 
-* current injection at the same points
+* current injection, differential at the outputs
 alter vpr1p acmag = 0
 alter vpr1n acmag = 0
 alter vpr2p acmag = 0
 alter vpr2n acmag = 0
-alter ivc1 acmag = 0
-alter ivc2 acmag = 0
 alter ipr1p acmag = 0.5
 alter ipr1n acmag = -0.5
 alter ipr2p acmag = 0.5
 alter ipr2n acmag = -0.5
-alter iic1 acmag = 1
-alter iic2 acmag = 1
 ac dec 20 10 10g
 set irun = $curplot
 
+* voltage injection across the gate resistors
+alter ipr1p acmag = 0
+alter ipr1n acmag = 0
+alter ipr2p acmag = 0
+alter ipr2n acmag = 0
+alter ivc1 acmag = 1
+alter ivc2 acmag = 1
+ac dec 20 10 10g
+set vcrun = $curplot
+
+* current injection at the same points
+alter ivc1 acmag = 0
+alter ivc2 acmag = 0
+alter iic1 acmag = 1
+alter iic2 acmag = 1
+ac dec 20 10 10g
+set icrun = $curplot
+
 * loop gains, t = (tv ti - 1)/(tv + ti + 2)
-let r1 = real({$vrun}.v(rr1)[0])
-let r2 = real({$vrun}.v(rr2)[0])
+let r1 = real({$vcrun}.v(rr1)[0])
+let r2 = real({$vcrun}.v(rr2)[0])
 let tv = -({$vrun}.v(o1p) - {$vrun}.v(o1n))/({$vrun}.v(l1p) - {$vrun}.v(l1n))
 let ir = {$irun}.i(vpr1p) - {$irun}.i(vpr1n)
 let ti = -ir/(1 + ir)
 let loop1 = (tv*ti - 1)/(tv + ti + 2)
-let tv = -({$vrun}.v(xop1.cmgate) + r1)/{$vrun}.v(xop1.cmgate)
-let ir = ({$irun}.v(xop1.cmsense) - {$irun}.v(xop1.cmgate))/r1
+let tv = -({$vcrun}.v(xop1.cmgate) + r1)/{$vcrun}.v(xop1.cmgate)
+let ir = ({$icrun}.v(xop1.cmsense) - {$icrun}.v(xop1.cmgate))/r1
 let ti = -ir/(1 + ir)
 let loopcm1 = (tv*ti - 1)/(tv + ti + 2)
 let tv = -({$vrun}.v(o2p) - {$vrun}.v(o2n))/({$vrun}.v(l2p) - {$vrun}.v(l2n))
 let ir = {$irun}.i(vpr2p) - {$irun}.i(vpr2n)
 let ti = -ir/(1 + ir)
 let loop2 = (tv*ti - 1)/(tv + ti + 2)
-let tv = -({$vrun}.v(xop2.cmgate) + r2)/{$vrun}.v(xop2.cmgate)
-let ir = ({$irun}.v(xop2.cmsense) - {$irun}.v(xop2.cmgate))/r2
+let tv = -({$vcrun}.v(xop2.cmgate) + r2)/{$vcrun}.v(xop2.cmgate)
+let ir = ({$icrun}.v(xop2.cmsense) - {$icrun}.v(xop2.cmgate))/r2
 let ti = -ir/(1 + ir)
 let loopcm2 = (tv*ti - 1)/(tv + ti + 2)
 

@@ -59,13 +59,4 @@ XM25 cmtop onb vss vss sg13_lv_nmos w=1u l=0.13u
 XM26 cmsense onb cmref vss sg13_lv_nmos w=0.5u l=0.13u  ; refresh switch, small for little injection
 XR1 cmsense cmgate vss rppd w=1u l=2u b=0  ; series gate resistor, break point of the cm loop for the stability testbench
 
-* wire load estimates
-Cw1 mid_p vss 10f
-Cw2 mid_n vss 10f
-Cw3 fold_p vss 10f
-Cw4 fold_n vss 10f
-Cw5 tail vss 10f
-Cw6 cmsense vss 5f
-Cw7 cmgate vss 10f
-
 .ends opamp1

@@ -106,3 +106,112 @@ doubles at the first op-amp's output, while without mismatch it stays within
 predicted (R4). The row stands in the pending list until the op-amps'
 rejection under mismatch is improved. The trim search found codes from 11 to
 47 in those samples, all inside the range.
+
+What the start-up kick buys
+---------------------------
+
+The bias core is self-biased, so it has a second, zero-current operating
+point. On a supply ramp the simulated core leaves that point through
+subthreshold leakage alone: with the kick device (XM17) removed from a
+scratch copy of the cell, ``settle_us`` still reads 0 us at tt, slow and fast
+and 3.2 us at cold with the 10 us ramp, and 0 us with the 1 ms ramp. The ramp
+runs therefore cannot show whether the start-up circuit works.
+
+The startup testbench now also holds a second copy of the cell on a flat
+supply at full VDD. Its core nodes are held at their dead levels (vbp and
+vbpc at VDD, vbn and vbnc at VSS) by initial conditions and released at
+t = 0. ``dead_start_us`` is the last exit of each output current from 5 % of
+its started value within the first 20 us, timed from the release. No figure
+is printed if an output is still outside that band after 20 us.
+
+The figures below are from the schematic, with
+``signoff sim signoff/kapmod.toml startup -j 2`` at all four corners, on the
+cell as committed and on a scratch copy without XM17.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - With XM17, 10 us / 1 ms ramp (us)
+     - Without XM17, output current after 20 us
+   * - tt
+     - 0.86 / 0.84
+     - 53 pA, not started
+   * - slow
+     - 0.95 / 0.94
+     - 2.0 nA, not started
+   * - cold
+     - 0.90 / 0.88
+     - 6 pA, not started
+   * - fast
+     - 0.79 / 0.77
+     - 20 pA, not started
+
+With the kick, the start node sits at VDD in the dead state, XM17 pulls vbp
+to about 0.25 V, the output current overshoots to about 90 uA at tt within
+0.1 us, and it is back within 5 % of 10.2 uA after 0.86 us. Without it the
+core stays dead for the whole 20 us at every corner, so the kick is what
+starts the cell from a zero-current state at full supply, for example after
+a supply dip that leaves the core unbiased. The row ``startup_dead`` holds
+the figure to the 5 us of the specification's start-up row, on the same runs
+as ``startup``. The planted fault ``bias_kick_gate`` takes the kick's gate
+from vbn instead of the start node, and leaves the dead copy unstarted at
+every corner.
+
+Comparator decision window
+--------------------------
+
+The comparator latches on p1b, one clockgen stage ahead of p1, while opamp2
+stays on until p1d falls. Once p1d falls, opamp2's outputs leave for VDD and
+the comparator's input collapses, so the latch must have decided within that
+window. The decision testbench runs the whole kapmod, with its own clocks,
+edges and loads, and with refp equal to refn (both 0.25 V), so neither DAC
+moves the integrators. A first transient with no input records the drift of
+opamp2's output difference from the circuit's own offsets (about 0.16 mV a
+clock at tt). A second transient adds input steps that both integrators
+turn into chosen differences at eight decisions (+-3, +-1, +-0.3 and
++-0.1 mV). A decision is right when d and db of fblogic are both within
+20 % of opposite rails, in the sense of the difference read at the strobe,
+when p2d rises (the second DAC's decode reads d) and 0.2 ns before p2 falls
+(the half-delay latch closes). ``min_decided_mv`` is, taken over both signs,
+the smallest difference at the strobe that was decided right with every
+larger one of its sign right too. ``window_ns`` is the time from lat rising
+through VDD/2 to p1d falling through VDD/2.
+
+The figures below are from the schematic, with
+``signoff sim signoff/crossings/kapmod.toml decision --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``window_ns``
+     - ``min_decided_mv``
+   * - tt
+     - 1.34
+     - 0.165
+   * - slow
+     - 2.01
+     - 0.141
+   * - cold
+     - 1.60
+     - 0.196
+
+The tt and slow figures are from runs made after the estimated wire loads were
+taken out of opamp1 for its layout. Runs made before that change gave the
+same windows and 0.164 mV and 0.141 mV. Every one of the eight decisions was right at each corner, so the figure is
+set by the smallest difference that the stimulus reached, not by the
+comparator. The waveforms at tt show why: at 0.164 mV the preamplifier
+gives 0.66 mV to the latch, which has resolved 0.45 ns after the strobe, and
+d is at VDD 0.7 ns after the strobe, against the 1.34 ns window. The latch's
+kickback moves opamp2's output difference by about 0.2 mV during
+regeneration, after the decision has taken its sense. The window was
+therefore left as it is, and clockgen and the comparator are unchanged.
+
+With the strobe taken from p1d instead of p1b (a scratch copy of the top
+level), all eight decisions at tt came out inverted and no figure was
+printed, so the testbench sees a strobe on the wrong side of the turn-off.
+One decision run costs about 2.5 minutes on one core, since it is two
+transients of 15 clocks of the whole modulator. That is above the 2 minutes
+allowed a CI bench, so the row is judged only in the crossing runs and not
+in ``signoff run``.

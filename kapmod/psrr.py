@@ -47,14 +47,23 @@ def rejection_db(k_int, k_dir, k_int2):
     return -20 * math.log10(total) if total > 0 else math.inf
 
 
-def analyse(quiet_path, tone_path):
+def fit_terms(first_ends, difference, supply):
+    """the three supply terms from a run difference sampled at the ends of phase 2"""
+    first, second = difference[:, 0], difference[:, 1]
+    k_int, k_dir = split_supply(supply[first_ends], first[first_ends])
+    k_int2 = second_increment(first[first_ends], second[first_ends - 1], second[first_ends + 1], supply[first_ends])
+    return k_int, k_dir, k_int2
+
+
+def analyse(quiet_path, tone_path, null_path=None):
     """samples on a grid of half clock periods: y1 is read at whole periods, y2 half a period later"""
     time, quiet = read_samples(quiet_path)
     tone_time, tone = read_samples(tone_path)
     if not np.array_equal(time, tone_time) or quiet.shape != tone.shape or quiet.shape[1] < 3:
         raise ValueError("the two runs need the same grid and the columns y1, y2, supply")
     period = 2 * (time[1] - time[0])
-    started = np.flatnonzero(np.abs(tone[:, 2] - quiet[:, 2]) > 1e-5)
+    supply = tone[:, 2] - quiet[:, 2]
+    started = np.flatnonzero(np.abs(supply) > 1e-5)
     if not len(started):
         raise ValueError("the supply of the two runs never differs, so there is no tone")
     tone_start = time[started[0]]
@@ -63,23 +72,30 @@ def analyse(quiet_path, tone_path):
     first_ends = first_ends[(first_ends - 1 >= 0) & (first_ends + 1 < len(time))]
     if len(first_ends) < 8:
         raise ValueError(f"only {len(first_ends)} samples after the tone starts")
-    difference = tone - quiet
-    first, second, supply = difference[:, 0], difference[:, 1], difference[:, 2]
-    k_int, k_dir = split_supply(supply[first_ends], first[first_ends])
-    k_int2 = second_increment(first[first_ends], second[first_ends - 1], second[first_ends + 1], supply[first_ends])
-    return {
+    k_int, k_dir, k_int2 = fit_terms(first_ends, tone - quiet, supply)
+    figures = {
         "rejection_db": rejection_db(k_int, k_dir, k_int2),
         "k_int": k_int,
         "k_dir": k_dir,
         "k_int2": k_int2,
         "out1_max_mv": 1000 * float(np.max(np.abs(tone[first_ends, 0]))),
+        "supply_step_mv": 1000 * float(np.max(np.abs(supply[first_ends]))),
         "samples": len(first_ends),
     }
+    if null_path is not None:
+        null_time, null = read_samples(null_path)
+        if not np.array_equal(time, null_time) or null.shape != quiet.shape:
+            raise ValueError("the null run needs the grid and columns of the quiet run")
+        if np.max(np.abs(null[:, 2] - quiet[:, 2])) > 1e-5:
+            raise ValueError("the null run's supply differs from the quiet run's")
+        figures["floor_db"] = rejection_db(*fit_terms(first_ends, null - quiet, supply))
+    return figures
 
 
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    figures = analyse(os.path.join(folder, "psrr_quiet.txt"), os.path.join(folder, "psrr_tone.txt"))
+    null = os.path.join(folder, "psrr_null.txt") if os.environ.get("SIGNOFF_NULL", "0") != "0" else None
+    figures = analyse(os.path.join(folder, "psrr_quiet.txt"), os.path.join(folder, "psrr_tone.txt"), null)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

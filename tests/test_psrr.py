@@ -80,3 +80,20 @@ def test_missing_run_fails(tmp_path):
 def test_garbled_run_fails():
     with pytest.raises(ValueError):
         psrr.read_samples("tests/cases/psrr_garbled.txt")
+
+
+def test_null_pair_reads_its_own_floor(tmp_path):
+    synthetic_pair(tmp_path, 4e-4, -1e-3, 0)
+    time, quiet = psrr.read_samples(tmp_path / "psrr_quiet.txt")
+    wobble = 2e-6 * np.sin(np.arange(len(time)) * 0.37)
+    write_run(tmp_path / "psrr_null.txt", quiet[:, 0] + wobble, quiet[:, 1], quiet[:, 2])
+    figures = psrr.analyse(tmp_path / "psrr_quiet.txt", tmp_path / "psrr_tone.txt", tmp_path / "psrr_null.txt")
+    assert figures["floor_db"] > figures["rejection_db"] + 20
+    assert math.isfinite(figures["floor_db"])
+
+
+def test_null_pair_with_a_tone_fails(tmp_path):
+    synthetic_pair(tmp_path, 4e-4, -1e-3, 0)
+    (tmp_path / "psrr_null.txt").write_text((tmp_path / "psrr_tone.txt").read_text())
+    with pytest.raises(ValueError, match="null run"):
+        psrr.analyse(tmp_path / "psrr_quiet.txt", tmp_path / "psrr_tone.txt", tmp_path / "psrr_null.txt")
