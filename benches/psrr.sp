@@ -15,7 +15,6 @@ kapmod first integrator supply rejection, 10 kHz tone on vdd against a run witho
 .param null=0
 .param tmax=2n
 .param tmax_null=1.9n
-.option reltol=5e-5
 .csparam tck={tck}
 .csparam thalf={tck/2}
 .param lsb_drift=0.1775m

@@ -215,3 +215,136 @@ One decision run costs about 2.5 minutes on one core, since it is two
 transients of 15 clocks of the whole modulator. That is above the 2 minutes
 allowed a CI bench, so the row is judged only in the crossing runs and not
 in ``signoff run``.
+
+Numerical floor of the supply-rejection figure
+----------------------------------------------
+
+The first psrr testbench put a 10 mV tone on VDD for 48 clocks at reltol
+1e-5. The tone reached only about 3.6 mV in that time, and the quiet and
+tone runs differed by 10 to 20 uV, which is what their different time steps
+leave on their own. At tt the figure read 57.2 dB as benched, 50.9 dB with a
+maximum step of 1.9 ns and 64.2 dB with a 40 mV tone, and k_dir changed sign
+between them, so the figure was numerical noise.
+
+The tone is now 0.75 V at 10 kHz, of which only the first 16 clocks are run.
+VDD then moves by 86 mV and one way only (up from 1.08 V and 1.2 V, down
+from 1.32 V), so it stays inside the supply range at every corner. The
+testbench runs at the project's reltol of 1e-4, with 8 clocks before the
+clock starts and 4 more before the tone. The trim search runs only where the
+offset would carry the first integrator more than 0.15 V in the 16 clocks.
+With ``null=1`` the testbench adds a null pair, a second quiet run whose
+only difference is a maximum step of 1.9 ns instead of 2 ns, and the post
+script reads its difference as a rejection figure (``floor_db``) with the
+same fit and weights.
+
+The table gives the figures at tt, from
+``signoff sim signoff/kapmod.toml psrr --corner tt --samples 0 --at null=1``
+with the maximum step and tolerance named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Op-amp
+     - Numerics
+     - ``rejection_db``
+     - ``floor_db``
+   * - schematic
+     - reltol 1e-4, 2 ns
+     - 65.7
+     - 69.4
+   * - schematic
+     - reltol 1e-4, 1.8 ns
+     - 72.7
+     - 76.0
+   * - schematic
+     - reltol 5e-5, 2 ns
+     - 67.2
+     - 87.4
+   * - schematic
+     - reltol 5e-5, 1.8 ns
+     - 69.5
+     - 74.2
+   * - extracted
+     - reltol 1e-4, 1.8 ns
+     - 49.8
+     - 61.4
+   * - extracted
+     - reltol 5e-5, 2 ns
+     - 48.8
+     - 63.2
+
+On the schematic without mismatch the two halves are exactly alike, so the
+differential response to VDD is close to zero and the figure sits on the
+floor, between 66 and 73 dB. There it can only show that the rejection is
+above about 65 dB, and it moves by several dB between variants. On the
+extracted op-amp the figure stands 12 to 14 dB above the floor, and two
+variants that differ in both tolerance and step agree within 1 dB. A
+tighter tolerance (5e-5) cost a quarter more time and did not raise the
+floor on the extracted op-amp, so the testbench stays at 1e-4.
+
+The floor on the extracted op-amp, 61 to 63 dB, is short of the 70 dB
+(20 dB above the limit) that a null pair should read. The row
+``supply_rejection_floor`` holds the null pair to 70 dB at tt and stands in
+the pending list while it is missed.
+
+Supply rejection of the drawn op-amp
+------------------------------------
+
+With the drawn op-amp extracted, the psrr testbench reads 51.9 dB at tt,
+50.3 dB at slow, 40.1 dB at cold and 67.6 dB at fast, against 66 to 73 dB
+on the schematic at tt (``signoff sim signoff/kapmod.toml settling psrr
+--samples 0`` on the first layout, with the null pair at 63.3 dB at tt). At
+cold the direct part dominates (k_dir 7.3e-3, k_int -1.2e-3 a clock).
+
+The first layout left the two halves unequal by several fF on nodes that
+carry the signal: the folding nodes, the first-stage outputs, the
+compensation nodes, cmsense and the summing nodes, which float while the
+outputs are pulled to VDD in phase 1. Every turn-on brings both outputs
+down from VDD, so the common-mode transient is proportional to VDD, and
+unequal couplings turn part of it into a differential error. At cold the
+common-mode loop is slowest (its return takes 79.7 ns on the schematic,
+against a 61 ns phase), so most of that error is still present when phase 2
+ends and appears as the direct part. The supply-rejection rows stand in the
+pending list until the layout is mirror-symmetric and the common-mode loop
+settles within the phase.
+
+Stability testbench with the drawn op-amp
+-----------------------------------------
+
+The stability testbench injected the differential and common-mode probes in
+the same AC run. On the schematic the two loops do not interact, but the
+drawn op-amp's asymmetries turn the common-mode drive into a differential
+signal, and the first op-amp's margin read 39.5 deg with a loop gain of
+25.6 dB at 10 kHz, against 62.0 deg and 53.4 dB from the loop testbench on
+the same extracted netlist. Each loop is now injected in AC runs of its own,
+and the stability testbench reads 62.0 deg at tt on the extracted op-amp and
+70.0 deg on the schematic, which agrees with the loop testbench.
+
+Output common mode at the end of phase 2
+----------------------------------------
+
+Each turn-on brings both outputs of opamp1 down from VDD, and its
+common-mode loop crosses unity at only 8.4 MHz, so the output common mode is
+not back within 5 mV of its final value when a 61 ns phase 2 ends (return
+after 62.9 ns at tt, 85.9 ns at slow, 79.9 ns at cold and 47.1 ns at fast).
+The settling testbench prints the remaining error 3 ns before a running
+phase 2 would end as ``cm_end_mv``: 6.3 mV at tt, 14.6 mV at slow, 11.7 mV at
+cold and 2.5 mV at fast, on the extracted op-amp.
+
+Through sc2 this error reaches the differential path only through the
+mismatch of the two Cs2 capacitors. Taking 0.2 % for two 0.5 pF MIM
+capacitors (three times the sigma scaled from 0.9 % for a 2.1 fF unit),
+15 mV becomes 30 uV of differential charge error on Cs2, 15 uV at the
+second integrator's output a clock. The common-mode transient is the same
+every clock to first order, so this is a constant error at the second
+integrator's input, which the loop cancels with an equally small constant
+shift of the first integrator's output. It does not reach the modulator's
+input in band. The part of the error that would follow the signal was not
+measured.
+
+The larger effect is inside opamp1 itself. With unequal halves in the
+drawn op-amp, part of the same common-mode transient, which is
+proportional to VDD, turns into a differential error at the end of the
+phase, which is where the direct part of the supply-rejection figure at
+cold comes from (see the note on the drawn op-amp's supply rejection).
+A faster common-mode loop and a mirror-symmetric layout are both needed.

@@ -157,3 +157,72 @@ Second review
        first op-amp's output difference, and adds twice its magnitude to the
        sum in ``rejection_db``.
      - psrr, with ``tests/test_psrr.py`` on a synthetic pair.
+
+Review of the first cut
+-----------------------
+
+The first transistor cut was read as netlists and waveforms and some of its
+testbenches were rerun. Each row gives the failing case, the fix and the run
+that covers it. Figures are from the schematic unless a row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - The startup testbench could not see a broken start-up circuit. With the
+       kick device removed, ``settle_us`` read 0 us at tt, slow and fast and
+       3.2 us at cold, because the core leaves its zero-current state by
+       leakage on a ramp.
+     - A second bias copy on a flat full supply is released from the
+       zero-current state and ``dead_start_us`` is printed beside
+       ``settle_us``. With the kick it reads 0.77 to 0.95 us, and without it
+       the core stays dead for 20 us at every corner.
+     - row ``startup_dead`` at four corners and both ramps, and the planted
+       fault ``bias_kick_gate`` (the kick's gate on vbn).
+   * - C2
+     - The supply-rejection figure was numerical noise: 57.2 dB as benched,
+       50.9 dB with a 1.9 ns step and 64.2 dB with a 40 mV tone, k_dir
+       changing sign.
+     - The tone is 0.75 V at 10 kHz for 16 clocks, so VDD moves 86 mV one
+       way inside the supply range. A null pair of quiet runs that differ in
+       their maximum step gives the floor. On the extracted op-amp at tt two
+       variants read 49.8 and 48.8 dB over a floor of 61 to 63 dB.
+     - ``supply_rejection_floor`` at tt, pending while the floor is below
+       70 dB; the figures are in the design notes.
+   * - C3
+     - ``supply_rejection_mismatch`` was missed in 7 of 20 samples, worst
+       47.4 dB, on a figure that was itself noisy.
+     - Not fixed yet. With the drawn op-amp, layout asymmetry now dominates
+       the figure even without mismatch.
+     - psrr over 20 samples, pending.
+   * - C4
+     - A whole run cost about 700 core-minutes, two thirds of it psrr.
+     - The psrr run is two transients of 28 clocks at reltol 1e-4 instead of
+       three of 69 clocks at 1e-5.
+     - the bench times in the README, from the clean-clone run.
+   * - C5
+     - opamp1's loop crossed unity at 46 MHz at tt against the planned
+       65 MHz.
+     - Not changed yet. Extracted, the loop testbench reads 62.0 deg at
+       47.4 MHz at tt and 57.2 deg at 64.1 MHz at fast.
+     - settling and loop on the extracted op-amp at every corner.
+   * - C6
+     - The comparator's strobe comes about 1.5 ns before opamp2 turns off.
+     - Shown sufficient, not changed. The decision testbench decides every
+       difference down to 0.141 mV at slow and 0.196 mV at cold, with windows
+       of 2.01 and 1.60 ns.
+     - decision testbench in the crossing runs (``decision_window``, 1 mV).
+   * - C7
+     - opamp1's output common mode was not settled when phase 2 ended
+       (return within 5 mV after 63.5 ns at tt, 85.6 ns at slow, 79.7 ns at
+       cold, against a 61 ns phase).
+     - Shown, not fixed. The settling testbench prints ``cm_end_mv`` at the
+       end of a running phase 2. Through the mismatch of Cs2 it is a nearly
+       constant error that the loop removes, but through the drawn
+       op-amp's asymmetry it reaches the differential output (design notes).
+     - settling at every corner, extracted.

@@ -2,72 +2,72 @@ import os
 import pya
 
 # device table: name, kind, drain, gate, source, w (um, total), l (um), fingers
-# a device split into several entries is one schematic device drawn as parallel
-# parts, so the pair, the sinks and the loads interleave about a common centre
-NMOS_ROW = [
-    ("XMB1", "nmos", "ibias", "ibias", "vss", 2, 0.5, 1),
-    ("XMB2", "nmos", "pbias", "ibias", "vss", 1, 0.5, 1),
-    ("XMB5", "nmos", "ncasc", "ncasc", "vss", 0.5, 3, 1),
-    ("XMB7", "nmos", "cmref", "cmref", "vss", 0.8, 1, 1),
-    ("XMB9", "nmos", "nbias", "nbias", "vss", 2, 1, 1),
-    ("DN1", "nmos", "vss", "vss", "vss", 6, 1, 1),
-    ("XM8a", "nmos", "fold_p", "nbias", "vss", 12, 1, 2),
-    ("XM9a", "nmos", "fold_n", "nbias", "vss", 12, 1, 2),
-    ("XM9b", "nmos", "fold_n", "nbias", "vss", 12, 1, 2),
-    ("XM8b", "nmos", "fold_p", "nbias", "vss", 12, 1, 2),
-    ("DN2", "nmos", "vss", "vss", "vss", 6, 1, 1),
-    ("XM10", "nmos", "mid_p", "ncasc", "fold_p", 16, 0.3, 4),
-    ("XM11", "nmos", "mid_n", "ncasc", "fold_n", 16, 0.3, 4),
-    ("XM20", "nmos", "comp_p", "on", "fold_p", 4, 0.13, 1),
-    ("XM21", "nmos", "comp_n", "on", "fold_n", 4, 0.13, 1),
-    ("XM22", "nmos", "mid_p", "onb", "mid_n", 1, 0.13, 1),
-    ("XM14", "nmos", "outp", "cmgate", "sink_p", 30, 1, 6),
-    ("XM15", "nmos", "outn", "cmgate", "sink_n", 30, 1, 6),
+# every row is its p half and the p half mirrored with each net exchanged for
+# its partner, so the two halves load their nets alike; devices of shared nets
+# are split in two halves, and a device split into units keeps its centroid on
+# the axis
+NMOS_LEFT = [
+    ("XMB1a", "nmos", "ibias", "ibias", "vss", 1, 0.5, 1),
+    ("XMB2a", "nmos", "pbias", "ibias", "vss", 0.5, 0.5, 1),
+    ("XMB7a", "nmos", "cmref", "cmref", "vss", 0.4, 1, 1),
+    ("XMB9a", "nmos", "nbias", "nbias", "vss", 1, 1, 1),
+    ("XM25a", "nmos", "cmtop", "onb", "vss", 0.5, 0.13, 1),
     ("XM16", "nmos", "sink_p", "on", "vss", 20, 0.13, 4),
-    ("XM17", "nmos", "sink_n", "on", "vss", 20, 0.13, 4),
-    ("XM25", "nmos", "cmtop", "onb", "vss", 1, 0.13, 1),
+    ("XM14", "nmos", "outp", "cmgate", "sink_p", 30, 1, 6),
+    ("XM20", "nmos", "comp_p", "on", "fold_p", 4, 0.13, 1),
+    ("XM10", "nmos", "mid_p", "ncasc", "fold_p", 16, 0.3, 4),
+    ("DN1", "nmos", "vss", "vss", "vss", 6, 1, 1),
+    ("XM8a", "nmos", "fold_p", "nbias", "vss", 6, 1, 1),
+    ("XM9a", "nmos", "fold_n", "nbias", "vss", 6, 1, 1),
+    ("XM9b", "nmos", "fold_n", "nbias", "vss", 6, 1, 1),
+    ("XM8b", "nmos", "fold_p", "nbias", "vss", 6, 1, 1),
+    ("DN2", "nmos", "vss", "vss", "vss", 6, 1, 1),
+    ("XM22a", "nmos", "mid_p", "onb", "mid_n", 0.5, 0.13, 1),
+]
+# too narrow to halve, so drawn whole at the two ends of the row
+NMOS_ENDS = [
+    ("XMB5", "nmos", "ncasc", "ncasc", "vss", 0.5, 3, 1),
     ("XM26", "nmos", "cmsense", "onb", "cmref", 0.5, 0.13, 1),
 ]
-PMOS_ROW = [
-    ("XMB3", "pmos", "pbias", "pbias", "vdd", 2, 1, 1),
-    ("XMB4", "pmos", "ncasc", "pbias", "vdd", 1, 1, 1),
-    ("XMB6", "pmos", "cmref", "pbias", "vdd", 1, 1, 1),
-    ("XMB8", "pmos", "nbias", "pbias", "vdd", 2, 1, 1),
-    ("XM3", "pmos", "tail", "pbias", "vdd", 38, 1, 10),
-    ("DP1", "pmos", "vdd", "vdd", "vdd", 3.5, 0.5, 1),
-    ("XM4a", "pmos", "mid_p", "mid_p", "vdd", 3.5, 0.5, 1),
-    ("XM6a", "pmos", "mid_p", "mid_n", "vdd", 3.2, 0.5, 1),
-    ("XM5a", "pmos", "mid_n", "mid_n", "vdd", 3.5, 0.5, 1),
-    ("XM7a", "pmos", "mid_n", "mid_p", "vdd", 3.2, 0.5, 1),
-    ("XM7b", "pmos", "mid_n", "mid_p", "vdd", 3.2, 0.5, 1),
-    ("XM5b", "pmos", "mid_n", "mid_n", "vdd", 3.5, 0.5, 1),
-    ("XM6b", "pmos", "mid_p", "mid_n", "vdd", 3.2, 0.5, 1),
-    ("XM4b", "pmos", "mid_p", "mid_p", "vdd", 3.5, 0.5, 1),
-    ("DP2", "pmos", "vdd", "vdd", "vdd", 3.5, 0.5, 1),
-    ("XM12", "pmos", "outp", "mid_p", "vdd", 49, 0.5, 14),
-    ("XM13", "pmos", "outn", "mid_n", "vdd", 49, 0.5, 14),
+PMOS_LEFT = [
+    ("XMB3a", "pmos", "pbias", "pbias", "vdd", 1, 1, 1),
+    ("XMB4a", "pmos", "ncasc", "pbias", "vdd", 0.5, 1, 1),
+    ("XM24a", "pmos", "cmtop", "onb", "vdd", 0.5, 0.13, 1),
+    ("XMB6a", "pmos", "cmref", "pbias", "vdd", 0.5, 1, 1),
+    ("XMB8a", "pmos", "nbias", "pbias", "vdd", 1, 1, 1),
+    ("XM3a", "pmos", "tail", "pbias", "vdd", 19, 1, 5),
     ("XM18", "pmos", "outp", "on", "vdd", 4, 0.13, 1),
-    ("XM19", "pmos", "outn", "on", "vdd", 4, 0.13, 1),
-    ("XM23", "pmos", "mid_p", "on", "mid_n", 1, 0.13, 1),
-    ("XM24", "pmos", "cmtop", "onb", "vdd", 1, 0.13, 1),
+    ("XM12", "pmos", "outp", "mid_p", "vdd", 49, 0.5, 14),
+    ("DP1", "pmos", "vdd", "vdd", "vdd", 1.75, 0.5, 1),
+    ("XM4a", "pmos", "mid_p", "mid_p", "vdd", 1.75, 0.5, 1),
+    ("XM6a", "pmos", "mid_p", "mid_n", "vdd", 1.6, 0.5, 1),
+    ("XM7a", "pmos", "mid_n", "mid_p", "vdd", 1.6, 0.5, 1),
+    ("XM5a", "pmos", "mid_n", "mid_n", "vdd", 1.75, 0.5, 1),
+    ("XM5b", "pmos", "mid_n", "mid_n", "vdd", 1.75, 0.5, 1),
+    ("XM7b", "pmos", "mid_n", "mid_p", "vdd", 1.6, 0.5, 1),
+    ("XM6b", "pmos", "mid_p", "mid_n", "vdd", 1.6, 0.5, 1),
+    ("XM4b", "pmos", "mid_p", "mid_p", "vdd", 1.75, 0.5, 1),
+    ("DP2", "pmos", "vdd", "vdd", "vdd", 1.75, 0.5, 1),
+    ("XM23a", "pmos", "mid_p", "on", "mid_n", 0.5, 0.13, 1),
 ]
-PAIR_ROW = [
+PAIR_LEFT = [
     ("DI1", "pmos", "tail", "tail", "tail", 8, 0.5, 1),
-    ("XM1a", "pmos", "fold_p", "inp", "tail", 48, 0.5, 6),
-    ("XM2a", "pmos", "fold_n", "inn", "tail", 48, 0.5, 6),
-    ("XM2b", "pmos", "fold_n", "inn", "tail", 48, 0.5, 6),
-    ("XM1b", "pmos", "fold_p", "inp", "tail", 48, 0.5, 6),
-    ("DI2", "pmos", "tail", "tail", "tail", 8, 0.5, 1),
+    ("XM1a", "pmos", "fold_p", "inp", "tail", 24, 0.5, 3),
+    ("XM2a", "pmos", "fold_n", "inn", "tail", 24, 0.5, 3),
+    ("XM2b", "pmos", "fold_n", "inn", "tail", 24, 0.5, 3),
+    ("XM1b", "pmos", "fold_p", "inp", "tail", 24, 0.5, 3),
 ]
 # capacitors: name, plus (top plate), minus, side (um)
-CAPS = [
+CAPS_LEFT = [
     ("XC1", "comp_p", "outp", 31.6),
-    ("XC2", "comp_n", "outn", 31.6),
     ("XC3", "cmsense", "outp", 18.3),
-    ("XC5", "cmsense", "cmtop", 18.3),
-    ("XC4", "cmsense", "outn", 18.3),
 ]
+CAP_MIDDLE = ("XC5", "cmsense", "cmtop", 18.3)
 RESISTOR = ("XR1", "cmsense", "cmgate", 1, 2)
+PARTNER = {"XM1": "XM2", "XM4": "XM5", "XM6": "XM7", "XM8": "XM9", "XM10": "XM11",
+           "XM12": "XM13", "XM14": "XM15", "XM16": "XM17", "XM18": "XM19",
+           "XM20": "XM21", "XC1": "XC2", "XC3": "XC4"}
+PARTNER.update({b: a for a, b in list(PARTNER.items())})
 
 PORTS = ["inp", "inn", "outp", "outn", "on", "onb", "ibias", "vdd", "vss"]
 NETS = PORTS + ["pbias", "ncasc", "cmref", "nbias", "tail", "fold_p", "fold_n",
@@ -75,13 +75,40 @@ NETS = PORTS + ["pbias", "ncasc", "cmref", "nbias", "tail", "fold_p", "fold_n",
                 "cmgate", "cmsense", "cmtop"]
 
 GAP = 1.2          # between devices in a row
-TRACK = 1.0        # bus pitch in a channel
+TRACK = 1.2        # bus pitch in a channel
 RING = 1.0         # guard ring width
+
+
+def partner(net):
+    if net is None:
+        return net
+    if net in ("inp", "outp"):
+        return net[:-1] + "n"
+    if net in ("inn", "outn"):
+        return net[:-1] + "p"
+    if net.endswith("_p"):
+        return net[:-1] + "n"
+    if net.endswith("_n"):
+        return net[:-1] + "p"
+    return net
+
+
+def is_p(net):
+    return net in ("inp", "outp") or net.endswith("_p")
+
+
+def mirrored(device):
+    stem = device[0].rstrip("ab")
+    name = PARTNER.get(stem, stem) + device[0][len(stem):]
+    return (name,) + tuple(partner(item) if isinstance(item, str) else item
+                           for item in device[1:])
+
 
 layout = pya.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 top = layout.create_cell("opamp1")
+target = top
 library = pya.Library.library_by_name("SG13_dev")
 
 LAYERS = {
@@ -95,7 +122,7 @@ layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
 
 def box(name, x1, y1, x2, y2):
-    top.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+    target.shapes(layer[name]).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
 
 
 def square(name, x, y, half):
@@ -114,7 +141,7 @@ def via(x, y, lower, upper):
 
 def place(pcell, params, x, y):
     cell = layout.add_pcell_variant(library, library.layout().pcell_id(pcell), params)
-    top.insert(pya.DCellInstArray(cell, pya.DTrans(x, y)))
+    target.insert(pya.DCellInstArray(cell, pya.DTrans(x, y)))
     return layout.cell(cell)
 
 
@@ -122,16 +149,18 @@ def fmt(value):
     return "%gu" % value
 
 
-taps = {net: [] for net in NETS}    # (x, y) where each net leaves for its channel bus
-
-
-def draw_transistor(device, x0, y0):
+def draw_transistor(device):
+    # drawn in its own cell from x = 0 to the returned width, channel bottom at y = 0
+    global target
     name, kind, drain, gate, source, width, length, fingers = device
+    target = layout.create_cell(name)
+    x0, y0 = 0.75, 0.0
     finger = width / fingers
     place(kind, {"w": fmt(width), "l": fmt(length), "ng": str(fingers)}, x0, y0)
     pitch = length + 0.38
     strips = [x0 + 0.15 + k * pitch for k in range(fingers + 1)]
     top_y = y0 + finger
+    taps = []
 
     # gate strap above the channel
     centres = [(strips[k] + strips[k + 1]) / 2 for k in range(fingers)]
@@ -143,7 +172,7 @@ def draw_transistor(device, x0, y0):
     gate_x = strips[-1] + 0.55
     box("Metal1", first_gate, top_y + 0.22, gate_x + 0.155, top_y + 0.5)
     via(gate_x, top_y + 0.36, "Metal1", "Metal3")
-    taps[gate].append((gate_x, top_y + 0.36))
+    taps.append((gate, gate_x, top_y + 0.36))
 
     # sources down to a bar below, drains up to a bar on metal2
     source_x = strips[0] - 0.6
@@ -151,23 +180,59 @@ def draw_transistor(device, x0, y0):
         box("Metal1", strip - 0.08, y0 - 0.5, strip + 0.08, y0)
     box("Metal1", source_x - 0.155, y0 - 0.66, strips[0::2][-1] + 0.08, y0 - 0.36)
     via(source_x, y0 - 0.51, "Metal1", "Metal3")
-    taps[source].append((source_x, y0 - 0.51))
+    taps.append((source, source_x, y0 - 0.51))
 
     drain_y = top_y - 0.3
     for strip in strips[1::2]:
         via(strip, drain_y, "Metal1", "Metal2")
     box("Metal2", strips[1] - 0.155, drain_y - 0.155, strips[1::2][-1] + 0.155, drain_y + 0.155)
     via(strips[1], drain_y, "Metal2", "Metal3")
-    taps[drain].append((strips[1], drain_y))
-    return gate_x + 0.2
+    taps.append((drain, strips[1], drain_y))
+    cell, target = target, top
+    return cell.cell_index(), name, gate_x + 0.3, taps
 
 
-def draw_row(devices, x0, y0):
-    x = x0
-    for device in devices:
-        x = draw_transistor(device, x + 0.6, y0) + GAP
-    height = max(d[5] / d[7] for d in devices)
-    return x, height
+def draw_capacitor(cap):
+    # bottom plate reached at the lower left corner, top plate at the lower right
+    global target
+    name, plus, minus, side = cap
+    target = layout.create_cell(name)
+    place("cmim", {"w": fmt(side), "l": fmt(side)}, 0.6, 0)
+    x = 0.6
+    box("Metal5", x - 0.6, -2.6, x + 1.4, -0.6)
+    via(x + 0.4, -1.6, "Metal3", "Metal5")
+    box("TopMetal1", x + side - 2.35, -4.9, x + side - 0.35, 1.0)
+    box("Metal5", x + side - 2.5, -4.9, x + side - 0.2, -2.7)
+    square("TopVia1", x + side - 1.35, -3.8, 0.21)
+    via(x + side - 1.35, -4.5, "Metal3", "Metal5")
+    cell, target = target, top
+    return cell.cell_index(), name, side + 1.2, [(minus, x + 0.4, -1.6), (plus, x + side - 1.35, -4.5)]
+
+
+def mirror_parts(left, middle, draw):
+    return ([(draw(part), False) for part in left] + middle
+            + [(draw(mirrored(part)), True) for part in reversed(left)])
+
+
+def row_width(parts, gap):
+    return sum(drawn[2] for drawn, _ in parts) + gap * (len(parts) - 1)
+
+
+def put_row(parts, gap, y, middle):
+    # instances from left to right with part number middle centred on the axis
+    x = axis - sum(drawn[2] + gap for drawn, _ in parts[:middle]) - parts[middle][0][2] / 2
+    taps = []
+    for (index, name, width, local), flip in parts:
+        if index is not None:
+            if flip:
+                trans = pya.DTrans(pya.DTrans.M90, pya.DVector(x + width, y))
+            else:
+                trans = pya.DTrans(x, y)
+            top.insert(pya.DCellInstArray(index, trans))
+        for net, tap_x, tap_y in local:
+            taps.append((net, x + width - tap_x if flip else x + tap_x, y + tap_y))
+        x += width + gap
+    return taps
 
 
 def tap_bar(x1, y1, x2, y2, implant):
@@ -185,104 +250,140 @@ def tap_bar(x1, y1, x2, y2, implant):
             square("Cont", (x1 + x2) / 2, y1 + along, 0.08)
 
 
-def guard_ring(implant, x1, y1, x2, y2, net):
-    # horizontal bars full length, side bars between them
+def guard_ring(implant, half, y1, y2, net):
+    # horizontal bars full length, side bars between them, tapped at both top corners
+    x1, x2 = axis - half, axis + half
     tap_bar(x1, y1, x2, y1 + RING, implant)
     tap_bar(x1, y2 - RING, x2, y2, implant)
     tap_bar(x1, y1 + RING, x1 + RING, y2 - RING, implant)
     tap_bar(x2 - RING, y1 + RING, x2, y2 - RING, implant)
-    via(x1 + RING / 2, y2 - RING / 2, "Metal1", "Metal3")
-    taps[net].append((x1 + RING / 2, y2 - RING / 2))
+    taps = []
+    for x in (x1 + RING / 2, x2 - RING / 2):
+        via(x, y2 - RING / 2, "Metal1", "Metal3")
+        taps.append((net, x, y2 - RING / 2))
+    return taps
+
+
+def tracks(nets):
+    # p and n buses of a pair one free track apart and vss on either side, so
+    # both see the same neighbours and little of each other
+    pairs = sorted({net for net in nets if is_p(net) or is_p(partner(net))},
+                   key=lambda net: (net != "inp", NETS.index(net)))
+    order = ["vss"]
+    for net in pairs:
+        if is_p(net):
+            order += [net, None, partner(net), "vss"]
+    return order + sorted(set(nets) - set(pairs) - {"vss"}, key=NETS.index)
+
+
+# devices, drawn once at the origin of their own cells; the transistor rows
+# leave a corridor on the axis for the links of the p and n nets
+pairs_linked = ["fold_p", "mid_p", "comp_p", "outp"]
+corridor = (2 * len(pairs_linked) + 1) * TRACK * 2 + 1.0
+spacer = [((None, "corridor", corridor - 2 * GAP, []), False)]
+nmos_parts = ([(draw_transistor(NMOS_ENDS[0]), False)] + mirror_parts(NMOS_LEFT, spacer, draw_transistor)
+              + [(draw_transistor(NMOS_ENDS[1]), False)])
+pmos_parts = mirror_parts(PMOS_LEFT, spacer, draw_transistor)
+pair_parts = mirror_parts(PAIR_LEFT, spacer, draw_transistor)
+cap_parts = mirror_parts(CAPS_LEFT, [(draw_capacitor(CAP_MIDDLE), False)], draw_capacitor)
+middles = [len(NMOS_LEFT) + 1, len(PMOS_LEFT), len(PAIR_LEFT)]
+halves = [max(sum(drawn[2] + GAP for drawn, _ in parts[:middle]), sum(drawn[2] + GAP for drawn, _ in parts[middle + 1:]))
+          + parts[middle][0][2] / 2 + 2.0 - GAP for parts, middle in zip((nmos_parts, pmos_parts, pair_parts), middles)]
+cap_half = row_width(cap_parts, 4.0) / 2
+link_count = sum(partner(net) == net for net in NETS) + 2
+axis = max(halves + [cap_half]) + link_count * TRACK + 3.0
+link_edge = axis - max(halves + [cap_half]) - 2.0
+
+
+def height(parts):
+    return max(drawn[3][0][2] - 0.36 for drawn, _ in parts if drawn[3])
 
 
 # transistor rows
-nmos_end, nmos_height = draw_row(NMOS_ROW, 2.0, 2.0)
-n_taps = {net: list(points) for net, points in taps.items()}
-for points in taps.values():
-    points.clear()
-guard_ring(True, 0, 0, nmos_end + 1.0, nmos_height + 4.0, "vss")
-for net in n_taps:
-    n_taps[net] += taps[net]
-    taps[net].clear()
+nmos_height = height(nmos_parts)
+n_taps = put_row(nmos_parts, GAP, 2.0, middles[0]) + guard_ring(True, halves[0], 0, nmos_height + 4.0, "vss")
 
 channel_a = nmos_height + 5.0
-a_nets = sorted({net for net, points in n_taps.items() if points}, key=NETS.index)
+a_nets = tracks({net for net, _, _ in n_taps})
 pmos_y = channel_a + len(a_nets) * TRACK + 3.0
-pmos_end, pmos_height = draw_row(PMOS_ROW, 2.0, pmos_y + 2.0)
-guard_ring(False, 0, pmos_y, pmos_end + 1.0, pmos_y + pmos_height + 4.0, "vdd")
-box("NWell", -0.3, pmos_y - 0.3, pmos_end + 1.3, pmos_y + pmos_height + 4.3)
-p_taps = {net: list(points) for net, points in taps.items()}
-for points in taps.values():
-    points.clear()
+pmos_height = height(pmos_parts)
+p_taps = put_row(pmos_parts, GAP, pmos_y + 2.0, middles[1])
+p_taps += guard_ring(False, halves[1], pmos_y, pmos_y + pmos_height + 4.0, "vdd")
+box("NWell", axis - halves[1] - 0.3, pmos_y - 0.3, axis + halves[1] + 0.3, pmos_y + pmos_height + 4.3)
 
 channel_b = pmos_y + pmos_height + 5.0
-b_nets = sorted({net for net, points in p_taps.items() if points}, key=NETS.index)
+b_nets = tracks({net for net, _, _ in p_taps})
 pair_y = channel_b + len(b_nets) * TRACK + 3.0
-pair_end, pair_height = draw_row(PAIR_ROW, 2.0, pair_y + 2.0)
-guard_ring(False, 0, pair_y, pair_end + 1.0, pair_y + pair_height + 4.0, "tail")
-box("NWell", -0.3, pair_y - 0.3, pair_end + 1.3, pair_y + pair_height + 4.3)
-i_taps = {net: list(points) for net, points in taps.items()}
-for points in taps.values():
-    points.clear()
+pair_height = height(pair_parts)
+i_taps = put_row(pair_parts, GAP, pair_y + 2.0, middles[2])
+i_taps += guard_ring(False, halves[2], pair_y, pair_y + pair_height + 4.0, "tail")
+box("NWell", axis - halves[2] - 0.3, pair_y - 0.3, axis + halves[2] + 0.3, pair_y + pair_height + 4.3)
 
-# capacitors and the gate resistor, right of the input pair
+# capacitors above the input pair, the gate resistor on the axis below them
 channel_c = pair_y + pair_height + 5.0
-c_nets = ["outp", "tail", "outn", "inp", "fold_p", "inn", "fold_n",
-          "comp_p", "cmtop", "comp_n", "cmsense", "cmgate"]
-cap_y = channel_c + len(c_nets) * TRACK + 6.0
-link_base = max(nmos_end, pmos_end, pair_end) + 2.0
-x = link_base + len(NETS) * TRACK + 4.0
-for name, plus, minus, side in CAPS:
-    place("cmim", {"w": fmt(side), "l": fmt(side)}, x, cap_y)
-    box("Metal5", x - 0.6, cap_y - 2.6, x + 1.4, cap_y - 0.6)
-    via(x + 0.4, cap_y - 1.6, "Metal3", "Metal5")
-    taps[minus].append((x + 0.4, cap_y - 1.6))
-    box("TopMetal1", x + side - 2.35, cap_y - 4.9, x + side - 0.35, cap_y + 1.0)
-    box("Metal5", x + side - 2.5, cap_y - 4.9, x + side - 0.2, cap_y - 2.7)
-    square("TopVia1", x + side - 1.35, cap_y - 3.8, 0.21)
-    via(x + side - 1.35, cap_y - 4.5, "Metal3", "Metal5")
-    taps[plus].append((x + side - 1.35, cap_y - 4.5))
-    x += side + 4.0
+# the nets reached from above get the upper tracks, so no drop from a
+# capacitor meets one from the input pair
+lower = {net for net, _, _ in i_taps}
+c_nets = tracks(lower) + tracks({"comp_p", "comp_n", "outp", "outn", "cmsense", "cmtop", "cmgate"})
+cap_y = channel_c + len(c_nets) * TRACK + 7.0
+i_taps += put_row(cap_parts, 4.0, cap_y, len(CAPS_LEFT))
 name, plus, minus, width, length = RESISTOR
-place("rppd", {"w": fmt(width), "l": fmt(length), "b": "0"}, x, cap_y)
-via(x + 0.2, cap_y - 0.28, "Metal1", "Metal3")
-taps[plus].append((x + 0.2, cap_y - 0.28))
-via(x + 0.8, cap_y + length + 0.28, "Metal1", "Metal3")
-taps[minus].append((x + 0.8, cap_y + length + 0.28))
+resistor_x, resistor_y = axis - 0.5, cap_y - 4.0 - length
+place("rppd", {"w": fmt(width), "l": fmt(length), "b": "0"}, resistor_x, resistor_y)
+via(resistor_x + 0.2, resistor_y - 0.28, "Metal1", "Metal3")
+via(resistor_x + 0.8, resistor_y + length + 0.28, "Metal1", "Metal3")
+i_taps += [(plus, resistor_x + 0.2, resistor_y - 0.28), (minus, resistor_x + 0.8, resistor_y + length + 0.28)]
 
-# links between channels, right of the transistor rows
-a_taps = {net: n_taps[net] for net in NETS}
-b_taps = {net: p_taps[net] for net in NETS}
-c_taps = {net: i_taps[net] + taps[net] for net in NETS}
-rows = [(a_nets, channel_a, a_taps), (b_nets, channel_b, b_taps), (c_nets, channel_c, c_taps)]
-links = {}
-for index, net in enumerate(NETS):
-    if sum(net in nets for nets, _, _ in rows) > 1:
-        links[net] = link_base + index * TRACK + 0.35
+# links between channels: p nets in the corridor left of the axis, n nets
+# mirrored to its right, vss between them; shared nets on both outer sides
+rows = [(a_nets, channel_a, n_taps), (b_nets, channel_b, p_taps), (c_nets, channel_c, i_taps)]
+linked = [net for net in NETS if sum(net in nets for nets, _, _ in rows) > 1 or net == "vss"]
+columns = ["vss"] + [net for net in linked if net != "vss" and partner(net) == net] + ["vss"]
+links = []
+for index, net in enumerate(columns):
+    x = link_edge - index * TRACK
+    links += [(net, x), (net, 2 * axis - x)]
+links.append(("vss", axis))
+for index, net in enumerate(pairs_linked):
+    for step, column in ((2 * index + 1, net), (2 * index + 2, "vss")):
+        x = axis - step * TRACK
+        links += [(column, x), (partner(column), 2 * axis - x)]
 
-# each bus runs only from its first to its last tap or link
-buses = []
+# each bus runs from its first to its last tap or link; vss buses run full width
+left_end = min(x for _, x in links)
 for nets, y0, tapped in rows:
-    bus = {}
     for index, net in enumerate(nets):
+        if net is None:
+            continue
         y = y0 + index * TRACK
-        xs = [x for x, _ in tapped[net]] + ([links[net]] if net in links else [])
+        xs = [x for tap_net, x, _ in tapped if tap_net == net] + [x for link_net, x in links if link_net == net]
+        if net == "vss":
+            xs += [left_end, 2 * axis - left_end]
         box("Metal2", min(xs) - 0.3, y - 0.15, max(xs) + 0.3, y + 0.15)
-        bus[net] = y
-        for x, tap_y in tapped[net]:
-            box("Metal3", x - 0.15, tap_y, x + 0.15, y)
-            via(x, y, "Metal2", "Metal3")
-    buses.append(bus)
-for net, link_x in links.items():
-    ends = [bus[net] for bus in buses if net in bus]
-    box("Metal3", link_x - 0.15, min(ends), link_x + 0.15, max(ends))
+        if net == "vss" and index:
+            continue
+        for tap_net, x, tap_y in tapped:
+            if tap_net == net:
+                # a drop to either bus of a pair runs on to the farther one, so
+                # both drops are equally long beside their neighbours
+                ends = [y, y0 + nets.index(partner(net)) * TRACK]
+                far = max(ends, key=lambda end: abs(end - tap_y))
+                box("Metal3", x - 0.15, tap_y, x + 0.15, far)
+                via(x, y, "Metal2", "Metal3")
+for net, x in links:
+    if net is None:
+        continue
+    ends = [y0 + index * TRACK for nets, y0, _ in rows for index, track in enumerate(nets) if track == net]
+    if len(ends) < 2 and net != "vss":
+        continue
+    box("Metal3", x - 0.15, min(ends), x + 0.15, max(ends))
     for y in ends:
-        via(link_x, y, "Metal2", "Metal3")
+        via(x, y, "Metal2", "Metal3")
 
 # port labels on the lowest bus of each port
 for net in PORTS:
     nets, y0, tapped = next(row for row in rows if net in row[0])
-    x = min(x for x, _ in tapped[net]) if tapped[net] else links[net]
+    x = min([x for tap_net, x, _ in tapped if tap_net == net] or [x for link_net, x in links if link_net == net])
     y = y0 + nets.index(net) * TRACK
     top.shapes(layer["Metal2.text"]).insert(pya.DText(net, pya.DTrans(x, y)))
 

@@ -28,7 +28,7 @@ integrator, 0.5 for the interstage and feedback gains into the second).
 |---|---|
 | clockgen | non-overlapping phases p1, p2 and delayed p1d, p2d with complements |
 | bias | self-biased constant-gm reference with rppd and start-up, three 10 uA outputs |
-| opamp1, opamp2 | folded-cascode two-stage switched op-amps with switched-capacitor CMFB |
+| opamp1, opamp2 | folded-cascode two-stage switched op-amps with switched-capacitor CMFB; opamp1 is drawn with a common-centroid input pair |
 | sc1 | first integrator network: 3 pF sampling, 3 pF DAC, 6 pF integrating capacitors, calibration short |
 | trimdac | 6-bit trim into the first integrator's summing nodes, 0.355 mV a code |
 | sc2 | second integrator network: 0.5 pF sampling and DAC, 0.25 pF common-mode removal, 1 pF integrating |
@@ -50,42 +50,49 @@ integrator, 0.5 for the interstage and feedback gains into the second).
 
 ## Results
 
-Every figure below is from ngspice on the schematics (no layout is drawn yet),
-with the kit's corner models, run through `signoff sim` one bench at a time
-on the cells of this revision. None comes from the model, which is not
+The first op-amp is drawn (`layout/opamp1.py`) and extracted with its
+capacitances only. Every bench that holds opamp1 (settling, stability, psrr
+and the modulator) simulates that extracted netlist, and the other cells are
+schematics with estimated wire loads. Figures come from ngspice with the
+kit's corner models, through `signoff sim` one bench at a time on the
+revision named in the design notes, none from the model, which is not
 written yet. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C),
 cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
 
-| Row | Limit | tt | slow | cold | fast | Bench |
-|---|---|---|---|---|---|---|
-| fraction of ones at +0.3 of full scale | 0.63 to 0.67 | 0.648 | 0.652 | 0.648 | 0.648 | modulator |
-| fraction of ones at -0.3 of full scale | 0.33 to 0.37 | 0.352 | 0.348 | 0.352 | 0.352 | modulator |
-| total power at +0.3 of full scale (mW) | at most 0.8 at tt | 0.551 | 0.485 | 0.328 | 0.648 | modulator |
-| summing-node common mode, end of phase 2 (mV) | within +-50 | -5.1 | -6.2 | -5.4 | -4.7 | modulator |
-| first integrator settling to 0.1 % (ns) | at most 55 | 36.6 | 33.5 | 41.3 | 32.2 | settling |
-| slewing done, within 10 % (ns) | | 10.6 | 12.4 | 15.0 | 8.7 | settling |
-| opamp1 phase margin (deg) | at least 55 | 69.2 | 74.4 | 71.8 | 64.8 | stability |
-| opamp1 CMFB phase margin (deg) | at least 55 | 104.3 | 104.8 | 104.7 | 104.1 | stability |
-| opamp2 phase margin (deg) | at least 55 | 72.0 | 76.9 | 75.4 | 68.2 | stability |
-| opamp2 CMFB phase margin (deg) | at least 55 | 105.6 | 106.3 | 105.1 | 105.4 | stability |
-| bias start-up, 10 us and 1 ms ramps (us) | at most 5 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | startup |
-| bias output current (uA) | | 10.2 | 11.4 | 7.3 | 9.6 | startup |
-| supply tone at opamp1's output, below its level on VDD (dB) | at least 50 | 57.2 | 63.4 | 58.7 | 57.5 | psrr |
-| the same, 20 mismatch samples at tt (dB) | at least 50 | 47.4 to 67.0, 7 below 50 | | | | psrr |
+| Row | Limit | tt | slow | cold | fast | Netlist | Bench |
+|---|---|---|---|---|---|---|---|
+| first integrator settling to 0.1 % (ns) | at most 55 | 43.9 | 42.2 | 50.4 | 45.4 | extracted | settling |
+| output common mode left at the end of phase 2 (mV) | | 6.3 | 14.6 | 11.7 | 2.5 | extracted | settling |
+| opamp1 phase margin (deg) | at least 55 | 62.0 | 68.5 | 66.0 | 57.2 | extracted | stability |
+| opamp1 loop unity gain (MHz) | | 47.4 | 35.8 | 33.7 | 64.1 | extracted | stability |
+| opamp1 CMFB phase margin (deg) | at least 55 | 105.0 | 105.4 | 105.3 | 104.7 | extracted | stability |
+| opamp2 phase margin (deg) | at least 55 | 71.9 | 76.9 | 75.3 | 68.4 | schematic | stability |
+| opamp2 CMFB phase margin (deg) | at least 55 | 105.6 | 106.3 | 105.1 | 105.4 | schematic | stability |
+| opamp1 alone, phase margin (deg) | at least 55 | 62.0 | 68.5 | 66.0 | 57.2 | extracted | loop |
+| supply tone at opamp1's output, below its level on VDD (dB) | at least 50 | 51.9 | 50.3 | **40.1** | 67.6 | extracted | psrr |
+| null pair of the same bench (dB) | at least 70 at tt | **63.3** | | | | extracted | psrr |
+| bias start-up, 10 us and 1 ms ramps (us) | at most 5 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | startup |
+| bias start from the zero-current state (us) | at most 5 | 0.86 | 0.95 | 0.90 | 0.79 | schematic | startup |
+| bias output current (uA) | | 10.2 | 11.4 | 7.3 | 9.6 | schematic | startup |
 
-The psrr figures come from the clean-clone CI run of this revision. They
-move by a few dB with changes that do not reach the first integrator (see
-the design notes), so a margin of less than about 5 dB is not a margin.
-The offset, SNDR, model-agreement, logic and flow rows have no figure yet:
-their parts are not built, and each stands in `signoff/pending`.
+Figures in bold miss their limit and stand in `signoff/pending`. The
+supply-rejection figure over 20 mismatch samples, the function rows, power
+and the summing-node common mode come from the whole `signoff run` of the
+clean-clone CI run (see the closing figures below). The offset, SNDR,
+model-agreement, logic and flow rows have no figure yet: their parts are not
+built, and each stands in `signoff/pending`.
 
+The comparator's decision window and the sampling switches are judged at
+the crossings of the supply, temperature and process ranges
+(`make crossings`, recorded in doc/crossings.rst), and not in CI.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this machine, as well as
-ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line
-is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands in `signoff/pending`, a row each with its reason.
+ngspice 45, KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and
+Netgen. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that everything that failed stands in `signoff/pending`, a row
+each with its reason.
 
 The test command is
 
@@ -93,11 +100,19 @@ The test command is
 make test
 ```
 
-It builds the Python environment, runs the measurement tests and then
-`signoff run` on each configuration in `signoff/`. `.ci/run` installs what it
-needs and calls it. `make` alone runs the modulator at +0.3 of full scale at
-the typical corner and prints the fraction of ones. `make sim BENCH=settling
-CORNER=slow` runs one bench at one corner.
+It builds the Python environment, runs the measurement tests, draws
+opamp1's layout from its script and then runs `signoff run` on each
+configuration in `signoff/`: `kapmod.toml` (kind models, every row of the
+specification) and `opamp1.toml` (kind analog, DRC, LVS, extraction and the
+drawn op-amp's phase margin). `.ci/run` installs what it needs and calls it.
+
+| Target | What it does |
+|---|---|
+| `make` | the modulator at +0.3 of full scale at tt, printing the fraction of ones |
+| `make sim BENCH=settling CORNER=slow` | one bench at one corner |
+| `make layout` | build/gds/opamp1.gds from `layout/opamp1.py` |
+| `make layout-png` | doc/opamp1_layout.png from the built layout |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
 
 ## Bench times
 
@@ -128,6 +143,7 @@ two thirds of it.
 | cells | one SPICE subcircuit a cell |
 | benches | ngspice bench decks |
 | kapmod | Python measurement code |
-| signoff | configuration, locked limits and the pending list |
-| tests | tests of the measurement code, with their inputs in tests/cases |
-| doc | design review and design notes |
+| layout | klayout.db script of the drawn first op-amp and its picture |
+| signoff | configurations, locked limits and the pending list |
+| tests | tests of the measurement code, with their inputs in tests/cases, and planted faults in tests/faults |
+| doc | design review, design notes, crossings and the layout picture |
