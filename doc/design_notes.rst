@@ -264,28 +264,35 @@ with the maximum step and tolerance named.
      - reltol 5e-5, 1.8 ns
      - 69.5
      - 74.2
-   * - extracted
+   * - extracted, first layout
+     - reltol 1e-4, 2 ns
+     - 51.9
+     - 63.3
+   * - extracted, first layout
      - reltol 1e-4, 1.8 ns
      - 49.8
      - 61.4
-   * - extracted
-     - reltol 5e-5, 2 ns
-     - 48.8
-     - 63.2
+   * - extracted, mirrored layout
+     - reltol 1e-4, 2 ns
+     - 70.7
+     - 67.7
 
-On the schematic without mismatch the two halves are exactly alike, so the
-differential response to VDD is close to zero and the figure sits on the
-floor, between 66 and 73 dB. There it can only show that the rejection is
-above about 65 dB, and it moves by several dB between variants. On the
-extracted op-amp the figure stands 12 to 14 dB above the floor, and two
-variants that differ in both tolerance and step agree within 1 dB. A
-tighter tolerance (5e-5) cost a quarter more time and did not raise the
-floor on the extracted op-amp, so the testbench stays at 1e-4.
+On the schematic without mismatch, and on the mirrored layout, the two
+halves are alike, so the differential response to VDD is close to zero and
+the figure sits on the floor, between 66 and 73 dB. There it can only show
+that the rejection is above about 65 dB, and it moves by several dB between
+variants. On the first, unequal layout the figure stood 11 to 12 dB above
+the floor and two variants differed by 2.1 dB, more than the 1 dB that a
+trusted figure should move. A tighter tolerance (5e-5) cost a quarter more
+time and did not raise the floor on the extracted op-amp, so the testbench
+stays at 1e-4.
 
-The floor on the extracted op-amp, 61 to 63 dB, is short of the 70 dB
+The floor, 61 to 68 dB on the extracted op-amp, is short of the 70 dB
 (20 dB above the limit) that a null pair should read. The row
 ``supply_rejection_floor`` holds the null pair to 70 dB at tt and stands in
-the pending list while it is missed.
+the pending list while it is missed. A longer run or an excitation whose
+two fitted shapes are less alike than a ramp and its running sum is the
+next step.
 
 Supply rejection of the drawn op-amp
 ------------------------------------
