@@ -311,9 +311,23 @@ down from VDD, so the common-mode transient is proportional to VDD, and
 unequal couplings turn part of it into a differential error. At cold the
 common-mode loop is slowest (its return takes 79.7 ns on the schematic,
 against a 61 ns phase), so most of that error is still present when phase 2
-ends and appears as the direct part. The supply-rejection rows stand in the
-pending list until the layout is mirror-symmetric and the common-mode loop
-settles within the phase.
+ends and appears as the direct part.
+
+The layout was then redrawn mirror-symmetric: each row is its p half and a
+mirrored copy with every net swapped for its partner, each differential bus
+pair runs with a free track between its two buses and vss beside them, the
+summing nodes sit on vss-shielded tracks of their own, and the links of the
+folding, first-stage, compensation and output nets run in a corridor on the
+axis. Every mirrored pair of extracted capacitances then agrees within
+0.2 fF (before, 28 pairs differed by up to 6.8 fF). On that layout
+(``signoff sim signoff/kapmod.toml psrr settling`` on a clean checkout of
+the revision) the psrr testbench reads 73.5 dB at tt, 57.8 dB at slow,
+65.9 dB at cold and 62.7 dB at fast, and 51.8 to 66.1 dB over the 20
+mismatch samples at tt (worst sample 5), all above the 50 dB limit. The
+settling testbench reads 34.8, 33.8, 37.1 and 33.9 ns, inside the 40 ns aim,
+because the common-mode tail no longer leaks into the differential output.
+The common-mode loop itself is unchanged and still slow, so its speed
+stays an open item.
 
 Stability testbench with the drawn op-amp
 -----------------------------------------
@@ -336,7 +350,7 @@ not back within 5 mV of its final value when a 61 ns phase 2 ends (return
 after 62.9 ns at tt, 85.9 ns at slow, 79.9 ns at cold and 47.1 ns at fast).
 The settling testbench prints the remaining error 3 ns before a running
 phase 2 would end as ``cm_end_mv``: 6.3 mV at tt, 14.6 mV at slow, 11.7 mV at
-cold and 2.5 mV at fast, on the extracted op-amp.
+cold and 2.5 mV at fast, on the first layout, and 4.3, 11.5, 9.4 and 1.4 mV on the mirrored one.
 
 Through sc2 this error reaches the differential path only through the
 mismatch of the two Cs2 capacitors. Taking 0.2 % for two 0.5 pF MIM

@@ -190,16 +190,18 @@ that covers it. Figures are from the schematic unless a row says extracted.
        changing sign.
      - The tone is 0.75 V at 10 kHz for 16 clocks, so VDD moves 86 mV one
        way inside the supply range. A null pair of quiet runs that differ in
-       their maximum step gives the floor. On the extracted op-amp at tt two
-       variants read 49.8 and 48.8 dB over a floor of 61 to 63 dB.
+       their maximum step gives the floor. On the first layout two variants
+       at tt read 51.9 and 49.8 dB over floors of 63.3 and 61.4 dB. On the
+       mirrored layout the figure sits on a floor of 67.7 to 69.1 dB.
      - ``supply_rejection_floor`` at tt, pending while the floor is below
        70 dB; the figures are in the design notes.
    * - C3
      - ``supply_rejection_mismatch`` was missed in 7 of 20 samples, worst
        47.4 dB, on a figure that was itself noisy.
-     - Not fixed yet. With the drawn op-amp, layout asymmetry now dominates
-       the figure even without mismatch.
-     - psrr over 20 samples, pending.
+     - The first drawn layout made it worse (40.1 dB at cold without
+       mismatch). Redrawn mirror-symmetric, the extracted op-amp reads 51.8
+       to 66.1 dB over the 20 samples. The 60 dB aim is not reached.
+     - psrr over 20 samples, extracted.
    * - C4
      - A whole run cost about 700 core-minutes, two thirds of it psrr.
      - The psrr run is two transients of 28 clocks at reltol 1e-4 instead of
@@ -208,8 +210,9 @@ that covers it. Figures are from the schematic unless a row says extracted.
    * - C5
      - opamp1's loop crossed unity at 46 MHz at tt against the planned
        65 MHz.
-     - Not changed yet. Extracted, the loop testbench reads 62.0 deg at
-       47.4 MHz at tt and 57.2 deg at 64.1 MHz at fast.
+     - The circuit is not changed. Extracted on the mirrored layout,
+       settling takes 33.8 to 37.1 ns over the corners, inside the 40 ns aim,
+       and the loop testbench reads 68.5 deg at tt and 63.9 deg at fast.
      - settling and loop on the extracted op-amp at every corner.
    * - C6
      - The comparator's strobe comes about 1.5 ns before opamp2 turns off.
@@ -222,7 +225,9 @@ that covers it. Figures are from the schematic unless a row says extracted.
        (return within 5 mV after 63.5 ns at tt, 85.6 ns at slow, 79.7 ns at
        cold, against a 61 ns phase).
      - Shown, not fixed. The settling testbench prints ``cm_end_mv`` at the
-       end of a running phase 2. Through the mismatch of Cs2 it is a nearly
-       constant error that the loop removes, but through the drawn
-       op-amp's asymmetry it reaches the differential output (design notes).
+       end of a running phase 2, 1.4 to 11.5 mV. Through the mismatch of
+       Cs2 it is a nearly constant error that the loop removes. Through the
+       first layout's unequal halves it reached the differential output,
+       which the mirrored layout ended (design notes). The loop's speed is
+       listed as open.
      - settling at every corner, extracted.

@@ -61,24 +61,26 @@ cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
 
 | Row | Limit | tt | slow | cold | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| first integrator settling to 0.1 % (ns) | at most 55 | 43.9 | 42.2 | 50.4 | 45.4 | extracted | settling |
-| output common mode left at the end of phase 2 (mV) | | 6.3 | 14.6 | 11.7 | 2.5 | extracted | settling |
-| opamp1 phase margin (deg) | at least 55 | 62.0 | 68.5 | 66.0 | 57.2 | extracted | stability |
-| opamp1 loop unity gain (MHz) | | 47.4 | 35.8 | 33.7 | 64.1 | extracted | stability |
-| opamp1 CMFB phase margin (deg) | at least 55 | 105.0 | 105.4 | 105.3 | 104.7 | extracted | stability |
+| first integrator settling to 0.1 % (ns) | at most 55 | 34.8 | 33.8 | 37.1 | 33.9 | extracted | settling |
+| output common mode left at the end of phase 2 (mV) | | 4.3 | 11.5 | 9.4 | 1.4 | extracted | settling |
 | opamp2 phase margin (deg) | at least 55 | 71.9 | 76.9 | 75.3 | 68.4 | schematic | stability |
 | opamp2 CMFB phase margin (deg) | at least 55 | 105.6 | 106.3 | 105.1 | 105.4 | schematic | stability |
-| opamp1 alone, phase margin (deg) | at least 55 | 62.0 | 68.5 | 66.0 | 57.2 | extracted | loop |
-| supply tone at opamp1's output, below its level on VDD (dB) | at least 50 | 51.9 | 50.3 | **40.1** | 67.6 | extracted | psrr |
-| null pair of the same bench (dB) | at least 70 at tt | **63.3** | | | | extracted | psrr |
+| opamp1 alone, phase margin (deg) | at least 55 | 68.5 | 73.8 | 73.0 | 63.9 | extracted | loop |
+| supply tone at opamp1's output, below its level on VDD (dB) | at least 50 | 73.5 | 57.8 | 65.9 | 62.7 | extracted | psrr |
+| the same, 20 mismatch samples at tt (dB) | at least 50 | 51.8 to 66.1 | | | | extracted | psrr |
+| null pair of the same bench (dB) | at least 70 at tt | **69.1** | | | | extracted | psrr |
 | bias start-up, 10 us and 1 ms ramps (us) | at most 5 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | startup |
 | bias start from the zero-current state (us) | at most 5 | 0.86 | 0.95 | 0.90 | 0.79 | schematic | startup |
 | bias output current (uA) | | 10.2 | 11.4 | 7.3 | 9.6 | schematic | startup |
 
-Figures in bold miss their limit and stand in `signoff/pending`. The
-supply-rejection figure over 20 mismatch samples, the function rows, power
-and the summing-node common mode come from the whole `signoff run` of the
-clean-clone CI run (see the closing figures below). The offset, SNDR,
+The extracted figures are from `signoff sim signoff/kapmod.toml psrr
+settling` on a clean checkout of the mirrored layout, and the loop row from
+`signoff run signoff/opamp1.toml`. The psrr figure without mismatch sits on
+the bench's numerical floor (design notes), so it shows a rejection above
+about 65 dB rather than an exact value. Figures in bold miss their limit and
+stand in `signoff/pending`. The stability, function, power and summing-node
+rows of this revision come from the whole `signoff run` of the clean-clone
+CI run, recorded below. The offset, SNDR,
 model-agreement, logic and flow rows have no figure yet: their parts are not
 built, and each stands in `signoff/pending`.
 
@@ -117,24 +119,23 @@ drawn op-amp's phase margin). `.ci/run` installs what it needs and calls it.
 ## Bench times
 
 Each bench runs one ngspice process on one core, and `signoff run` spreads
-the runs over the machine's cores. The times below are wall times of single
-runs with all eight cores busy, from the clean-clone CI run of the
-revision before this one. That run's modulator bench used a looser
-tolerance, which was then withdrawn (see the design notes). The modulator
-times are from a clean-clone `signoff sim` of the current bench at all four
-corners, whose eight runs took 25.6 minutes side by side.
+the runs over the machine's cores. The times below are single runs with six
+to eight cores busy: the modulator from the clean-clone run of the revision
+before this one, the others from `signoff sim` on a clean checkout of this
+revision with the extracted op-amp.
 
-| Bench | Runs in `signoff run` | Time a run |
-|---|---|---|
-| modulator | 8 (four corners, +-0.3 of full scale) | 25 to 29.5 min |
-| psrr | 24 (four corners, 20 mismatch samples at tt) | 17.5 to 19.5 min |
-| settling | 4 | 4 min |
-| stability | 4 | 15 to 25 s |
-| startup | 8 (four corners, two ramps) | under 1 min |
+| Bench | Runs in `signoff run` | Time a run | Core-minutes |
+|---|---|---|---|
+| modulator | 8 (four corners, +-0.3 of full scale) | 25 to 29.5 min | about 220 |
+| psrr | 25 (four corners, 20 mismatch samples at tt, the null pair at tt) | about 5 min, 7 min with the null pair | about 125 |
+| settling | 4 | 6 min | 24 |
+| startup | 8 (four corners, two ramps), and 8 more for the planted start-up fault | under 0.5 min | 8 |
+| stability | 4 | 20 to 30 s | 2 |
+| loop, DRC, LVS and extraction of opamp1, with its planted fault | 4 | under 1 min in all | 1 |
 
-That is about 700 core-minutes, so a whole `signoff run` takes about 95
-minutes on eight cores, against an aim of 30. The psrr mismatch samples are
-two thirds of it.
+That is about 380 core-minutes, so a whole `signoff run` takes about 50
+minutes on eight cores, against an aim of 30. The modulator's eight runs set
+the floor of that time, since each takes close to half an hour.
 
 ## Layout of the repository
 
