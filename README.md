@@ -69,6 +69,9 @@ cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
 | supply tone at opamp1's output, below its level on VDD (dB) | at least 50 | 73.5 | 57.8 | 65.9 | 62.7 | extracted | psrr |
 | the same, 20 mismatch samples at tt (dB) | at least 50 | 51.8 to 66.1 | | | | extracted | psrr |
 | null pair of the same bench (dB) | at least 70 at tt | **69.1** | | | | extracted | psrr |
+| fraction of ones at +0.3 of full scale | 0.63 to 0.67 | 0.648 | 0.652 | 0.648 | 0.648 | extracted | modulator |
+| fraction of ones at -0.3 of full scale | 0.33 to 0.37 | 0.352 | 0.348 | 0.352 | 0.352 | extracted | modulator |
+| total power at +0.3 of full scale (mW) | at most 0.8 at tt | 0.596 | 0.524 | 0.362 | 0.701 | extracted | modulator |
 | bias start-up, 10 us and 1 ms ramps (us) | at most 5 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | startup |
 | bias start from the zero-current state (us) | at most 5 | 0.86 | 0.95 | 0.90 | 0.79 | schematic | startup |
 | bias output current (uA) | | 10.2 | 11.4 | 7.3 | 9.6 | schematic | startup |
@@ -78,9 +81,8 @@ settling` on a clean checkout of the mirrored layout, and the loop row from
 `signoff run signoff/opamp1.toml`. The psrr figure without mismatch sits on
 the bench's numerical floor (design notes), so it shows a rejection above
 about 65 dB rather than an exact value. Figures in bold miss their limit and
-stand in `signoff/pending`. The stability, function, power and summing-node
-rows of this revision come from the whole `signoff run` of the clean-clone
-CI run, recorded below. The offset, SNDR,
+stand in `signoff/pending`. The modulator rows come from the clean-clone CI run of this revision, whose
+eight modulator runs took about 35 minutes side by side. The offset, SNDR,
 model-agreement, logic and flow rows have no figure yet: their parts are not
 built, and each stands in `signoff/pending`.
 
@@ -121,20 +123,20 @@ drawn op-amp's phase margin). `.ci/run` installs what it needs and calls it.
 Each bench runs one ngspice process on one core, and `signoff run` spreads
 the runs over the machine's cores. The times below are single runs with six
 to eight cores busy: the modulator from the clean-clone run of the revision
-before this one, the others from `signoff sim` on a clean checkout of this
+of this revision, the others from `signoff sim` on a clean checkout of this
 revision with the extracted op-amp.
 
 | Bench | Runs in `signoff run` | Time a run | Core-minutes |
 |---|---|---|---|
-| modulator | 8 (four corners, +-0.3 of full scale) | 25 to 29.5 min | about 220 |
+| modulator | 8 (four corners, +-0.3 of full scale) | about 35 min with all cores busy (clean-clone run, extracted op-amp) | about 280 |
 | psrr | 25 (four corners, 20 mismatch samples at tt, the null pair at tt) | about 5 min, 7 min with the null pair | about 125 |
 | settling | 4 | 6 min | 24 |
 | startup | 8 (four corners, two ramps), and 8 more for the planted start-up fault | under 0.5 min | 8 |
 | stability | 4 | 20 to 30 s | 2 |
 | loop, DRC, LVS and extraction of opamp1, with its planted fault | 4 | under 1 min in all | 1 |
 
-That is about 380 core-minutes, so a whole `signoff run` takes about 50
-minutes on eight cores, against an aim of 30. The modulator's eight runs set
+That is about 440 core-minutes, so a whole `signoff run` takes about 55 to
+60 minutes on eight cores, against an aim of 30. The modulator's eight runs set
 the floor of that time, since each takes close to half an hour.
 
 ## Layout of the repository
