@@ -4,8 +4,8 @@ kapmod whole modulator in transistors, dc input, fraction of ones over 256 clock
 .param xin=0.3
 .param tck=122.0703125n
 .param tramp=1u
-.param tclk0=2u
-.param nsettle=32
+.param tclk0=1.5u
+.param nsettle=16
 .param ncount=256
 .param tcount0={tclk0 + nsettle*tck + tck/4}
 .param tstop={tclk0 + (nsettle + ncount)*tck + tck/2}
@@ -46,6 +46,8 @@ Cload bitstream 0 50f  ; decimator input
 .csparam tstop={tstop}
 
 .control
+* a looser truncation error only, since looser Newton tolerances stop at clock edges
+option trtol=25
 save v(bitstream) v(vdd) v(vsrc) i(vsupply) i(vrefp) v(xdut.a1p) v(xdut.a1n) v(xdut.o1p) v(xdut.o1n)
 run
 

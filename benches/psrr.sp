@@ -1,4 +1,4 @@
-kapmod first integrator supply rejection, 10 kHz tone on vdd against a run without it
+kapmod first integrator supply rejection, a held supply step against a run without it
 .include ../cells/kapmod.spice
 
 .param tck=122.0703125n
@@ -11,7 +11,8 @@ kapmod first integrator supply rejection, 10 kHz tone on vdd against a run witho
 .param tsearch={ttone + nsearch*tck}
 .param trimcode=32
 .param tone=0
-.param tone_v=0.75
+.param step_v=0.11
+.param trise={8*tck}
 .param null=0
 .param tmax=2n
 .param tmax_null=1.9n
@@ -27,14 +28,18 @@ kapmod first integrator supply rejection, 10 kHz tone on vdd against a run witho
 .csparam nrun={nrun}
 .csparam null={null}
 
-* The tone is 0.75 V at 10 kHz, of which only the first 16 clocks are run,
-* so that vdd moves by about 90 mV and one way only: up from 1.08 V and
-* 1.2 V, down from 1.32 V. A smaller tone drowns in the difference that two
-* quiet runs leave from their time steps alone (null=1 runs that pair).
+* The 10 kHz tone changes by under 1 % of its amplitude in a clock, so each
+* clock sees it as a level. The supply therefore rises by 110 mV over eight
+* clocks and holds there for the rest of the run, one way only (up from
+* 1.08 V and 1.2 V, down from 1.32 V), and the post script fits the per-clock
+* terms that the loop equation turns into the tone at opamp1's output. Against
+* the tone's own first clocks, a ramp, the held level keeps the fitted shapes
+* (the supply and its running sum) apart, and a smaller step drowns in the
+* difference that two quiet runs leave from their time steps alone (null=1
+* runs that pair).
 .param tone_sign={vdd > 1.25 ? -1 : 1}
-* supply ramp with the tone added in series once the loop has settled
 Vsupply vramp 0 PWL(0 0 {tramp} {vdd})
-Vtone vsrc vramp SIN(0 {tone_sign*tone_v*tone} 10k {ttone})
+Vtone vsrc vramp PWL(0 0 {ttone} 0 {ttone + trise} {tone_sign*step_v*tone})
 Rsupply vsrc vdd 0.5
 
 * reference, shorted input at the common mode, clock

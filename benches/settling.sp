@@ -53,7 +53,7 @@ Xop2 a2p a2n o2p o2n p1d p1db iop2 vdd 0 opamp2
 XMcmp icmp icmp 0 0 sg13_lv_nmos w=6u l=1u ng=2  ; comparator bias diode
 
 .csparam tck={tck}
-.tran 0.05n {tend}
+.tran 0.05n {tend} 0 0.2n
 .save v(o1p) v(o1n) v(p2d) v(vdd)
 
 .control

@@ -92,6 +92,34 @@ the figure is not settled to better than a few dB: moving the comparator's
 bias diode in the bench, which does not reach the first integrator, moved tt
 from 52.3 to 57.2 dB and mismatch sample 3 from 52.6 to 49.5 dB.
 
+The looser tolerances were tried again on the extracted op-amp at the
+corner that had stopped (fast, -0.3 of full scale), first over 96 clocks.
+Every run with a 5 ns maximum step stopped with a time step too small on
+node vdd at a clock edge, at reltol 1e-3 and also at 1e-4, and so did reltol
+1e-3 with ``itl4`` raised to 50 or 100, ``gmin`` 1e-11, ``rshunt`` 1e10,
+``vntol`` 1e-5, ``abstol`` 1e-10, ``chgtol`` 1e-16, ``pivrel`` 0.1, KLU, the
+trapezoidal method, 1 nF of decoupling on vdd, or 200 pF with 1 ohm in
+series. The stops came while the clock input crossed mid-supply, with only
+the clock buffer moving, so they point at the device models' convergence
+rather than at the circuit. Over the whole bench, reltol 1e-3 with the 2 ns
+step stopped in 3 of the 8 runs (both fast runs at 2.7 us, slow at +0.3 at
+17.4 us) and reltol 5e-4 with a 5 ns step in 4 of 8. The runs that ended
+gave the fractions of reltol 1e-4, so the bit count itself does not need the
+tight tolerance, but a bench that stops at some corners is no use. The
+modulator bench therefore keeps reltol 1e-4 and the 2 ns step for Newton's
+iterations and raises only the truncation-error factor ``trtol`` from 7 to
+25, which cut the time points of a 96-clock run from 66,800 to 43,600 and its
+time from 17 to 12 minutes. Over the whole bench it ran to the end in all
+eight runs and gave 0.648 and 0.352 at every corner, the fractions of the
+earlier setting (``signoff sim signoff/kapmod.toml modulator`` on a clean
+checkout with the change, extracted op-amp). It also starts the clock at 1.5 us and counts
+after 16 clocks instead of 32, which the loop needs only a few of.
+
+The settling bench had no maximum step, so ngspice took its print step,
+0.05 ns, over the whole run. A 0.2 ns maximum step reads 34.9, 33.9, 37.2
+and 34.1 ns at tt, slow, cold and fast, within 0.2 ns of the 0.05 ns figures
+(0.5 ns read up to 1.2 ns longer), at about half the time.
+
 Supply rejection under mismatch
 -------------------------------
 
@@ -287,12 +315,116 @@ trusted figure should move. A tighter tolerance (5e-5) cost a quarter more
 time and did not raise the floor on the extracted op-amp, so the testbench
 stays at 1e-4.
 
-The floor, 61 to 68 dB on the extracted op-amp, is short of the 70 dB
+The floor, 61 to 68 dB on the extracted op-amp, was short of the 70 dB
 (20 dB above the limit) that a null pair should read. The row
-``supply_rejection_floor`` holds the null pair to 70 dB at tt and stands in
-the pending list while it is missed. A longer run or an excitation whose
-two fitted shapes are less alike than a ramp and its running sum is the
-next step.
+``supply_rejection_floor`` holds the null pair to 70 dB at tt. The next note
+gives how it was met.
+
+Supply step and the supply-dependent integrator gain
+----------------------------------------------------
+
+A null pair on the mirrored layout read 69.1 dB at tt, short of 70 dB, and
+its difference was not numerical noise alone. Reading the runs showed two
+causes.
+
+The first is the excitation. Over the first 16 clocks the 10 kHz tone is a
+ramp, and the fit has to tell the ramp from its running sum, two shapes so
+alike that white noise on the samples is amplified about four times more
+than with a supply that rises and then holds. The 10 kHz tone changes by
+under 1 % of its amplitude in a clock, so the supply now rises by 110 mV over
+eight clocks and holds for the other eight, one way only, which keeps VDD
+inside 1.08 to 1.32 V at every corner.
+
+The second is a term the fit left out. The tone-minus-quiet difference at
+the first op-amp's output carried a pattern that follows the feedback bits
+and grows with the supply. It is a supply-dependent integrator gain, about
+0.4 % a volt in every sample, with a part that differs for clocks whose step
+changes sign (up to 2.7 % a volt in sample 5). Left out, it leaked into
+k_int and k_dir and made the figure depend on the shape of the excitation:
+sample 5 read 51.8 dB with the ramp and 65.5 dB with a step. The fit now
+carries both gain terms and prints them (``gain_per_v``,
+``turn_gain_per_v``). They are not counted in ``rejection_db``, because with
+the input shorted they multiply the feedback, whose in-band content is zero,
+and move the tone out of band. With a signal at the input they would mix it
+with the supply tone, which is not a row of the specification.
+
+The table gives ``rejection_db`` at tt and for mismatch samples 1 to 5, and
+the null pair, from ``signoff sim signoff/kapmod.toml psrr --corner tt
+--samples 5`` on the extracted, mirrored op-amp, each line with the
+excitation and fit named (the two-term fit is the earlier one).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Excitation, fit
+     - tt
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - Null pair
+   * - ramp to 86 mV, two terms
+     - 73.5
+     - 62.7
+     - 65.0
+     - 61.7
+     - 56.3
+     - 51.8
+     - 69.1
+   * - ramp to 86 mV, four terms
+     - 68.0
+     - 62.3
+     - 63.4
+     - 66.1
+     - 55.0
+     - 57.6
+     - 68.6
+   * - 110 mV in four clocks, two terms
+     - 74.7
+     - 62.8
+     - 65.0
+     - 65.3
+     - 54.2
+     - 65.5
+     - 85.1
+   * - 110 mV in four clocks, four terms
+     - 80.5
+     - 61.6
+     - 63.6
+     - 66.7
+     - 54.5
+     - 63.2
+     - 84.8
+   * - 110 mV in eight clocks, four terms (benched)
+     - 74.4
+     - 60.9
+     - 68.5
+     - 66.8
+     - 54.6
+     - 62.9
+     - 78.9
+   * - the same with a 1.9 ns maximum step
+     - 75.2
+     - 61.2
+     - 65.0
+     - 70.5
+     - 55.1
+     - 63.3
+     - not read
+
+The null pair of the benched excitation reads 78.9 dB, 28.9 dB above the
+limit, so ``supply_rejection_floor`` is met. In the 1.9 ns variant both runs
+of the null pair had the same step, so it read no floor. Figures within about 10 dB of
+the limit move by less than 0.5 dB between the two maximum steps (samples 1
+and 4) and agree within 1.5 dB between the excitations. Figures near 65 to
+70 dB stand only 10 dB above the floor and move by up to 3.7 dB (samples 2
+and 3), so there they show a rejection above about 65 dB rather than an
+exact value. The eight-clock rise was kept over the four-clock one, whose
+floor is higher, because a faster edge excites the bias network's own
+settling, which the 10 kHz tone does not. The fit residual (1.7 to 3.3 uV
+with the ramp in samples 1 to 4) was three to four times the ramp's with the
+four-clock rise and about twice with the eight-clock rise.
 
 Supply rejection of the drawn op-amp
 ------------------------------------

@@ -22,15 +22,30 @@ def read_samples(path):
     return time, data[:, 1::2]
 
 
-def split_supply(supply, difference):
-    """k_int and k_dir in difference[n] = k_int * sum(supply[:n+1]) + k_dir * supply[n]"""
+def split_supply(supply, difference, increment=None, turned=None):
+    """k_int, k_dir, gain and turn_gain in
+
+    difference[n] = k_int * sum(supply[:n+1]) + k_dir * supply[n]
+                    + gain * sum((supply * increment)[:n+1])
+                    + turn_gain * sum((supply * increment * turned)[:n+1])
+
+    where increment is the quiet run's own step in each clock and turned marks
+    the clocks whose step changed sign. The last two terms are a supply-dependent
+    integrator gain, which follows the feedback bits; left out of the fit, they
+    would leak into k_int and k_dir.
+    """
     supply = np.asarray(supply, dtype=float)
     difference = np.asarray(difference, dtype=float)
-    if supply.shape != difference.shape or supply.size < 4:
-        raise ValueError("supply and difference need the same length, four samples or more")
-    basis = np.column_stack([np.cumsum(supply), supply])
-    (k_int, k_dir), *_ = np.linalg.lstsq(basis, difference, rcond=None)
-    return float(k_int), float(k_dir)
+    if supply.shape != difference.shape or supply.size < 6:
+        raise ValueError("supply and difference need the same length, six samples or more")
+    columns = [np.cumsum(supply), supply]
+    if increment is not None:
+        increment = np.asarray(increment, dtype=float)
+        turned = np.asarray(turned, dtype=float)
+        columns += [np.cumsum(supply * increment), np.cumsum(supply * increment * turned)]
+    terms, *_ = np.linalg.lstsq(np.column_stack(columns), difference, rcond=None)
+    terms = [float(term) for term in terms] + [0.0] * (4 - len(terms))
+    return tuple(terms)
 
 
 def second_increment(first, second_before, second_after, supply, gain=INTERSTAGE_GAIN):
@@ -47,12 +62,15 @@ def rejection_db(k_int, k_dir, k_int2):
     return -20 * math.log10(total) if total > 0 else math.inf
 
 
-def fit_terms(first_ends, difference, supply):
-    """the three supply terms from a run difference sampled at the ends of phase 2"""
+def fit_terms(first_ends, difference, supply, quiet_first):
+    """the supply terms from a run difference sampled at the ends of phase 2"""
     first, second = difference[:, 0], difference[:, 1]
-    k_int, k_dir = split_supply(supply[first_ends], first[first_ends])
+    increment = quiet_first[first_ends] - quiet_first[first_ends - 2]
+    previous = quiet_first[first_ends - 2] - quiet_first[first_ends - 4]
+    turned = np.sign(increment) != np.sign(previous)
+    k_int, k_dir, gain, turn_gain = split_supply(supply[first_ends], first[first_ends], increment, turned)
     k_int2 = second_increment(first[first_ends], second[first_ends - 1], second[first_ends + 1], supply[first_ends])
-    return k_int, k_dir, k_int2
+    return k_int, k_dir, k_int2, gain, turn_gain
 
 
 def analyse(quiet_path, tone_path, null_path=None):
@@ -69,15 +87,17 @@ def analyse(quiet_path, tone_path, null_path=None):
     tone_start = time[started[0]]
     phase = time / period
     first_ends = np.flatnonzero((np.abs(phase - np.round(phase)) < 1e-6) & (time > tone_start + period / 2))
-    first_ends = first_ends[(first_ends - 1 >= 0) & (first_ends + 1 < len(time))]
+    first_ends = first_ends[(first_ends - 4 >= 0) & (first_ends + 1 < len(time))]
     if len(first_ends) < 8:
         raise ValueError(f"only {len(first_ends)} samples after the tone starts")
-    k_int, k_dir, k_int2 = fit_terms(first_ends, tone - quiet, supply)
+    k_int, k_dir, k_int2, gain, turn_gain = fit_terms(first_ends, tone - quiet, supply, quiet[:, 0])
     figures = {
         "rejection_db": rejection_db(k_int, k_dir, k_int2),
         "k_int": k_int,
         "k_dir": k_dir,
         "k_int2": k_int2,
+        "gain_per_v": gain,
+        "turn_gain_per_v": turn_gain,
         "out1_max_mv": 1000 * float(np.max(np.abs(tone[first_ends, 0]))),
         "supply_step_mv": 1000 * float(np.max(np.abs(supply[first_ends]))),
         "samples": len(first_ends),
@@ -88,7 +108,7 @@ def analyse(quiet_path, tone_path, null_path=None):
             raise ValueError("the null run needs the grid and columns of the quiet run")
         if np.max(np.abs(null[:, 2] - quiet[:, 2])) > 1e-5:
             raise ValueError("the null run's supply differs from the quiet run's")
-        figures["floor_db"] = rejection_db(*fit_terms(first_ends, null - quiet, supply))
+        figures["floor_db"] = rejection_db(*fit_terms(first_ends, null - quiet, supply, quiet[:, 0])[:3])
     return figures
 
 

@@ -17,7 +17,21 @@ def test_split_recovers_both_parts(k_int, k_dir):
     supply = tone(100)
     difference = k_int * np.cumsum(supply) + k_dir * supply
     found = psrr.split_supply(supply, difference)
-    assert found == pytest.approx((k_int, k_dir), rel=1e-6, abs=1e-12)
+    assert found == pytest.approx((k_int, k_dir, 0, 0), rel=1e-6, abs=1e-12)
+
+
+def test_gain_terms_do_not_leak_into_the_supply_terms():
+    count = 15
+    supply = 0.11 * np.minimum(np.arange(1, count + 1) / 8, 1)
+    increment = np.tile([-0.25, 0.25, 0.25, -0.25], 4)[1:count + 1]
+    previous = np.concatenate([[-0.25], increment[:-1]])
+    turned = np.sign(increment) != np.sign(previous)
+    difference = (2e-4 * np.cumsum(supply) - 3e-4 * supply
+                  + 4e-3 * np.cumsum(supply * increment) + 2e-2 * np.cumsum(supply * increment * turned))
+    found = psrr.split_supply(supply, difference, increment, turned)
+    assert found == pytest.approx((2e-4, -3e-4, 4e-3, 2e-2), rel=1e-6)
+    two_terms = psrr.split_supply(supply, difference)
+    assert abs(two_terms[1] + 3e-4) > 1e-4
 
 
 def test_rejection_counts_each_part_with_its_loop_weight():

@@ -61,30 +61,29 @@ cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
 
 | Row | Limit | tt | slow | cold | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| first integrator settling to 0.1 % (ns) | at most 55 | 34.8 | 33.8 | 37.1 | 33.9 | extracted | settling |
+| first integrator settling to 0.1 % (ns) | at most 55 | 34.9 | 33.9 | 37.2 | 34.1 | extracted | settling |
 | output common mode left at the end of phase 2 (mV) | | 4.3 | 11.5 | 9.4 | 1.4 | extracted | settling |
 | opamp2 phase margin (deg) | at least 55 | 71.9 | 76.9 | 75.3 | 68.4 | schematic | stability |
 | opamp2 CMFB phase margin (deg) | at least 55 | 105.6 | 106.3 | 105.1 | 105.4 | schematic | stability |
 | opamp1 alone, phase margin (deg) | at least 55 | 68.5 | 73.8 | 73.0 | 63.9 | extracted | loop |
-| supply tone at opamp1's output, below its level on VDD (dB) | at least 50 | 73.5 | 57.8 | 65.9 | 62.7 | extracted | psrr |
-| the same, 20 mismatch samples at tt (dB) | at least 50 | 51.8 to 66.1 | | | | extracted | psrr |
-| null pair of the same bench (dB) | at least 70 at tt | **69.1** | | | | extracted | psrr |
-| fraction of ones at +0.3 of full scale | 0.63 to 0.67 | 0.648 | 0.652 | 0.648 | 0.648 | extracted | modulator |
-| fraction of ones at -0.3 of full scale | 0.33 to 0.37 | 0.352 | 0.348 | 0.352 | 0.352 | extracted | modulator |
+| supply tone at opamp1's output, below its level on VDD (dB) | at least 50 | 74.4 | 69.9 | 72.9 | 75.4 | extracted | psrr |
+| the same, 20 mismatch samples at tt (dB) | at least 50 | 54.6 to 73.8 | | | | extracted | psrr |
+| null pair of the same bench (dB) | at least 70 at tt | 78.9 | | | | extracted | psrr |
+| fraction of ones at +0.3 of full scale | 0.63 to 0.67 | 0.648 | 0.648 | 0.648 | 0.648 | extracted | modulator |
+| fraction of ones at -0.3 of full scale | 0.33 to 0.37 | 0.352 | 0.352 | 0.352 | 0.352 | extracted | modulator |
 | total power at +0.3 of full scale (mW) | at most 0.8 at tt | 0.596 | 0.524 | 0.362 | 0.701 | extracted | modulator |
 | bias start-up, 10 us and 1 ms ramps (us) | at most 5 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | startup |
 | bias start from the zero-current state (us) | at most 5 | 0.86 | 0.95 | 0.90 | 0.79 | schematic | startup |
 | bias output current (uA) | | 10.2 | 11.4 | 7.3 | 9.6 | schematic | startup |
 
-The extracted figures are from `signoff sim signoff/kapmod.toml psrr
-settling` on a clean checkout of the mirrored layout, and the loop row from
-`signoff run signoff/opamp1.toml`. The psrr figure without mismatch sits on
-the bench's numerical floor (design notes), so it shows a rejection above
-about 65 dB rather than an exact value. Figures in bold miss their limit and
-stand in `signoff/pending`. The modulator rows come from the clean-clone CI run of this revision, whose
-eight modulator runs took about 35 minutes side by side. The offset, SNDR,
-model-agreement, logic and flow rows have no figure yet: their parts are not
-built, and each stands in `signoff/pending`.
+The extracted figures are from `signoff sim signoff/kapmod.toml psrr`,
+`settling` and `modulator` run on this revision's benches, and the loop row
+from `signoff run signoff/opamp1.toml`. The psrr bench steps the supply by
+110 mV over eight clocks in place of the 10 kHz tone's first clocks, and its
+figures above about 65 dB stand within 10 dB of the null pair, so there they
+show a rejection above about 65 dB rather than an exact value (design
+notes). The offset, SNDR, model-agreement, logic and flow rows have no
+figure yet: their parts are not built, and each stands in `signoff/pending`.
 
 The comparator's decision window and the sampling switches are judged at
 the crossings of the supply, temperature and process ranges
