@@ -112,7 +112,11 @@ iterations and raises only the truncation-error factor ``trtol`` from 7 to
 time from 17 to 12 minutes. Over the whole bench it ran to the end in all
 eight runs and gave 0.648 and 0.352 at every corner, the fractions of the
 earlier setting (``signoff sim signoff/kapmod.toml modulator`` on a clean
-checkout with the change, extracted op-amp). It also starts the clock at 1.5 us and counts
+checkout with the change, extracted op-amp). On a fully loaded machine the
+gain was small: in the clean-clone CI run the eight modulator runs still took
+32 to 35 minutes side by side, about what 288 clocks at the default
+``trtol`` had taken, and the whole CI run took 64 minutes against a target of
+45. The modulator's own time stays the open step. It also starts the clock at 1.5 us and counts
 after 16 clocks instead of 32, which the loop needs only a few of.
 
 The settling bench had no maximum step, so ngspice took its print step,

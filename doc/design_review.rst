@@ -188,24 +188,30 @@ that covers it. Figures are from the schematic unless a row says extracted.
      - The supply-rejection figure was numerical noise: 57.2 dB as benched,
        50.9 dB with a 1.9 ns step and 64.2 dB with a 40 mV tone, k_dir
        changing sign.
-     - The tone is 0.75 V at 10 kHz for 16 clocks, so VDD moves 86 mV one
-       way inside the supply range. A null pair of quiet runs that differ in
-       their maximum step gives the floor. On the first layout two variants
-       at tt read 51.9 and 49.8 dB over floors of 63.3 and 61.4 dB. On the
-       mirrored layout the figure sits on a floor of 67.7 to 69.1 dB.
-     - ``supply_rejection_floor`` at tt, pending while the floor is below
-       70 dB; the figures are in the design notes.
+     - The supply rises by 110 mV over eight clocks and holds, one way
+       inside the supply range, since the 10 kHz tone is a level to each
+       clock and its first clocks, a ramp, leave the fitted shapes too alike.
+       The fit also carries the supply-dependent integrator gain, which had
+       leaked into the supply terms. A null pair of quiet runs that differ in
+       their maximum step reads 78.9 dB at tt. Figures near the limit move
+       by under 0.5 dB between two maximum steps.
+     - ``supply_rejection_floor`` at tt; the variants are in the design
+       notes.
    * - C3
      - ``supply_rejection_mismatch`` was missed in 7 of 20 samples, worst
        47.4 dB, on a figure that was itself noisy.
      - The first drawn layout made it worse (40.1 dB at cold without
-       mismatch). Redrawn mirror-symmetric, the extracted op-amp reads 51.8
-       to 66.1 dB over the 20 samples. The 60 dB aim is not reached.
+       mismatch). Redrawn mirror-symmetric, the extracted op-amp reads 54.6
+       to 73.8 dB over the 20 samples with the supply step. The 60 dB aim is
+       not reached in 7 of them.
      - psrr over 20 samples, extracted.
    * - C4
      - A whole run cost about 700 core-minutes, two thirds of it psrr.
      - The psrr run is two transients of 28 clocks at reltol 1e-4 instead of
-       three of 69 clocks at 1e-5.
+       three of 69 clocks at 1e-5. The modulator bench keeps reltol 1e-4 but
+       takes ``trtol`` 25 and 16 clocks fewer, and the settling bench a
+       0.2 ns maximum step in place of 0.05 ns. Looser Newton tolerances
+       stopped at clock edges at some corners (design notes).
      - the bench times in the README, from the clean-clone run.
    * - C5
      - opamp1's loop crossed unity at 46 MHz at tt against the planned

@@ -120,23 +120,23 @@ drawn op-amp's phase margin). `.ci/run` installs what it needs and calls it.
 ## Bench times
 
 Each bench runs one ngspice process on one core, and `signoff run` spreads
-the runs over the machine's cores. The times below are single runs with six
-to eight cores busy: the modulator from the clean-clone run of the revision
-of this revision, the others from `signoff sim` on a clean checkout of this
-revision with the extracted op-amp.
+the runs over the machine's cores. The times below are from the clean-clone
+CI run of this revision on eight cores, read from the start and end of each
+run folder.
 
 | Bench | Runs in `signoff run` | Time a run | Core-minutes |
 |---|---|---|---|
-| modulator | 8 (four corners, +-0.3 of full scale) | about 35 min with all cores busy (clean-clone run, extracted op-amp) | about 280 |
-| psrr | 25 (four corners, 20 mismatch samples at tt, the null pair at tt) | about 5 min, 7 min with the null pair | about 125 |
-| settling | 4 | 6 min | 24 |
-| startup | 8 (four corners, two ramps), and 8 more for the planted start-up fault | under 0.5 min | 8 |
-| stability | 4 | 20 to 30 s | 2 |
+| modulator | 8 (four corners, +-0.3 of full scale) | 32 to 35 min, all eight side by side | 266 |
+| psrr | 25 (four corners, 20 mismatch samples at tt, the null pair at tt) | 5 to 7 min | 156 |
+| settling | 4 | 3 min | 12 |
+| stability | 4 | under 1 min | 3 |
+| startup | 8 (four corners, two ramps), and 8 more for the planted start-up fault | under 0.5 min | 2 |
 | loop, DRC, LVS and extraction of opamp1, with its planted fault | 4 | under 1 min in all | 1 |
 
-That is about 440 core-minutes, so a whole `signoff run` takes about 55 to
-60 minutes on eight cores, against an aim of 30. The modulator's eight runs set
-the floor of that time, since each takes close to half an hour.
+That is about 440 core-minutes. The modulator's eight runs fill the eight
+cores for their first 35 minutes, so the whole `.ci/run` took 64
+minutes, against an aim of 30 and a target of 45. Cutting the modulator's
+own time is the open step (design notes).
 
 ## Layout of the repository
 
