@@ -258,10 +258,10 @@ leave on their own. At tt the figure read 57.2 dB as benched, 50.9 dB with a
 maximum step of 1.9 ns and 64.2 dB with a 40 mV tone, and k_dir changed sign
 between them, so the figure was numerical noise.
 
-The tone is now 0.75 V at 10 kHz, of which only the first 16 clocks are run.
-VDD then moves by 86 mV and one way only (up from 1.08 V and 1.2 V, down
-from 1.32 V), so it stays inside the supply range at every corner. The
-testbench runs at the project's reltol of 1e-4, with 8 clocks before the
+The tone was then made 0.75 V at 10 kHz, of which only the first 16 clocks
+were run. VDD then moved by 86 mV and one way only (up from 1.08 V and 1.2 V, down
+from 1.32 V), inside the supply range at every corner. The testbench runs
+at the project's reltol of 1e-4, with 8 clocks before the
 clock starts and 4 more before the tone. The trim search runs only where the
 offset would carry the first integrator more than 0.15 V in the 16 clocks.
 With ``null=1`` the testbench adds a null pair, a second quiet run whose
@@ -457,7 +457,8 @@ folding, first-stage, compensation and output nets run in a corridor on the
 axis. Every mirrored pair of extracted capacitances then agrees within
 0.2 fF (before, 28 pairs differed by up to 6.8 fF). On that layout
 (``signoff sim signoff/kapmod.toml psrr settling`` on a clean checkout of
-the revision) the psrr testbench reads 73.5 dB at tt, 57.8 dB at slow,
+the revision, with the ramp excitation and two-term fit of the time) the psrr
+testbench read 73.5 dB at tt, 57.8 dB at slow,
 65.9 dB at cold and 62.7 dB at fast, and 51.8 to 66.1 dB over the 20
 mismatch samples at tt (worst sample 5), all above the 50 dB limit. The
 settling testbench reads 34.8, 33.8, 37.1 and 33.9 ns, inside the 40 ns aim,

@@ -76,9 +76,9 @@ cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
 | bias start from the zero-current state (us) | at most 5 | 0.86 | 0.95 | 0.90 | 0.79 | schematic | startup |
 | bias output current (uA) | | 10.2 | 11.4 | 7.3 | 9.6 | schematic | startup |
 
-The extracted figures are from `signoff sim signoff/kapmod.toml psrr`,
-`settling` and `modulator` run on this revision's benches, and the loop row
-from `signoff run signoff/opamp1.toml`. The psrr bench steps the supply by
+The figures are from the clean-clone CI run of this revision (`make test`,
+which runs `signoff run` on `signoff/kapmod.toml` and
+`signoff/opamp1.toml`). The psrr bench steps the supply by
 110 mV over eight clocks in place of the 10 kHz tone's first clocks, and its
 figures above about 65 dB stand within 10 dB of the null pair, so there they
 show a rejection above about 65 dB rather than an exact value (design
