@@ -6,7 +6,7 @@ CROSSINGS := cold fast_hot_low slow_bcs fast_wcs
 CROSSING_BENCHES := startup stability settling decision sampling
 JOBS ?= 2
 
-.PHONY: run sim test pytest signoff venv crossings layout layout-png
+.PHONY: run sim test pytest signoff venv crossings layout layout-png calibration flow
 
 run: venv
 	signoff sim signoff/kapmod.toml modulator --corner $(CORNER) --at xin=$(XIN)
@@ -22,6 +22,13 @@ $(VENV)/bin/python: requirements.txt
 	touch $@
 
 test: pytest signoff
+
+# calibration logic around the model, and through the stock flow
+calibration:
+	python3 benches/calibration.py
+
+flow:
+	python3 flow/run.py
 
 # the drawn first op-amp, rebuilt every time because the script runs in seconds
 layout:

@@ -506,3 +506,154 @@ proportional to VDD, turns into a differential error at the end of the
 phase, which is where the direct part of the supply-rejection figure at
 cold comes from (see the note on the drawn op-amp's supply rejection).
 A faster common-mode loop and a mirror-symmetric layout are both needed.
+
+Calibration logic
+-----------------
+
+The calibration logic (``rtl/calibration.sv``) is a synchronous
+successive-approximation search on the count of ones in the bitstream, with
+one clock, an asynchronous active-low reset and no latches. The release of
+``rst_n`` passes through a two-stage synchroniser, and assertion acts at once.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - in
+     - 8.192 MHz master clock
+   * - rst_n
+     - in
+     - asynchronous reset, active low, starts a calibration on release
+   * - bitstream
+     - in
+     - modulator output, sampled on the rising clk edge
+   * - trim[5:0]
+     - out
+     - trim code, offset binary, registered
+   * - cal_short
+     - out
+     - high from reset until the code is final
+   * - done
+     - out
+     - high once the code is final
+   * - saturated
+     - out
+     - high with done when the final code is 0 or 63
+
+A positive offset gives more ones than half the count, and code k removes
+(k - 31.5) LSB, so a trial bit is kept when its count is above 4096. Each of
+the seven steps holds its trial code for 64 settling clocks, which are not
+counted, and then counts ones over 8192 clocks. Steps 0 to 5 decide bits 5
+to 0. Step 6 measures the neighbour that step 5 left out: code k + 1 when bit
+0 was kept, or code k when it was dropped and k + 1 was the trial. The final
+code is k or k + 1, whichever count lies nearer 4096, with k kept on a tie.
+When step 5 ends at code 63 there is no upper neighbour, so step 6 measures
+63 again and keeps it. The sequence takes 57 792 clocks (7.055 ms) after the
+synchroniser's two clocks. Then cal_short falls, the code is held and done
+rises, together with saturated when the code is 0 or 63.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Register
+     - Bits
+     - Content
+   * - clock_count
+     - 14
+     - clock within the step, 0 to 8255
+   * - ones
+     - 14
+     - ones counted so far in the step
+   * - step
+     - 3
+     - 0 to 5 search, 6 rounding, 7 done
+   * - code
+     - 6
+     - bits decided so far
+   * - last_error, last_kept
+     - 13, 1
+     - distance of the step 5 count from 4096, and its decision
+
+The testbench ``benches/calibration_tb.sv`` runs the logic around the
+real-number model with the nominal parameters of
+``tests/cases/calibration_params.txt``. The offset is set through offset1,
+so the input-referred offset is offset1 times noise_gain1, and the LSB
+through trim_lsb. ``benches/calibration.py`` runs 85 cases: offsets of
++-(m + f) LSB for m of 0, 15 and 31 and f of 0.05, 0.45, 0.55 and 0.95, at
+0.85, 1 and 1.15 times the nominal 0.35 mV LSB (72 cases, near codes 32,
+16, 47, 0 and 63), eight offsets beyond the trim range, and five with
+noise_rms of 9.5 uV and seeds 1 to 5. A case fails if the residual
+input-referred offset exceeds LSB/2 + 0.18 mV, if the code is more than one
+away from the nearest code, if a case beyond the range does not end at 0 or
+63, if saturated does not match a final code of 0 or 63, if done does not
+rise within three clocks of 57 792 after release, or if an output moves in
+the 256 clocks after done. The cases at 0.05 and 0.95 LSB lie 0.05 LSB
+from a rounding boundary, which the counting error can cross.
+
+The reset test ``benches/calibration_reset_tb.sv`` starts with every
+register unknown, asserts ``rst_n`` between clock edges, releases it, resets
+again for a fraction of a clock in the middle of a counting step, runs to
+done, resets once more after done and runs to done again. It checks the
+reset values during each reset and counts every clock edge, rising or
+falling, at which an output is unknown or floating. A copy of the logic with
+one register left out of the reset gave 121 597 such edges.
+
+``flow/run.py`` takes the logic through the stock OpenROAD-flow-scripts flow
+of ``$FLOW_HOME`` (platform ihp-sg13g2, sg13g2_stdcell) in ``build/flow``.
+The flow repairs at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C)
+Liberty corners, which bracket the specification's -20 to 85 C, with a hold
+margin of 0.1 ns. The SDC holds the 122 ns clock and a 5 % derate (early
+0.95, late 1.05). The bitstream arrives 10 ns after the falling clk edge, and
+rst_n is a false path because its release is synchronised. Tracks lie on the
+cells' grid (0.48 um in x, 0.42 um in y), the global router's layer
+adjustment is 0.3, clock-tree clusters hold 8 sinks and the fillers include
+no decap cells. OpenSTA then reads the routed database with the flow's
+extracted parasitics, one corner's Liberty at a time, and the worst setup and
+hold slack of the two corners are printed. The route violation count is that
+of the detailed router's last iteration, which must equal the number of
+entries in its report.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Source
+   * - failures
+     - 0 of 85 cases and the reset checks
+     - RTL with the model
+   * - largest residual in range
+     - 0.221 mV (0.55 LSB at 1.15 LSB, +0.05 LSB case)
+     - RTL with the model
+   * - codes beside the nearest
+     - 9 of 77 in range, all at 0.05 or 0.95 LSB
+     - RTL with the model
+   * - reset_unknowns
+     - 0 of 241 193 clock edges
+     - RTL with the model
+   * - setup_slack_ns
+     - 45.565 (slow, bitstream input), 48.462 at fast
+     - extracted layout
+   * - hold_slack_ns
+     - 0.121 (fast), 0.286 at slow
+     - extracted layout
+   * - route_violations
+     - 0
+     - extracted layout
+   * - cells
+     - 711 placed, fillers aside (62 flip-flops, 25 clock buffers), 689 after synthesis
+     - extracted layout
+
+The figures come from ``signoff sim signoff/kapmod.toml calibration
+--corner tt`` and ``signoff sim signoff/kapmod.toml flow --corner tt`` on the
+tree of this change, with the model of ``model/kapmod.sv`` as it stands
+there. The calibration bench runs on one core and took 94 to 118 s of CPU
+time in four runs (one direct, three through signoff). The flow script took
+154 s wall and 198 s of CPU time on two threads when run directly, and 174 s
+wall through signoff. The planted fault ``calibration_rounding_swap``
+compares the two counts of step 6 the wrong way round after a dropped bit 0.
+On a patched copy the bench read failures = 20, residuals of 0.37 to
+0.58 mV, and codes of 1 in place of 0 beyond the negative end of the range.

@@ -1,0 +1,114 @@
+"""Calibration logic around the real-number model in Icarus."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCES = [ROOT / "rtl" / "calibration.sv", ROOT / "model" / "kapmod.sv"]
+PARAMS = ROOT / "tests" / "cases" / "calibration_params.txt"
+NOMINAL_LSB = 0.35e-3
+NOISE_RMS = 9.5e-6
+
+
+def cases():
+    """(name, lsb scale, offset in LSB, noise rms, seed) for every case."""
+    result = []
+    for scale in (0.85, 1.0, 1.15):
+        for whole in (0, 15, 31):
+            for fraction in (0.05, 0.45, 0.55, 0.95):
+                for sign in (1, -1):
+                    offset = sign * (whole + fraction)
+                    result.append((f"lsb{scale}_{offset:+.2f}", scale, offset, 0.0, 0))
+
+    # beyond the trim range
+    for scale, offset in ((1.0, 33), (1.0, -33), (0.85, 40), (0.85, -40), (1.15, 36), (1.15, -36),
+                          (1.0, 85), (1.0, -85)):
+        result.append((f"lsb{scale}_{offset:+.2f}_beyond", scale, float(offset), 0.0, 0))
+
+    # thermal noise with fixed seeds
+    for seed, offset in enumerate((0.05, -0.95, 15.45, -31.55, 31.95), start=1):
+        result.append((f"lsb1.0_{offset:+.2f}_noise", 1.0, offset, NOISE_RMS, seed))
+    return result
+
+
+def read_params(path):
+    params = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
+        if match:
+            params[match.group(1)] = match.group(2)
+    return params
+
+
+def write_params(path, params):
+    path.write_text("".join(f"{name} = {value}\n" for name, value in params.items()))
+
+
+def run(command, cwd):
+    done = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
+    if done.returncode != 0:
+        sys.stdout.write(done.stdout + done.stderr)
+        sys.exit(f"failed: {' '.join(map(str, command))}")
+    return done.stdout
+
+
+def result_line(output, pattern, label):
+    match = re.search(pattern, output, re.M)
+    if not match:
+        sys.stdout.write(output)
+        sys.exit(f"no result line from {label}")
+    return match
+
+
+def main():
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            sys.exit(f"missing tool: {tool}")
+    for source in SOURCES + [PARAMS]:
+        if not source.is_file():
+            sys.exit(f"missing file: {source.relative_to(ROOT)}")
+
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "calibration"))
+    work.mkdir(parents=True, exist_ok=True)
+    base = read_params(PARAMS)
+
+    run(["iverilog", "-g2012", "-o", "cases.vvp", ROOT / "benches" / "calibration_tb.sv", *SOURCES], work)
+    run(["iverilog", "-g2012", "-o", "reset.vvp", ROOT / "benches" / "calibration_reset_tb.sv", *SOURCES], work)
+
+    # offset cases
+    misses = []
+    for name, scale, offset, noise, seed in cases():
+        params = dict(base)
+        lsb = scale * NOMINAL_LSB
+        params["trim_lsb"] = f"{lsb:.9e}"
+        params["offset1"] = f"{offset * lsb / float(base['noise_gain1']):.9e}"
+        params["noise_rms"] = f"{noise:g}"
+        path = work / f"{name}.params"
+        write_params(path, params)
+
+        output = run(["vvp", "-n", "cases.vvp", f"+params={path}", f"+case={name}", f"+seed={seed}"], work)
+        match = result_line(output, rf"^result {re.escape(name)} .* errors (\d+)$", name)
+        print(match.group(0))
+        if int(match.group(1)):
+            misses += [line for line in output.splitlines() if line.startswith("miss ")]
+
+    # reset test
+    output = run(["vvp", "-n", "reset.vvp", f"+params={PARAMS}", "+seed=1"], work)
+    match = result_line(output, r"^result reset edges (\d+) unknowns (\d+) errors (\d+)$", "the reset test")
+    print(match.group(0))
+    if int(match.group(1)) == 0:
+        sys.exit("the reset test checked no clock edge")
+    misses += [line for line in output.splitlines() if line.startswith(("miss ", "unknown "))]
+
+    for line in misses:
+        print(line)
+    print(f"failures = {len([line for line in misses if line.startswith('miss ')])}")
+    print(f"reset_unknowns = {match.group(2)}")
+
+
+if __name__ == "__main__":
+    main()
