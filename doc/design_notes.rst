@@ -506,3 +506,151 @@ proportional to VDD, turns into a differential error at the end of the
 phase, which is where the direct part of the supply-rejection figure at
 cold comes from (see the note on the drawn op-amp's supply rejection).
 A faster common-mode loop and a mirror-symmetric layout are both needed.
+
+Real-number model of the modulator
+----------------------------------
+
+The model ``kapmod_model`` in ``model/kapmod.sv`` advances on the two clock
+edges, with the integrator states ``y1`` and ``y2`` in differential volts at
+the op-amp outputs and the decision d taken as +1 or -1. Clock n is phase 1
+(clk high) followed by phase 2. Each integrator is the same leaky,
+gain-scaled accumulator with linear settling, slewing and clipping::
+
+    I(y, u, c) = clip(y + clip((leak - 1) y + (1 - settle) u + c, slew), range)
+
+At the falling edge that ends phase 1, opamp2 has integrated, the comparator
+decides and Cs1 holds its input sample::
+
+    y2[n] = I2(y2[n-1], inter2 ys[n-1] - fb2 vref d[n-1] + (1.5 inter2 + fb2) offset2, 0)
+    d[n]  = +1 if y2[n] + offset_comparator > 0, else -1
+    x[n]  = xin + noise_gain1 offset1 - (k - 31.5) trim_lsb + 16 noise_rms g[n]
+
+At the rising edge that ends phase 2, opamp1 has integrated and Cs2 takes its
+output::
+
+    y1[n] = I1(y1[n-1], gain1 x[n] - fb1 vref d[n-1], k_int r[n])
+    ys[n] = y1[n] + k_dir r[n]
+
+Here xin is 0 while cal_short is high, k is the trim code, r is ``ripple``
+sampled at the start of phase 2, and g[n] is a unit Gaussian draw from
+``$dist_normal`` with the seed of ``+seed``. Both integrators of clock n use
+d[n-1], but opamp2 integrates before d[n] is made and opamp1 after it, so
+Cfb1 lags the latest decision by a clock and Cfb2 does not. With the nominal
+coefficients the loop has NTF = (1 - z^-1)^2 and STF = z^-1. The bitstream
+takes d[n] at the falling edge and holds it until the next one.
+
+The following points of the model are not obvious from the parameter table:
+
+* ``noise_rms`` is the in-band figure. A white draw leaves 1/256 of its power
+  in the 16 kHz band, so each draw has 16 times that rms.
+* opamp2's offset is integrated through Cs2, Cfb2 and C_CM2 = Cs2/2, hence
+  the factor 1.5 inter2 + fb2 (1.25 nominal).
+* A supply coupling k_int is integrated like the input, so it reaches the
+  input as k_int r / gain1. With 10 mV of ripple the spur stays below
+  -80 dBFS only for abs(k_int) under 2.5e-3 (1e-3 reads -88.0 dBFS). The
+  direct part k_dir enters after the first integrator and is shaped by
+  1 - z^-1, so 1e-2 of it reads -130.2 dBFS at 1 kHz.
+* The trim term follows the convention k - 31.5. The trimdac as built adds
+  -(k - 32) steps (see Trim convention), so at a given code the model sits
+  half a step (0.175 mV at the input) from the circuit unless the
+  characterised offset carries that half step.
+* A missing, repeated or unreadable parameter stops the model with
+  ``$fatal`` naming it, and so does a non-zero ``noise_rms`` without a seed.
+
+SNDR measurement
+~~~~~~~~~~~~~~~~
+
+``kapmod/sndr.py`` maps a 0/1 stream to -1/+1, applies a Hann window over
+the whole record and takes an FFT. Full scale is a sine of amplitude 1 in
+the -1/+1 stream. The tone's power is the sum over its bin and the three
+bins on either side. Noise and distortion are every other bin from bin 1 to
+the band edge, leaving out DC and its three bins. Their mean level is also
+taken for the bins under the tone and DC, so that a white floor reads its
+whole in-band power. A spur is read over the same seven bins as a tone. The
+tests in ``tests/test_sndr.py`` hold the measure to known tones and white
+noise, and ``tests/test_model.py`` holds the model to the loop figures below.
+
+The sndr bench driver, ``python -m kapmod.sndr_bench PARAMS --out DIR``
+(``$SIGNOFF_DIR`` by default), compiles the model with ``model/sndr_tb.sv`` in
+Icarus and runs one record per amplitude. A record is 2^17 clocks after 1024
+settling clocks, so a bin is 62.5 Hz and the tone sits on bin 17
+(1062.5 Hz). The sweep covers -80, -60, -40, -20, -12, -9 and -7 to -2 dBFS
+with seed 1, and a last record carries 10 mV of 1 kHz (bin 16) on
+``ripple`` with no input. It prints ``sndr_at_m6_db`` and the like for each
+amplitude, ``peak_sndr_db``, ``ripple_spur_dbfs``, the first integrator's
+peak and the noise-shaping slope at the peak amplitude, and writes
+``sndr_sweep.txt`` for plots. It exits non-zero when Icarus fails, the model
+stops on a parameter, or a record is missing, garbled or short.
+
+Model figures with nominal parameters
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from the model with the nominal parameters in
+``model/nominal_params.txt``, not from characterised block figures, and show
+only that the model and the measure behave as the loop should.
+
+With no input noise, DC inputs of +0.15 V and -0.15 V (+-0.3 of full scale)
+give 0.6484 and 0.3477 over 256 clocks after 16 settling clocks, and
+0.6445 to 0.6523 and 0.3477 to 0.3555 for every start from 16 to 64 clocks.
+The transistor modulator reads 0.648 and 0.352. At -6 dBFS with the clip
+levels raised to 10 V, the first integrator peaks at 0.681 V (1.36 of full
+scale), just inside range1 = 0.69 V. These are Icarus runs of
+``model/sndr_tb.sv`` (``+dc=0.15``, ``+dc=-0.15`` over 320 clocks, and
+``+amplitude=0.25`` over 2^16 clocks).
+
+The sweep was run as ``python -m kapmod.sndr_bench model/nominal_params.txt``
+and again on a copy with ``noise_rms = 9.5e-6``, the in-band thermal noise
+budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplitude (dBFS)
+     - SNDR, no noise (dB)
+     - SNDR, noise_rms 9.5 uV (dB)
+   * - -80
+     - 24.9
+     - 10.9
+   * - -60
+     - 44.8
+     - 31.4
+   * - -40
+     - 65.7
+     - 51.4
+   * - -20
+     - 88.2
+     - 71.6
+   * - -12
+     - 95.7
+     - 79.6
+   * - -9
+     - 97.5
+     - 82.5
+   * - -7
+     - 98.9
+     - 84.6
+   * - -6
+     - 100.0
+     - 85.4
+   * - -5
+     - 76.1
+     - 74.5
+   * - -4
+     - 67.0
+     - 67.1
+   * - -3
+     - 62.5
+     - 65.5
+   * - -2
+     - 61.8
+     - 64.0
+
+The peak is at -6 dBFS in both runs, 100.0 dB without noise and 85.4 dB with
+it, which is the 85 dB that the noise budget gives at -6 dBFS. Above -6 dBFS
+the first integrator clips at 0.69 V and the SNDR falls by 10 dB within the
+next dB of input, so the nominal range leaves no headroom above the peak.
+The noise floor rises at 39.7 dB a decade between 30 and 300 kHz (39.4 dB
+with noise). With k_int and k_dir at 0 the ripple record reads
+-167.2 dBFS without noise and -105.3 dBFS with it, which is the floor in the
+seven bins and not a spur. Each sweep, thirteen records of 2^17 clocks,
+took 47 s and 51 s of CPU time with the two run side by side.

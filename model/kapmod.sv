@@ -1,0 +1,181 @@
+`timescale 1ns/1ps
+
+module kapmod_model (
+  input  wire        clk,        // master clock, 8.192 MHz; phase 1 while high
+  input  wire [5:0]  trim,       // trim code, offset binary
+  input  wire        cal_short,  // high shorts the input (the input is then 0 V differential)
+  input  wire [63:0] xin,        // $realtobits of the differential input, volts (full scale +-0.5 V)
+  input  wire [63:0] ripple,     // $realtobits of the supply's deviation from its nominal value, volts
+  output reg         bitstream   // 1 = positive, changes on the falling clk edge after each decision
+);
+
+  // noise_rms is an in-band rms, and one white draw a clock leaves 1/OVERSAMPLING of its power in band
+  localparam real OVERSAMPLING = 256.0;
+
+  localparam int COUNT = 21;
+
+  real values [COUNT];
+  bit given [COUNT];
+
+  real vref, gain1, fb1, leak1, settle1, slew1, range1;
+  real inter2, fb2, leak2, settle2, slew2, range2;
+  real offset1, noise_gain1, offset2, offset_comparator, trim_lsb;
+  real k_int, k_dir, noise_rms;
+
+  // integrator states, differential volts at the op-amp outputs
+  real y1, y2;
+  real y1_seen;
+  real x, supply;
+  bit decision, dac1, sampled;
+  integer seed;
+
+  function automatic string name_of(input int index);
+    case (index)
+      0: return "vref";
+      1: return "gain1";
+      2: return "fb1";
+      3: return "leak1";
+      4: return "settle1";
+      5: return "slew1";
+      6: return "range1";
+      7: return "inter2";
+      8: return "fb2";
+      9: return "leak2";
+      10: return "settle2";
+      11: return "slew2";
+      12: return "range2";
+      13: return "offset1";
+      14: return "noise_gain1";
+      15: return "offset2";
+      16: return "offset_comparator";
+      17: return "trim_lsb";
+      18: return "k_int";
+      19: return "k_dir";
+      20: return "noise_rms";
+      default: return "";
+    endcase
+  endfunction
+
+  function automatic real value_of(input string name);
+    for (int index = 0; index < COUNT; index++)
+      if (name_of(index) == name) return values[index];
+    $fatal(1, "kapmod_model: no parameter %s", name);
+  endfunction
+
+  function automatic real level(input bit bit_value);
+    return bit_value ? 1.0 : -1.0;
+  endfunction
+
+  function automatic real clip(input real value, input real limit);
+    if (value > limit) return limit;
+    if (value < -limit) return -limit;
+    return value;
+  endfunction
+
+  // leaky accumulator with linear settling, slewing and clipping
+  function automatic real integrate(input real state, input real increment, input real coupled,
+                                    input real leak, input real settle, input real slew, input real limit);
+    real change;
+    change = (leak - 1.0) * state + (1.0 - settle) * increment + coupled;
+    return clip(state + clip(change, slew), limit);
+  endfunction
+
+  task automatic read_parameters(input string path);
+    integer file, length, index;
+    integer found;
+    string line, name;
+    real value;
+
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "kapmod_model: cannot open %s", path);
+    while (!$feof(file)) begin
+      length = $fgets(line, file);
+      found = length > 0 ? $sscanf(line, "%s = %f", name, value) : 0;
+      if (found > 0)
+        for (index = 0; index < COUNT; index++)
+          if (name_of(index) == name) begin
+            if (found != 2) $fatal(1, "kapmod_model: no value for %s in %s", name, path);
+            if (given[index]) $fatal(1, "kapmod_model: parameter %s given twice in %s", name, path);
+            values[index] = value;
+            given[index] = 1;
+          end
+    end
+    $fclose(file);
+
+    for (index = 0; index < COUNT; index++)
+      if (!given[index]) $fatal(1, "kapmod_model: parameter %s missing from %s", name_of(index), path);
+  endtask
+
+  initial begin
+    string path;
+
+    if (!$value$plusargs("params=%s", path)) $fatal(1, "kapmod_model: no +params=PATH");
+    read_parameters(path);
+
+    vref = value_of("vref");
+    gain1 = value_of("gain1");
+    fb1 = value_of("fb1");
+    leak1 = value_of("leak1");
+    settle1 = value_of("settle1");
+    slew1 = value_of("slew1");
+    range1 = value_of("range1");
+    inter2 = value_of("inter2");
+    fb2 = value_of("fb2");
+    leak2 = value_of("leak2");
+    settle2 = value_of("settle2");
+    slew2 = value_of("slew2");
+    range2 = value_of("range2");
+    offset1 = value_of("offset1");
+    noise_gain1 = value_of("noise_gain1");
+    offset2 = value_of("offset2");
+    offset_comparator = value_of("offset_comparator");
+    trim_lsb = value_of("trim_lsb");
+    k_int = value_of("k_int");
+    k_dir = value_of("k_dir");
+    noise_rms = value_of("noise_rms");
+
+    if (noise_rms < 0) $fatal(1, "kapmod_model: noise_rms is negative");
+    if (noise_rms != 0 && !$value$plusargs("seed=%d", seed))
+      $fatal(1, "kapmod_model: noise_rms is not 0, so +seed=N is needed");
+
+    y1 = 0;
+    y2 = 0;
+    y1_seen = 0;
+    x = 0;
+    supply = 0;
+    decision = 0;
+    dac1 = 0;
+    sampled = 0;
+
+    // a defined level before the first decision, so that logic around the model starts without X
+    bitstream = 0;
+  end
+
+  // When opamp2 integrates, Cfb2 holds the latest decision. By the time opamp1 integrates a newer
+  // one has been made, and Cfb1 still holds the earlier one (dac1). This gives NTF = (1 - z^-1)^2.
+
+  // end of phase 1
+  always @(negedge clk) begin
+    // opamp2's offset is integrated through Cs2, Cfb2 and C_CM2 = Cs2/2
+    y2 = integrate(y2, inter2 * y1_seen - fb2 * vref * level(decision) + (1.5 * inter2 + fb2) * offset2, 0.0,
+                   leak2, settle2, slew2, range2);
+    dac1 = decision;
+    decision = y2 + offset_comparator > 0;
+    bitstream <= decision;
+
+    x = (cal_short ? 0.0 : $bitstoreal(xin)) + noise_gain1 * offset1 - (trim - 31.5) * trim_lsb;
+    if (noise_rms != 0)
+      x = x + noise_rms * $sqrt(OVERSAMPLING) * $dist_normal(seed, 0, 1000000) / 1.0e6;
+    supply = $bitstoreal(ripple);
+    sampled = 1;
+  end
+
+  // end of phase 2
+  always @(posedge clk) begin
+    if (sampled)
+      y1 = integrate(y1, gain1 * x - fb1 * vref * level(dac1), k_int * supply,
+                     leak1, settle1, slew1, range1);
+    y1_seen = y1 + k_dir * supply;
+  end
+
+endmodule
