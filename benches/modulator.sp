@@ -44,11 +44,14 @@ Cload bitstream 0 50f  ; decimator input
 .csparam tcount0={tcount0}
 .csparam ncount={ncount}
 .csparam tstop={tstop}
+.csparam tclk0={tclk0}
+.csparam nsettle={nsettle}
+.csparam xin={xin}
 
 .control
 * a looser truncation error only, since looser Newton tolerances stop at clock edges
 option trtol=25
-save v(bitstream) v(vdd) v(vsrc) i(vsupply) i(vrefp) v(xdut.a1p) v(xdut.a1n) v(xdut.o1p) v(xdut.o1n)
+save v(bitstream) v(vdd) v(vsrc) i(vsupply) i(vrefp) v(xdut.a1p) v(xdut.a1n) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 run
 
 * power from the supply and the reference over the counted clocks
@@ -94,5 +97,11 @@ if reached lt tend
 else
   print power_mw ones_fraction undecided_bits
 end
+
+* both integrator outputs and the bits for the post script's check against the model
+print tclk0 tck nsettle ncount xin
+let y1 = v(xdut.o1p) - v(xdut.o1n)
+let y2 = v(xdut.o2p) - v(xdut.o2n)
+wrdata modulator_states.txt y1 y2 v(bitstream)
 .endc
 .end

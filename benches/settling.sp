@@ -94,5 +94,8 @@ meas tran vd_end find vd at=$&tend2
 let cm_end_mv = (cm_end - cmfinal)*1000
 let error_end_uv = (vd_end - vfinal)*1e6
 print settle_ns cm_return_ns slew_ns step_mv out_cm_mv cm_end_mv error_end_uv
+
+* step response for the datasheet's plot
+wrdata settling_wave.txt vd vcm
 .endc
 .end

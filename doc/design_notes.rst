@@ -119,6 +119,24 @@ gain was small: in the clean-clone CI run the eight modulator runs still took
 45. The modulator's own time stays the open step. It also starts the clock at 1.5 us and counts
 after 16 clocks instead of 32, which the loop needs only a few of.
 
+A 40-clock run at tt (24 counted clocks, +0.3 of full scale, run by hand
+with ``rusage all``) shows where the time goes. Of 121.5 s of analysis,
+110.8 s is the loading of the device equations, and of 15,307 time points
+4,107 are rejected. Raising ``itl4`` to 20 or 40 changed neither the
+iterations nor the rejected points, so the rejections come from the
+truncation error and not from Newton's iterations. ``trtol`` 50 cut the
+iterations from 58,800 to 45,900 and ``trtol`` 100 to 35,900, but over the
+whole bench ``trtol`` 50 stopped at fast and +0.3 of full scale with a time
+step too small on node vdd at 22 us (four other runs ended with the
+fractions of ``trtol`` 25), and ``trtol`` 400 stopped at tt after 2.8 us. It
+is the same stop as with the looser Newton tolerances, so ``trtol`` stays at
+25. The same run with opamp1 as a schematic (35 instances against 154
+extracted fingers) took 9.1 ms a time point against 13.6 ms. A layout of
+opamp1 with 106 fingers (wider fingers in the output stage, tail, sinks,
+cascodes and input pair) passed DRC, LVS and the loop row and took
+12.2 ms a point, 11 % less. It is not taken in yet, because its psrr,
+settling and modulator figures over corners and mismatch have not been run.
+
 The settling bench had no maximum step, so ngspice took its print step,
 0.05 ns, over the whole run. A 0.2 ns maximum step reads 34.9, 33.9, 37.2
 and 34.1 ns at tt, slow, cold and fast, within 0.2 ns of the 0.05 ns figures

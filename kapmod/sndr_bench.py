@@ -54,6 +54,20 @@ def simulate(binary, folder, params, seed, name, clocks=CLOCKS, **plusargs):
     return levels, figures
 
 
+def characterise(folder):
+    """block figures of this corner and sample from the characterisation decks"""
+    folder.mkdir(exist_ok=True)
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    result = subprocess.run([sys.executable, "-m", "kapmod.characterise"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    (folder / "characterise.out").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"characterisation failed, log in {folder / 'characterise.out'}")
+    # the block figures go into the bench's own output as well
+    print(result.stdout, end="")
+    return folder / "model.params"
+
+
 def label(amplitude_dbfs):
     return f"m{-amplitude_dbfs}" if amplitude_dbfs < 0 else f"p{amplitude_dbfs}"
 
@@ -71,18 +85,22 @@ def sweep(binary, folder, params, seed):
 
 def main():
     parser = argparse.ArgumentParser(description="peak SNDR and ripple spur of the model")
-    parser.add_argument("params", help="model parameter file, name = value a line")
+    parser.add_argument("params", nargs="?", help="model parameter file, name = value a line; "
+                        "without it the characterisation decks run at this corner and sample")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"), help="run folder, default $SIGNOFF_DIR")
     parser.add_argument("--seed", type=int, default=SEED)
     arguments = parser.parse_args()
     if not arguments.out:
         raise BenchError("no run folder: give --out or set SIGNOFF_DIR")
-    params = pathlib.Path(arguments.params).resolve()
-    if not params.is_file():
-        raise BenchError(f"no parameter file {params}")
     folder = pathlib.Path(arguments.out).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     started = time.process_time()
+    if arguments.params:
+        params = pathlib.Path(arguments.params).resolve()
+    else:
+        params = characterise(folder / "characterise")
+    if not params.is_file():
+        raise BenchError(f"no parameter file {params}")
 
     binary = compile_model(folder)
     rows = sweep(binary, folder, params, arguments.seed)

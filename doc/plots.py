@@ -1,0 +1,114 @@
+"""Datasheet plots from the run folders of a whole signoff run (make plots).
+
+Reads build/signoff/kapmod/spec and writes the PNG files of doc/. Each plot
+names the bench and corner that made it, and whether it comes from the model
+or from transistors.
+"""
+
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+from kapmod import sndr  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+RUNS = ROOT / "build" / "signoff" / "kapmod" / "spec"
+CORNERS = ["tt", "slow", "cold", "fast"]
+CLOCK_HZ = 8.192e6
+BAND_HZ = 16e3
+
+
+class PlotError(Exception):
+    pass
+
+
+def folder(bench, corner):
+    path = RUNS / bench / corner
+    if not path.is_dir():
+        raise PlotError(f"no run folder {path.relative_to(ROOT)}: run the whole signoff first")
+    return path
+
+
+def log_value(path, name):
+    match = re.search(rf"(?m)^\s*{name}\s*=\s*(\S+)", (path / "run.log").read_text())
+    if not match:
+        raise PlotError(f"{path.relative_to(ROOT)}/run.log has no {name}")
+    return float(match[1])
+
+
+def figure():
+    fig, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    axes.grid(True, alpha=0.3)
+    return fig, axes
+
+
+def sndr_sweep():
+    fig, axes = figure()
+    for corner in CORNERS:
+        table = np.loadtxt(folder("sndr", corner) / "sndr_sweep.txt", skiprows=1)
+        axes.plot(table[:, 0], table[:, 2], marker="o", markersize=3, label=corner)
+    axes.axhline(80, color="k", linestyle="--", linewidth=0.8)
+    axes.set_xlabel("input amplitude (dBFS)")
+    axes.set_ylabel("SNDR in 16 kHz (dB)")
+    axes.set_title("SNDR against amplitude, model with characterised blocks", fontsize=9)
+    axes.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc" / "sndr_sweep.png")
+
+
+def spectrum():
+    path = folder("sndr", "tt")
+    peak = int(log_value(path, "peak_amplitude_dbfs"))
+    levels = sndr.read_bits(path / f"sine_m{-peak}.bits")
+    power = sndr.power_spectrum(levels)
+    frequency = np.arange(len(power)) * CLOCK_HZ / len(levels)
+    fig, axes = figure()
+    axes.semilogx(frequency[1:], 10 * np.log10(power[1:] + 1e-30), linewidth=0.6)
+    axes.axvline(BAND_HZ, color="k", linestyle="--", linewidth=0.8)
+    axes.set_xlim(100, CLOCK_HZ / 2)
+    axes.set_ylim(-180, 10)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("power (dBFS per bin)")
+    axes.set_title(f"output spectrum at {peak} dBFS, tt, model, Hann window, 2^17 clocks", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc" / "spectrum.png")
+
+
+def settling():
+    fig, axes = figure()
+    for corner in CORNERS:
+        path = folder("settling", corner)
+        data = np.loadtxt(path / "settling_wave.txt")
+        start, final = log_value(path, "ton"), log_value(path, "vfinal")
+        window = (data[:, 0] > start - 5e-9) & (data[:, 0] < start + 80e-9)
+        axes.plot((data[window, 0] - start) * 1e9, 1000 * (data[window, 1] - final), label=corner, linewidth=0.8)
+    axes.axhline(0.3, color="k", linestyle="--", linewidth=0.6)
+    axes.axhline(-0.3, color="k", linestyle="--", linewidth=0.6)
+    axes.axvline(55, color="k", linestyle=":", linewidth=0.8)
+    axes.set_ylim(-2, 2)
+    axes.set_xlabel("time from op-amp turn-on (ns)")
+    axes.set_ylabel("error from final value (mV)")
+    axes.set_title("first integrator, 300 mV step, extracted opamp1, 0.1 % band dashed", fontsize=9)
+    axes.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc" / "settling.png")
+
+
+def main():
+    for plot in (sndr_sweep, spectrum, settling):
+        plot()
+        print(f"wrote the {plot.__name__} plot")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (PlotError, OSError, ValueError) as error:
+        print(f"plots: {error}", file=sys.stderr)
+        sys.exit(1)

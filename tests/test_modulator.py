@@ -1,0 +1,80 @@
+import numpy as np
+import pytest
+
+from kapmod import modulator
+
+PERIOD = 122.0703125e-9
+START = 1.5e-6
+VDD = 1.2
+PARAMS = {"vref": 0.5, "gain1": 0.5, "fb1": 0.5, "leak1": 1.0, "settle1": 1e-4, "inter2": 0.5, "fb2": 0.5,
+          "leak2": 1.0, "settle2": 1e-4, "offset1": 0.0, "noise_gain1": 2.0, "trim_lsb": 0.35e-3}
+
+
+def loop(x_volts, clocks, held_bit_for_cfb2=False, second_forgets=False):
+    """the plan's loop, clock by clock: y2 and d in phase 1, then y1 in phase 2"""
+    y1 = np.zeros(clocks)
+    y2 = np.zeros(clocks)
+    d = np.zeros(clocks, dtype=bool)
+    for k in range(1, clocks):
+        bit2 = d[k - 2] if held_bit_for_cfb2 and k > 1 else d[k - 1]
+        memory = 0.0 if second_forgets else y2[k - 1]
+        y2[k] = memory + 0.5 * y1[k - 1] - 0.25 * (1 if bit2 else -1)
+        d[k] = y2[k] > 0
+        y1[k] = y1[k - 1] + 0.5 * x_volts - 0.25 * (1 if d[k - 1] else -1)
+    return y1, y2, d
+
+
+def waveform(path, y1, y2, d):
+    """states held over each phase, as the transistor run writes them"""
+    rows = []
+    for k in range(len(y1)):
+        begin = START + k * PERIOD
+        for offset in np.linspace(0.05, 0.95, 10) * PERIOD:
+            second_half = offset > PERIOD / 2
+            first = y1[k] if second_half else y1[k - 1] if k else 0.0
+            bit = d[k] if second_half else d[k - 1] if k else False
+            rows.append((begin + offset, first, begin + offset, y2[k], begin + offset, VDD * bit))
+    np.savetxt(path, rows)
+
+
+def errors(path, x_volts, clocks):
+    time, y1, y2, bitstream = modulator.read_states(path)
+    records = modulator.clock_records(time, y1, y2, bitstream, START, PERIOD, clocks - 1, VDD)
+    error1, allowed1, error2, allowed2 = modulator.increment_errors(*records, PARAMS, x_volts)
+    return np.max(abs(error1[4:]) / allowed1[4:]), np.max(abs(error2[4:]) / allowed2[4:])
+
+
+def test_the_planned_loop_passes(tmp_path):
+    waveform(tmp_path / "states.txt", *loop(0.15, 80))
+    ratio1, ratio2 = errors(tmp_path / "states.txt", 0.15, 80)
+    assert ratio1 < 0.2 and ratio2 < 0.2
+
+
+def test_cfb2_on_the_held_bit_is_caught(tmp_path):
+    waveform(tmp_path / "states.txt", *loop(0.15, 80, held_bit_for_cfb2=True))
+    assert errors(tmp_path / "states.txt", 0.15, 80)[1] > 1
+
+
+def test_a_second_integrator_with_no_memory_is_caught(tmp_path):
+    waveform(tmp_path / "states.txt", *loop(0.15, 80, second_forgets=True))
+    assert errors(tmp_path / "states.txt", 0.15, 80)[1] > 1
+
+
+def test_a_wrong_input_is_caught(tmp_path):
+    # the run at +0.3 of full scale checked as if it were at -0.3
+    waveform(tmp_path / "states.txt", *loop(0.15, 80))
+    assert errors(tmp_path / "states.txt", -0.15, 80)[0] > 1
+
+
+def test_a_missing_or_garbled_file_fails(tmp_path):
+    with pytest.raises(modulator.ModulatorError):
+        modulator.read_states(tmp_path / "none.txt")
+    (tmp_path / "garbled.txt").write_text("1 2 3\n4 5 6\n")
+    with pytest.raises(modulator.ModulatorError):
+        modulator.read_states(tmp_path / "garbled.txt")
+
+
+def test_a_line_of_text_fails(tmp_path):
+    (tmp_path / "text.txt").write_text("time y1 y2\n" * 200)
+    with pytest.raises(modulator.ModulatorError):
+        modulator.read_states(tmp_path / "text.txt")
