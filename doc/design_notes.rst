@@ -506,3 +506,243 @@ proportional to VDD, turns into a differential error at the end of the
 phase, which is where the direct part of the supply-rejection figure at
 cold comes from (see the note on the drawn op-amp's supply rejection).
 A faster common-mode loop and a mirror-symmetric layout are both needed.
+
+Parameters of the real-number model
+-----------------------------------
+
+``kapmod/characterise.py`` gives the real-number model its parameters at a
+corner and mismatch sample. It runs as a command bench with ``cell =
+"opamp1"``, so its decks in ``benches/characterise/`` include the corner's
+header and the extracted opamp1 from signoff and the other cells as
+schematics. It prints every parameter as ``name = value``, writes the same
+lines to ``model.params`` in the run folder, and writes the fit residuals,
+the noise split and the deck times to ``characterise.log`` beside them. It
+exits non-zero when ngspice stops or prints an error, when an output file is
+missing or short, when a clock has no DAC bit, when a fit has too few clocks,
+or when a figure is not finite.
+
+The integrator deck holds clockgen, bias, sc1, trimdac, opamp1, sc2 and
+opamp2 with forced DAC bits and known differential inputs. Clocks 0 to 15
+repeat the bits 1, 0, 0, 1 of the psrr bench with the input at zero, and a
+second run of those clocks carries the psrr bench's 110 mV supply step.
+Clocks 16 to 23 vary the input from -0.4 to +0.4 V against the bits. In
+clock 24 both integrators take a step of about 0.45 V, and its phase 1 and
+phase 2 are each held one period longer. The trim code moves from 32 to 48
+at clock 7, and a 2 mV source in series with each op-amp's plus input is
+switched in at clock 10 (opamp1) and clock 12 (opamp2) while that op-amp is
+off. Each op-amp output is read 1.25 ns before its phase ends, and the
+inputs, bits and reference are read in the middle of their phase.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Measured from
+   * - gain1, fb1, leak1
+     - least-squares fit of each clock's increment of the first integrator to
+       the input, vref times the bit, the previous state, a constant, the
+       trim step and the opamp1 source, over the clocks with both states
+       within 0.55 V and no held phase or step of the trim or source
+   * - inter2, fb2, leak2
+     - the same fit for the second integrator against the first
+       integrator's previous state and the phase 2 bit
+   * - trim_lsb
+     - the constant's change from code 32 to 48, divided by 16 and by gain1
+   * - noise_gain1
+     - the first integrator's increment per volt of the opamp1 source,
+       divided by gain1
+   * - offset1
+     - the constant at code 32 divided by gain1, plus half a trim step,
+       because the model's code k removes (k - 31.5) trim_lsb while the
+       circuit's code 32 adds nothing, divided by noise_gain1
+   * - offset2
+     - the second integrator's constant divided by its increment per volt
+       of the opamp2 source (1.27 at tt), so a positive offset2 raises the
+       second integrator
+   * - settle1, settle2
+     - in the held phases, the part of the step between the normal end of
+       the phase and the end of the held phase, over the whole step
+   * - slew1, slew2
+     - the steepest slope of the held step after the 12 ns turn-on, times
+       the 49 ns left of the phase; an estimate, not a slewing limit seen in
+       the run
+   * - range1, range2
+     - not measured: VDD - 0.3 V, from the 0.15 V headroom to each rail of
+       the plan's budget
+   * - k_int, k_dir
+     - the psrr split (``kapmod.psrr.analyse``) of the step run against the
+       quiet run over clocks 4 to 15
+   * - offset_comparator
+     - a comparator deck with clockgen, bias and fblogic as its load, whose
+       input falls from VDD to VDD/2 in each phase 1 with a differential
+       level that ramps 8 mV a clock, then 0.57 mV a clock around the first
+       high decision. The trip point is midway between the last low and the
+       first high decision, and offset_comparator is its negative, so that a
+       decision is high when the input plus offset_comparator is positive
+   * - noise_rms
+     - an estimate from ``.noise``, see below
+   * - vref
+     - refp - refn at the DAC capacitors, mean over the clocks
+
+The noise deck holds the same cells with static phases and gives opamp1 and
+opamp2 dc paths of 100 Mohm across each integrating capacitor and from each
+summing node to -VDD/2, with opamp1's output common mode held at VDD/2
+through its sense node. The operating points come from a 20 ms pseudo
+transient with a 1 us step, because Newton iterations from zero end in NaN
+here and a 10 us step stops with a time step too small at fast. In phase 2
+the output is the voltage across both Cint1 halves, whose sampled value is
+the charge that the clock keeps. In phase 1 it is the sum of the voltages
+across the Cs1 and Cfb1 halves, each weighted 1/2, which is that charge
+referred to the input through Cs1. Both are integrated from 100 kHz to
+10 GHz, and noise_rms is the square root of the phase 1 variance plus the
+phase 2 variance over gain1 squared. White over half the clock rate, it
+gives noise_rms/16 in the 16 kHz band at OSR 256. The deck runs on the
+sparse solver, and the driver fails if its log does not say so. A 20 um
+rppd resistor read 9.29 nV/sqrt(Hz) at 1 MHz in ``.noise`` at tt, the
+4kTR of its 5.21 kohm. Flicker noise between 100 kHz and 1 MHz adds about
+2 % to the phase 2 variance, and the dc paths under 1 %.
+
+The figures below are from ``signoff sim`` of a scratch copy of
+``signoff/kapmod.toml`` with this command bench, on the schematic cells with
+the extracted opamp1, one run for each column. The samples are the first two
+mismatch draws at tt. The tt column was run before the pseudo-transient step
+was cut from 10 us to 1 us, and the other columns after. At slow and cold
+the driver failed, as it must when a fit cannot be made: the first two
+clocks after the idle phase 2 move the first integrator 0.34 V (slow) and
+0.42 V (cold) above the schedule, the second integrator then runs into its
+rail, and too few clocks stay inside 0.55 V to fit. Slow and cold have no
+figures until the deck's first clocks are fixed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - fast
+     - tt, sample 1
+     - tt, sample 2
+   * - gain1
+     - 0.4995
+     - 0.4998
+     - 0.4995
+     - 0.4995
+   * - fb1
+     - 0.5050
+     - 0.5054
+     - 0.5050
+     - 0.5052
+   * - leak1
+     - 0.99891
+     - 0.99895
+     - 0.99888
+     - 0.99889
+   * - settle1
+     - -1.3e-4
+     - -1.0e-4
+     - -1.4e-4
+     - -1.6e-4
+   * - slew1 (V)
+     - 3.55
+     - 3.33
+     - 3.54
+     - 3.42
+   * - range1 (V, not measured)
+     - 0.90
+     - 1.02
+     - 0.90
+     - 0.90
+   * - inter2
+     - 0.4988
+     - 0.4992
+     - 0.4996
+     - 0.4988
+   * - fb2
+     - 0.5068
+     - 0.5048
+     - 0.5077
+     - 0.5067
+   * - leak2
+     - 0.99768
+     - 0.99800
+     - 0.99840
+     - 0.99785
+   * - settle2
+     - -1.7e-5
+     - -1.2e-5
+     - -1.4e-5
+     - -3.5e-5
+   * - slew2 (V)
+     - 2.62
+     - 2.43
+     - 2.13
+     - 2.53
+   * - range2 (V, not measured)
+     - 0.90
+     - 1.02
+     - 0.90
+     - 0.90
+   * - offset1 (mV)
+     - 0.101
+     - 0.107
+     - 2.032
+     - 1.620
+   * - noise_gain1
+     - 2.150
+     - 2.100
+     - 2.143
+     - 2.138
+   * - offset2 (mV)
+     - 0.002
+     - 0.005
+     - -1.331
+     - 3.560
+   * - trim_lsb (mV)
+     - 0.361
+     - 0.360
+     - 0.358
+     - 0.358
+   * - offset_comparator (mV)
+     - 0.29
+     - -0.29
+     - -1.43
+     - 2.00
+   * - k_int
+     - 9.5e-5
+     - 6.0e-5
+     - -6.1e-5
+     - 5.1e-6
+   * - k_dir
+     - -5.0e-4
+     - -3.2e-4
+     - -8.6e-4
+     - -6.9e-4
+   * - noise_rms (uV, estimate)
+     - 285
+     - 289
+     - 291
+     - 289
+   * - vref (V)
+     - 0.500
+     - 0.500
+     - 0.500
+     - 0.500
+
+At tt the noise estimate splits into 74 uV a clock from phase 1 sampling,
+close to the 76 uV of 2kT(Cs1 + Cfb1 + Ctrim)/Cs1^2, and 275 uV from phase 2,
+where opamp1's 12 nV/sqrt(Hz) at the Cint1 output stays flat to about
+100 MHz. The in-band figure is 17.8 uV at 27 C, against the plan's 9.5 uV at
+85 C. The supply split reads 62.0 dB at tt, 65.0 dB at fast and 57.9 and
+59.9 dB in the samples as a rejection figure over its 10 clocks, against
+74.4 dB at tt from the psrr bench over 16 clocks. The difference was not looked into. The input-referred
+offset at code 32 is 36 uV at tt without mismatch, and 4.18 mV and 3.28 mV
+in the two samples.
+
+One run of the driver at tt took 407 s for the integrator deck (29 and 16
+clock periods after an idle phase of 8 periods), 38 s for the noise deck
+with the 10 us pseudo-transient step and 68 s for the comparator deck
+(28 clocks), 8.6 core-minutes in all, on a machine running six ngspice
+processes. With the 1 us step the noise deck takes 300 to 309 s, and a run
+of the driver 12 core-minutes (fast: 355 s, 309 s and 64 s). The aim was
+3 core-minutes a corner. About 700 time points a clock at reltol 1e-4 and
+gear set the integrator deck's cost, and the comparator deck spends about
+2.4 s a clock on its clockgen and fblogic.

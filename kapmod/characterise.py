@@ -1,0 +1,458 @@
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from kapmod import psrr
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches" / "characterise"
+
+CLOCK_HZ = 8.192e6
+PERIOD = 1 / CLOCK_HZ
+OSR = 256
+
+# trim bit 4 steps the code from 32 to 48 in the integrator deck
+TRIM_STEP_CODES = 16
+
+# largest state used in the linear fits, and the output stages' headroom to
+# each rail
+FIT_STATE_LIMIT = 0.55
+HEADROOM = 0.15
+
+# outputs come back from vdd within this time of each op-amp's turn-on, so the
+# slope that sets slew1 and slew2 is read after it
+TURN_ON = 12e-9
+
+PARAMETERS = (
+    "vref", "gain1", "fb1", "leak1", "settle1", "slew1", "range1",
+    "inter2", "fb2", "leak2", "settle2", "slew2", "range2",
+    "offset1", "noise_gain1", "offset2", "offset_comparator", "trim_lsb",
+    "k_int", "k_dir", "noise_rms",
+)
+
+INTEGRATOR_COLUMNS = (
+    "clk", "o1p", "o1n", "o2p", "o2n", "vdd", "inp", "inn", "refp", "refn",
+    "f1p", "f1n", "f2p", "f2n", "trim4", "opin1", "a1p", "opin2", "a2p",
+)
+COMPARATOR_COLUMNS = ("q", "qb", "o2p", "o2n", "clk")
+
+
+class CharacterisationError(Exception):
+    pass
+
+
+def read_columns(path, names):
+    """named columns of a wrdata file, with its time vector"""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterisationError(f"{path.name} was not written")
+    try:
+        time_, values = psrr.read_samples(path)
+    except ValueError as error:
+        raise CharacterisationError(str(error)) from error
+    if values.shape[1] != len(names):
+        raise CharacterisationError(f"{path.name}: {values.shape[1]} vectors, expected {len(names)}")
+    if len(time_) < 10 or np.any(np.diff(time_) < 0):
+        raise CharacterisationError(f"{path.name}: too short or not in time order")
+    return time_, {name: values[:, index] for index, name in enumerate(names)}
+
+
+def sample(time_, column, at):
+    return np.interp(at, time_, column)
+
+
+# clock phases
+
+def phase_ends(time_, clk, vdd, step=PERIOD / 4):
+    """ends of phase 1 and of phase 2, read on a grid of quarter periods, the
+    grid point just before clk falls or rises"""
+    grid = np.arange(0, time_[-1], step)
+    high = sample(time_, clk, grid) > sample(time_, vdd, grid) / 2
+    ends1 = grid[:-1][high[:-1] & ~high[1:]]
+    ends2 = grid[:-1][~high[:-1] & high[1:]]
+    return ends1, ends2
+
+
+def clocks(ends1, ends2):
+    """(end of phase 1, end of phase 2) for each whole clock after the first phase 1"""
+    pairs = []
+    for end2 in ends2:
+        before = ends1[ends1 < end2]
+        if len(before):
+            pairs.append((before[-1], end2))
+    if len(pairs) < 2:
+        raise CharacterisationError("fewer than two clocks in the run")
+    return np.array(pairs)
+
+
+def clock_table(time_, data, pairs):
+    """per clock: inputs in phase 1, bits, probes and both integrator states"""
+    vdd = data["vdd"]
+    mid1 = pairs[:, 0] - PERIOD / 4
+    mid2 = pairs[:, 1] - PERIOD / 4
+
+    def at(name, when):
+        return sample(time_, data[name], when)
+
+    bits1 = at("f1p", mid1) - at("f1n", mid1)
+    bits2 = at("f2p", mid2) - at("f2n", mid2)
+    supply = at("vdd", pairs[:, 0])
+    if np.any(np.abs(bits1) < supply / 2) or np.any(np.abs(bits2) < supply / 2):
+        raise CharacterisationError("a clock has neither dac bit set")
+    starts1 = np.concatenate(([pairs[0, 0] - PERIOD / 2], pairs[:-1, 1]))
+    return {
+        "end1": pairs[:, 0],
+        "end2": pairs[:, 1],
+        "x": at("inp", mid1) - at("inn", mid1),
+        "vref": at("refp", mid1) - at("refn", mid1),
+        "d1": np.sign(bits1),
+        "d2": np.sign(bits2),
+        "trim": (at("trim4", mid1) > sample(time_, vdd, mid1) / 2).astype(float),
+        "probe1": at("opin1", mid2) - at("a1p", mid2),
+        "probe2": at("opin2", mid1) - at("a2p", mid1),
+        "y1": at("o1p", pairs[:, 1]) - at("o1n", pairs[:, 1]),
+        "y2": at("o2p", pairs[:, 0]) - at("o2n", pairs[:, 0]),
+        "long1": pairs[:, 0] - starts1 > 0.75 * PERIOD,
+        "long2": pairs[:, 1] - pairs[:, 0] > 0.75 * PERIOD,
+    }
+
+
+# linear fits of the per-clock increments
+
+def least_squares(columns, target, names):
+    matrix = np.column_stack(columns)
+    if matrix.shape[0] < matrix.shape[1] + 4:
+        raise CharacterisationError(f"{matrix.shape[0]} clocks for {matrix.shape[1]} terms of {', '.join(names)}")
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise CharacterisationError(f"the clocks do not separate the terms {', '.join(names)}")
+    terms, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    residual = target - matrix @ terms
+    return dict(zip(names, terms)), float(np.sqrt(np.mean(residual ** 2)))
+
+
+def usable(table, skip):
+    """clocks whose increment is a plain one: not among the first, not next to
+    a held phase and with both states inside the fitting range"""
+    count = len(table["y1"])
+    keep = np.zeros(count, dtype=bool)
+    keep[skip:] = True
+    held = table["long1"] | table["long2"]
+    keep[1:] &= ~held[1:] & ~held[:-1]
+    keep[0] = False
+    return keep
+
+
+def fit_first(table, skip=2):
+    """y1[n] - y1[n-1] = gain1 x - fb1 vref d1 + (leak1 - 1) y1[n-1] + drift
+    + trim_step T + probe_gain P1"""
+    y1 = table["y1"]
+    keep = usable(table, skip)
+    keep[1:] &= (np.abs(y1[1:]) < FIT_STATE_LIMIT) & (np.abs(y1[:-1]) < FIT_STATE_LIMIT)
+    keep[1:] &= (table["trim"][1:] == table["trim"][:-1])
+    keep[1:] &= np.abs(table["probe1"][1:] - table["probe1"][:-1]) < 1e-6
+    rows = np.flatnonzero(keep)
+    columns = [table["x"][rows], table["vref"][rows] * table["d1"][rows], y1[rows - 1], np.ones(len(rows))]
+    names = ["gain", "feedback", "state", "drift"]
+    for name, column in (("trim_step", table["trim"]), ("probe_gain", table["probe1"])):
+        if np.ptp(column[rows]) > 0:
+            columns.append(column[rows])
+            names.append(name)
+    terms, residual = least_squares(columns, y1[rows] - y1[rows - 1], names)
+    return {
+        "gain": terms["gain"],
+        "feedback": -terms["feedback"],
+        "leak": 1 + terms["state"],
+        "drift": terms["drift"],
+        "trim_step": terms.get("trim_step", math.nan),
+        "probe_gain": terms.get("probe_gain", math.nan),
+        "residual": residual,
+        "clocks": len(rows),
+    }
+
+
+def fit_second(table, skip=2):
+    """y2[n] - y2[n-1] = inter2 y1[n-1] - fb2 vref d2[n-1] + (leak2 - 1) y2[n-1]
+    + drift + probe_gain P2"""
+    y1, y2 = table["y1"], table["y2"]
+    keep = usable(table, skip)
+    keep[1:] &= (np.abs(y2[1:]) < FIT_STATE_LIMIT) & (np.abs(y2[:-1]) < FIT_STATE_LIMIT)
+    keep[1:] &= np.abs(y1[:-1]) < FIT_STATE_LIMIT
+    keep[1:] &= np.abs(table["probe2"][1:] - table["probe2"][:-1]) < 1e-6
+    rows = np.flatnonzero(keep)
+    columns = [y1[rows - 1], table["vref"][rows - 1] * table["d2"][rows - 1], y2[rows - 1], np.ones(len(rows))]
+    names = ["gain", "feedback", "state", "drift"]
+    if np.ptp(table["probe2"][rows]) > 0:
+        columns.append(table["probe2"][rows])
+        names.append("probe_gain")
+    terms, residual = least_squares(columns, y2[rows] - y2[rows - 1], names)
+    return {
+        "gain": terms["gain"],
+        "feedback": -terms["feedback"],
+        "leak": 1 + terms["state"],
+        "drift": terms["drift"],
+        "probe_gain": terms.get("probe_gain", math.nan),
+        "residual": residual,
+        "clocks": len(rows),
+    }
+
+
+def offsets(first, second, trim_codes=TRIM_STEP_CODES):
+    """offset1 in the model's convention, where the input sees
+    noise_gain1 * offset1 - (k - 31.5) * trim_lsb, from the drift at code 32"""
+    gain = first["gain"]
+    if not gain > 0:
+        raise CharacterisationError(f"the first integrator's input gain is {gain:.4g}, not positive")
+    if not np.isfinite(first["trim_step"]) or not np.isfinite(first["probe_gain"]):
+        raise CharacterisationError("the run did not step the trim code and the opamp1 probe")
+    if not np.isfinite(second["probe_gain"]) or second["probe_gain"] == 0:
+        raise CharacterisationError("the run did not step the opamp2 probe")
+    at_code32 = first["drift"] / gain
+    trim_lsb = -first["trim_step"] / (trim_codes * gain)
+    noise_gain1 = abs(first["probe_gain"]) / gain
+    noise_gain2 = abs(second["probe_gain"])
+    return {
+        "trim_lsb": trim_lsb,
+        "noise_gain1": noise_gain1,
+        "offset1": (at_code32 + 0.5 * trim_lsb) / noise_gain1,
+        "offset2": second["drift"] / noise_gain2,
+        "input_offset_code32": at_code32,
+        "noise_gain2": noise_gain2,
+    }
+
+
+# held phases: settling share and steepest slope
+
+def held_step(time_, difference, start, normal_end, final, phase):
+    """share of the step still missing at the normal end of the phase, and the
+    steepest slope of the output after the op-amp's turn-on"""
+    values = sample(time_, difference, [start, normal_end, final])
+    step = values[2] - values[0]
+    if abs(step) < 0.2:
+        raise CharacterisationError(f"the held step is {step:.3f} V, too small to read settling from")
+    fine = np.arange(normal_end - phase + TURN_ON, normal_end, 0.1e-9)
+    trace = sample(time_, difference, fine)
+    slope = np.max(np.abs(trace[5:] - trace[:-5])) / 0.5e-9
+    return (values[2] - values[1]) / step, slope, step
+
+
+def settling(time_, data, table):
+    long2 = np.flatnonzero(table["long2"])
+    long1 = np.flatnonzero(table["long1"])
+    if len(long2) != 1 or len(long1) != 1 or long1[0] < 1 or long2[0] < 1:
+        raise CharacterisationError("the run needs exactly one held phase 1 and one held phase 2")
+    index = long2[0]
+    y1 = data["o1p"] - data["o1n"]
+    start2 = table["end1"][index]
+    settle1, slope1, step1 = held_step(time_, y1, table["end2"][index - 1], start2 + PERIOD / 2, table["end2"][index], PERIOD / 2)
+    index = long1[0]
+    y2 = data["o2p"] - data["o2n"]
+    start1 = table["end2"][index - 1]
+    settle2, slope2, step2 = held_step(time_, y2, table["end1"][index - 1], start1 + PERIOD / 2, table["end1"][index], PERIOD / 2)
+    return {
+        "settle1": settle1, "slew1": slope1 * (PERIOD / 2 - TURN_ON), "step1": step1,
+        "settle2": settle2, "slew2": slope2 * (PERIOD / 2 - TURN_ON), "step2": step2,
+    }
+
+
+# supply coupling, through the psrr split
+
+def supply_terms(time_quiet, quiet, time_step, step, folder):
+    """k_int and k_dir from the two runs, resampled to the psrr bench's half-period grid"""
+    end = min(time_quiet[-1], time_step[-1])
+    grid = np.arange(0, end, PERIOD / 2)
+    paths = []
+    for name, time_, data in (("quiet", time_quiet, quiet), ("step", time_step, step)):
+        columns = [
+            sample(time_, data["o1p"] - data["o1n"], grid),
+            sample(time_, data["o2p"] - data["o2n"], grid),
+            sample(time_, data["vdd"], grid),
+        ]
+        path = Path(folder) / f"supply_{name}.txt"
+        np.savetxt(path, np.column_stack([value for column in columns for value in (grid, column)]))
+        paths.append(path)
+    try:
+        figures = psrr.analyse(*paths)
+    except ValueError as error:
+        raise CharacterisationError(f"supply split: {error}") from error
+    return figures
+
+
+# comparator
+
+def comparator_trip(time_, data, vdd):
+    """input level between the last low and the first high decision of a ramp"""
+    supply = np.full_like(time_, vdd)
+    ends1, ends2 = phase_ends(time_, data["clk"], supply)
+    pairs = clocks(ends1, ends2)
+    levels = sample(time_, data["o2p"] - data["o2n"], pairs[:, 0] - PERIOD / 4)
+    decisions = sample(time_, data["q"] - data["qb"], pairs[:, 1] - PERIOD / 4)
+    if np.any(np.abs(decisions) < vdd / 2):
+        raise CharacterisationError("a comparator decision is not a full logic level")
+    high = decisions > 0
+    if not high.any() or high.all():
+        raise CharacterisationError("the comparator ramp does not cross the trip point")
+    first = int(np.argmax(high))
+    if not high[first:].all():
+        raise CharacterisationError("the comparator decisions change more than once along the ramp")
+    return (levels[first - 1] + levels[first]) / 2, levels[first] - levels[first - 1]
+
+
+# noise
+
+def spectrum_variance(frequency, density):
+    """integral of a noise density (V/sqrt(Hz)) squared over its frequencies"""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if len(frequency) < 10 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)):
+        raise CharacterisationError("noise spectrum too short, unordered or not finite")
+    power = density ** 2
+    return float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency)))
+
+
+def noise_per_clock(sampled_variance, cint_variance, gain1):
+    """input-referred rms of one clock's draw, and the in-band rms it gives at OSR 256"""
+    total = sampled_variance + cint_variance / gain1 ** 2
+    rms = math.sqrt(total)
+    return rms, rms / math.sqrt(OSR)
+
+
+def read_spectrum(path):
+    path = Path(path)
+    if not path.is_file():
+        raise CharacterisationError(f"{path.name} was not written")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise CharacterisationError(f"{path.name}: {error}") from error
+    if data.shape[1] != 2:
+        raise CharacterisationError(f"{path.name}: expected frequency and density")
+    return data[:, 0], data[:, 1]
+
+
+# output range, from the headroom of the op-amps' output stages rather than a run
+
+def output_range(vdd, headroom=HEADROOM):
+    """largest differential output with each side at least headroom from either rail"""
+    return vdd - 2 * headroom
+
+
+# running the decks
+
+def run_deck(name, folder, seconds):
+    deck = DECKS / f"{name}.sp"
+    if not deck.is_file():
+        raise CharacterisationError(f"deck {deck} is missing")
+    log = Path(folder) / f"{name}.log"
+    start = time.monotonic()
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
+    seconds[name] = time.monotonic() - start
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise CharacterisationError(f"ngspice stopped with code {result.returncode} on {name}.sp, see {log.name}")
+    for line in text.splitlines():
+        lowered = line.lower()
+        if line.startswith("Error") or "aborted" in lowered or "timestep too small" in lowered:
+            raise CharacterisationError(f"{name}.sp: {line.strip()}")
+    return text
+
+
+def characterise(folder, header, netlist, temperature, vdd):
+    folder = Path(folder)
+    (folder / "corner.sp").write_text(f'.include "{header}"\n.include "{netlist}"\n')
+    seconds = {}
+    notes = []
+
+    run_deck("integrators", folder, seconds)
+    time_quiet, quiet = read_columns(folder / "integrators_quiet.txt", INTEGRATOR_COLUMNS)
+    time_step, step = read_columns(folder / "integrators_step.txt", INTEGRATOR_COLUMNS)
+    ends1, ends2 = phase_ends(time_quiet, quiet["clk"], quiet["vdd"])
+    table = clock_table(time_quiet, quiet, clocks(ends1, ends2))
+    first = fit_first(table)
+    second = fit_second(table)
+    offset = offsets(first, second)
+    settle = settling(time_quiet, quiet, table)
+    supply = supply_terms(time_quiet, quiet, time_step, step, folder)
+
+    noise_log = run_deck("noise", folder, seconds)
+    if "Using SPARSE" not in noise_log or "KLU" in noise_log:
+        raise CharacterisationError("the noise deck did not run on the sparse solver")
+    phase2 = spectrum_variance(*read_spectrum(folder / "noise_phase2.txt"))
+    phase1 = spectrum_variance(*read_spectrum(folder / "noise_phase1.txt"))
+    noise_rms, in_band = noise_per_clock(phase1, phase2, first["gain"])
+
+    run_deck("comparator", folder, seconds)
+    time_fine, fine = read_columns(folder / "comparator_fine.txt", COMPARATOR_COLUMNS)
+    trip, resolution = comparator_trip(time_fine, fine, vdd)
+
+    parameters = {
+        "vref": float(np.mean(table["vref"])),
+        "gain1": first["gain"],
+        "fb1": first["feedback"],
+        "leak1": first["leak"],
+        "settle1": settle["settle1"],
+        "slew1": settle["slew1"],
+        "range1": output_range(vdd),
+        "inter2": second["gain"],
+        "fb2": second["feedback"],
+        "leak2": second["leak"],
+        "settle2": settle["settle2"],
+        "slew2": settle["slew2"],
+        "range2": output_range(vdd),
+        "offset1": offset["offset1"],
+        "noise_gain1": offset["noise_gain1"],
+        "offset2": offset["offset2"],
+        "offset_comparator": -trip,
+        "trim_lsb": offset["trim_lsb"],
+        "k_int": supply["k_int"],
+        "k_dir": supply["k_dir"],
+        "noise_rms": noise_rms,
+    }
+    for name, value in parameters.items():
+        if not np.isfinite(value):
+            raise CharacterisationError(f"{name} is not finite")
+
+    kelvin = temperature + 273.15
+    notes += [
+        f"first integrator fit: {first['clocks']} clocks, residual {first['residual'] * 1e6:.2f} uV",
+        f"second integrator fit: {second['clocks']} clocks, residual {second['residual'] * 1e6:.2f} uV",
+        f"input-referred offset at code 32: {offset['input_offset_code32'] * 1e3:.4f} mV",
+        f"opamp2 offset reaches the second integrator's increment multiplied by {offset['noise_gain2']:.4f}",
+        f"held steps: {settle['step1']:.3f} V (opamp1), {settle['step2']:.3f} V (opamp2); slew is the steepest slope after turn-on times the rest of the phase",
+        f"range1 and range2 are not measured: vdd - 2 x {HEADROOM} V headroom at {vdd} V",
+        f"comparator trip {trip * 1e3:.3f} mV, read to {resolution * 1e3:.3f} mV",
+        f"supply split: rejection {supply['rejection_db']:.1f} dB over {supply['samples']} clocks",
+        f"noise estimate at {kelvin:.2f} K: phase 1 sampling {math.sqrt(phase1) * 1e6:.1f} uV, "
+        f"phase 2 {math.sqrt(phase2) / first['gain'] * 1e6:.1f} uV a clock, in band {in_band * 1e6:.2f} uV rms",
+        "run time: " + ", ".join(f"{name} {value:.0f} s" for name, value in seconds.items()),
+    ]
+    return parameters, notes
+
+
+def main():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"characterise: {', '.join(missing)} not set", file=sys.stderr)
+        return 1
+    folder = os.environ["SIGNOFF_DIR"]
+    try:
+        parameters, notes = characterise(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                         float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+    except CharacterisationError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    lines = [f"{name} = {parameters[name]:.6g}" for name in PARAMETERS]
+    Path(folder, "model.params").write_text("\n".join(lines) + "\n")
+    Path(folder, "characterise.log").write_text("noise_rms is an estimate from .noise\n" + "\n".join(notes) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

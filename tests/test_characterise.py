@@ -1,0 +1,224 @@
+import math
+
+import numpy as np
+import pytest
+
+from kapmod import characterise as ch
+
+PERIOD = ch.PERIOD
+
+
+def synthetic_run(gain1=0.5, fb1=0.48, leak1=0.999, drift1=20e-6, trim_step=-2.8e-3, probe_gain1=1.05,
+                  inter2=0.52, fb2=0.5, leak2=0.998, drift2=-5e-6, probe_gain2=1.3, count=30):
+    """clock table of two ideal integrators with the terms of the fits"""
+    rng = np.random.default_rng(7)
+    x = rng.choice([-0.4, -0.2, 0.0, 0.1, 0.3], size=count)
+    d1 = np.ones(count)
+    d2 = np.ones(count)
+    trim = (np.arange(count) >= 8).astype(float)
+    probe1 = np.where(np.arange(count) >= 12, 2e-3, 0.0)
+    probe2 = np.where(np.arange(count) >= 16, 2e-3, 0.0)
+    vref = np.full(count, 0.4995)
+    y1 = np.zeros(count)
+    y2 = np.zeros(count)
+    for n in range(1, count):
+        # bits that pull both states back to zero, as the run's own do
+        y2[n] = (leak2 * y2[n - 1] + inter2 * y1[n - 1] - fb2 * vref[n - 1] * d2[n - 1] + drift2
+                 + probe_gain2 * probe2[n])
+        d1[n] = 1.0 if y1[n - 1] + gain1 * x[n] > 0 else -1.0
+        y1[n] = (leak1 * y1[n - 1] + gain1 * x[n] - fb1 * vref[n] * d1[n] + drift1
+                 + trim_step * trim[n] + probe_gain1 * probe1[n])
+        d2[n] = 1.0 if y2[n] + inter2 * y1[n] > 0 else -1.0
+    return {
+        "end1": (np.arange(count) + 8.5) * PERIOD, "end2": (np.arange(count) + 9) * PERIOD,
+        "x": x, "vref": vref, "d1": d1, "d2": d2, "trim": trim, "probe1": probe1, "probe2": probe2,
+        "y1": y1, "y2": y2, "long1": np.zeros(count, dtype=bool), "long2": np.zeros(count, dtype=bool),
+    }
+
+
+def test_first_integrator_terms():
+    first = ch.fit_first(synthetic_run())
+    assert first["gain"] == pytest.approx(0.5, abs=1e-9)
+    assert first["feedback"] == pytest.approx(0.48, abs=1e-9)
+    assert first["leak"] == pytest.approx(0.999, abs=1e-9)
+    assert first["drift"] == pytest.approx(20e-6, abs=1e-12)
+    assert first["trim_step"] == pytest.approx(-2.8e-3, abs=1e-12)
+    assert first["probe_gain"] == pytest.approx(1.05, abs=1e-7)
+
+
+def test_second_integrator_terms():
+    second = ch.fit_second(synthetic_run())
+    assert second["gain"] == pytest.approx(0.52, abs=1e-9)
+    assert second["feedback"] == pytest.approx(0.5, abs=1e-9)
+    assert second["leak"] == pytest.approx(0.998, abs=1e-9)
+    assert second["drift"] == pytest.approx(-5e-6, abs=1e-12)
+    assert second["probe_gain"] == pytest.approx(1.3, abs=1e-7)
+
+
+def test_offsets_in_the_model_convention():
+    table = synthetic_run()
+    first, second = ch.fit_first(table), ch.fit_second(table)
+    offset = ch.offsets(first, second)
+    # a 16-code step of -2.8 mV a clock through gain 0.5 is 0.35 mV a code
+    assert offset["trim_lsb"] == pytest.approx(0.35e-3, rel=1e-6)
+    assert offset["noise_gain1"] == pytest.approx(2.1, rel=1e-6)
+    assert offset["input_offset_code32"] == pytest.approx(40e-6, rel=1e-6)
+    # code 32 stands half a code from the model's 31.5
+    assert offset["offset1"] == pytest.approx((40e-6 + 0.175e-3) / 2.1, rel=1e-6)
+    assert offset["offset2"] == pytest.approx(-5e-6 / 1.3, rel=1e-6)
+
+
+def test_state_terms_left_out_when_the_run_never_steps_them():
+    table = synthetic_run()
+    table["trim"][:] = 0
+    table["probe1"][:] = 0
+    first = ch.fit_first(table)
+    with pytest.raises(ch.CharacterisationError):
+        ch.offsets(first, ch.fit_second(table))
+
+
+def test_held_clocks_and_large_states_are_not_fitted():
+    table = synthetic_run()
+    table["long2"][20] = True
+    table["y1"][20] += 0.3
+    first = ch.fit_first(table)
+    assert first["gain"] == pytest.approx(0.5, abs=1e-9)
+
+
+def test_too_few_clocks_fail():
+    with pytest.raises(ch.CharacterisationError):
+        ch.fit_first(synthetic_run(count=8))
+
+
+def square_clock(periods, hold_high=None, hold_low=None, step=0.05e-9):
+    """clk for whole periods starting high at 8 periods plus 1 ns, optionally
+    held high or low through one extra period starting at a given period"""
+    time_ = np.arange(0, (8 + periods) * PERIOD, step)
+    phase = (time_ - 8 * PERIOD - 1e-9) / PERIOD
+    clk = np.where((phase >= 0) & (phase % 1 < 0.5), 1.2, 0.0)
+    if hold_high is not None:
+        clk[(phase > hold_high + 0.25) & (phase < hold_high + 1.25)] = 1.2
+    if hold_low is not None:
+        clk[(phase > hold_low + 0.75) & (phase < hold_low + 1.75)] = 0.0
+    return time_, clk
+
+
+def test_phase_ends_sit_before_the_edges():
+    time_, clk = square_clock(6)
+    ends1, ends2 = ch.phase_ends(time_, clk, np.full_like(time_, 1.2))
+    assert ends1 / PERIOD == pytest.approx(np.arange(8.5, 14, 1.0))
+    # the idle phase 2 before the first clock ends at 8 periods
+    assert ends2 / PERIOD == pytest.approx(np.arange(8, 14, 1.0))
+
+
+def test_held_phases_are_found():
+    time_, clk = square_clock(8, hold_high=3, hold_low=4)
+    ends1, ends2 = ch.phase_ends(time_, clk, np.full_like(time_, 1.2))
+    pairs = ch.clocks(ends1, ends2)
+    lengths1 = (pairs[1:, 0] - pairs[:-1, 1]) / PERIOD
+    lengths2 = (pairs[:, 1] - pairs[:, 0]) / PERIOD
+    assert sorted(set(np.round(lengths1, 6))) == [0.5, 1.5]
+    assert sorted(set(np.round(lengths2, 6))) == [0.5, 1.5]
+
+
+def test_settling_share_and_slope():
+    time_ = np.arange(0, 300e-9, 0.05e-9)
+    tau = 5e-9
+    start = 20e-9
+    output = np.where(time_ < start, 0.1, 0.1 + 0.4 * (1 - np.exp(-(time_ - start) / tau)))
+    normal_end = start + PERIOD / 2
+    share, slope, step = ch.held_step(time_, output, 10e-9, normal_end, 290e-9, PERIOD / 2)
+    assert share == pytest.approx(math.exp(-PERIOD / 2 / tau), rel=1e-3)
+    assert step == pytest.approx(0.4, rel=1e-6)
+    # steepest slope after the turn-on allowance, read over 0.5 ns
+    assert slope == pytest.approx(0.4 / tau * math.exp(-ch.TURN_ON / tau), rel=0.1)
+
+
+def test_small_held_step_fails():
+    time_ = np.arange(0, 300e-9, 0.05e-9)
+    with pytest.raises(ch.CharacterisationError):
+        ch.held_step(time_, np.full_like(time_, 0.1), 10e-9, 80e-9, 290e-9, PERIOD / 2)
+
+
+def ramp_run(trip, levels):
+    time_, clk = square_clock(len(levels))
+    phase = (time_ - 8 * PERIOD - 1e-9) / PERIOD
+    index = np.clip(np.floor(phase).astype(int), 0, len(levels) - 1)
+    difference = np.where(phase >= 0, np.asarray(levels)[index], 0.0)
+    decision = np.where((phase >= 0) & (phase % 1 >= 0.5), np.where(difference > trip, 1.2, 0.0), 0.0)
+    return time_, {"q": decision, "qb": np.where((phase >= 0) & (phase % 1 >= 0.5), 1.2 - decision, 0.0),
+                   "o2p": 0.6 + difference / 2, "o2n": 0.6 - difference / 2, "clk": clk}
+
+
+def test_comparator_trip_between_levels():
+    levels = np.arange(16) * 0.5e-3 - 3e-3
+    time_, data = ramp_run(1.1e-3, levels)
+    trip, resolution = ch.comparator_trip(time_, data, 1.2)
+    assert trip == pytest.approx(1.25e-3, abs=1e-9)
+    assert resolution == pytest.approx(0.5e-3, rel=1e-6)
+
+
+def test_comparator_ramp_missing_the_trip_fails():
+    levels = np.arange(16) * 0.5e-3 + 5e-3
+    time_, data = ramp_run(1.1e-3, levels)
+    with pytest.raises(ch.CharacterisationError):
+        ch.comparator_trip(time_, data, 1.2)
+
+
+def test_comparator_decisions_changing_twice_fail():
+    levels = np.array([-2, -1, 1, 2, -1, 3, 4, 5]) * 1e-3
+    time_, data = ramp_run(0.0, levels)
+    with pytest.raises(ch.CharacterisationError):
+        ch.comparator_trip(time_, data, 1.2)
+
+
+def test_white_spectrum_variance():
+    frequency = np.linspace(0, 1e6, 1001)
+    density = np.full_like(frequency, 10e-9)
+    assert ch.spectrum_variance(frequency, density) == pytest.approx(1e-16 * 1e6, rel=1e-9)
+
+
+def test_noise_per_clock_and_in_band():
+    rms, in_band = ch.noise_per_clock(sampled_variance=(60e-6) ** 2, cint_variance=(40e-6) ** 2, gain1=0.5)
+    assert rms == pytest.approx(100e-6, rel=1e-9)
+    # white over half the clock rate, 16 kHz of it at OSR 256
+    assert in_band == pytest.approx(100e-6 / 16, rel=1e-9)
+
+
+def test_output_range_from_headroom():
+    assert ch.output_range(1.08) == pytest.approx(0.78)
+    assert ch.output_range(1.32) == pytest.approx(1.02)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(ch.CharacterisationError):
+        ch.read_columns(tmp_path / "integrators_quiet.txt", ch.INTEGRATOR_COLUMNS)
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "comparator_fine.txt"
+    path.write_text("0 1 0 2\n1e-9 1 zz 2\n")
+    with pytest.raises((ch.CharacterisationError, ValueError)):
+        ch.read_columns(path, ch.COMPARATOR_COLUMNS)
+
+
+def test_wrong_column_count_fails(tmp_path):
+    path = tmp_path / "comparator_fine.txt"
+    rows = [[k * 1e-9, 0.0, k * 1e-9, 1.0] for k in range(20)]
+    np.savetxt(path, rows)
+    with pytest.raises(ch.CharacterisationError):
+        ch.read_columns(path, ch.COMPARATOR_COLUMNS)
+
+
+def test_short_spectrum_fails(tmp_path):
+    path = tmp_path / "noise_phase1.txt"
+    path.write_text("1e5 1e-8\n2e5 1e-8\n")
+    with pytest.raises(ch.CharacterisationError):
+        ch.spectrum_variance(*ch.read_spectrum(path))
+
+
+def test_missing_environment_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert ch.main() == 1
+    assert "not set" in capsys.readouterr().err
