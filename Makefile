@@ -6,7 +6,7 @@ CROSSINGS := cold fast_hot_low slow_bcs fast_wcs
 CROSSING_BENCHES := startup stability settling decision sampling
 JOBS ?= 2
 
-.PHONY: run sim test pytest signoff venv crossings layout layout-png calibration flow
+.PHONY: run sim test pytest signoff venv crossings layout layout-png calibration flow characterise sndr plots
 
 run: venv
 	signoff sim signoff/kapmod.toml modulator --corner $(CORNER) --at xin=$(XIN)
@@ -29,6 +29,17 @@ calibration:
 
 flow:
 	python3 flow/run.py
+
+# the model's block figures and its SNDR sweep at one corner, outside CI
+characterise: venv layout
+	signoff sim signoff/model/kapmod.toml characterise --corner $(CORNER) --out build/model/characterise-$(CORNER)
+
+sndr: venv layout
+	signoff sim signoff/model/kapmod.toml sndr --corner $(CORNER) --out build/model/sndr-$(CORNER)
+
+# datasheet plots from the run folders of a whole signoff run and of make sndr
+plots: venv
+	$(VENV)/bin/python doc/plots.py
 
 # the drawn first op-amp, rebuilt every time because the script runs in seconds
 layout:

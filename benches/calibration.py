@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "calibration.sv", ROOT / "model" / "kapmod.sv"]
 PARAMS = ROOT / "tests" / "cases" / "calibration_params.txt"
 NOMINAL_LSB = 0.35e-3
-NOISE_RMS = 9.5e-6
+NOISE_RMS = 152e-6
 
 
 def cases():

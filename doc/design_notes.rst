@@ -603,7 +603,7 @@ through trim_lsb. ``benches/calibration.py`` runs 85 cases: offsets of
 +-(m + f) LSB for m of 0, 15 and 31 and f of 0.05, 0.45, 0.55 and 0.95, at
 0.85, 1 and 1.15 times the nominal 0.35 mV LSB (72 cases, near codes 32,
 16, 47, 0 and 63), eight offsets beyond the trim range, and five with
-noise_rms of 9.5 uV and seeds 1 to 5. A case fails if the residual
+noise_rms of 152 uV a clock (9.5 uV in band) and seeds 1 to 5. A case fails if the residual
 input-referred offset exceeds LSB/2 + 0.18 mV, if the code is more than one
 away from the nearest code, if a case beyond the range does not end at 0 or
 63, if saturated does not match a final code of 0 or 63, if done does not
@@ -692,7 +692,7 @@ decides and Cs1 holds its input sample::
 
     y2[n] = I2(y2[n-1], inter2 ys[n-1] - fb2 vref d[n-1] + (1.5 inter2 + fb2) offset2, 0)
     d[n]  = +1 if y2[n] + offset_comparator > 0, else -1
-    x[n]  = xin + noise_gain1 offset1 - (k - 31.5) trim_lsb + 16 noise_rms g[n]
+    x[n]  = xin + noise_gain1 offset1 - (k - 31.5) trim_lsb + noise_rms g[n]
 
 At the rising edge that ends phase 2, opamp1 has integrated and Cs2 takes its
 output::
@@ -710,8 +710,8 @@ takes d[n] at the falling edge and holds it until the next one.
 
 The following points of the model are not obvious from the parameter table:
 
-* ``noise_rms`` is the in-band figure. A white draw leaves 1/256 of its power
-  in the 16 kHz band, so each draw has 16 times that rms.
+* ``noise_rms`` is the rms of one draw a clock. A white draw leaves 1/256 of
+  its power in the 16 kHz band, so the in-band figure is noise_rms/16.
 * opamp2's offset is integrated through Cs2, Cfb2 and C_CM2 = Cs2/2, hence
   the factor 1.5 inter2 + fb2 (1.25 nominal).
 * A supply coupling k_int is integrated like the input, so it reaches the
@@ -768,7 +768,7 @@ scale), just inside range1 = 0.69 V. These are Icarus runs of
 ``+amplitude=0.25`` over 2^16 clocks).
 
 The sweep was run as ``python -m kapmod.sndr_bench model/nominal_params.txt``
-and again on a copy with ``noise_rms = 9.5e-6``, the in-band thermal noise
+and again on a copy with ``noise_rms = 152e-6`` (9.5 uV in band), the thermal noise
 budget.
 
 .. list-table::
@@ -776,7 +776,7 @@ budget.
 
    * - Amplitude (dBFS)
      - SNDR, no noise (dB)
-     - SNDR, noise_rms 9.5 uV (dB)
+     - SNDR, 9.5 uV in band (dB)
    * - -80
      - 24.9
      - 10.9

@@ -9,9 +9,6 @@ module kapmod_model (
   output reg         bitstream   // 1 = positive, changes on the falling clk edge after each decision
 );
 
-  // noise_rms is an in-band rms, and one white draw a clock leaves 1/OVERSAMPLING of its power in band
-  localparam real OVERSAMPLING = 256.0;
-
   localparam int COUNT = 21;
 
   real values [COUNT];
@@ -165,7 +162,7 @@ module kapmod_model (
 
     x = (cal_short ? 0.0 : $bitstoreal(xin)) + noise_gain1 * offset1 - (trim - 31.5) * trim_lsb;
     if (noise_rms != 0)
-      x = x + noise_rms * $sqrt(OVERSAMPLING) * $dist_normal(seed, 0, 1000000) / 1.0e6;
+      x = x + noise_rms * $dist_normal(seed, 0, 1000000) / 1.0e6;
     supply = $bitstoreal(ripple);
     sampled = 1;
   end

@@ -91,8 +91,9 @@ def test_later_offsets_are_taken_out_by_the_loop(binary, tmp_path):
 
 # noise and supply
 
-def test_noise_rms_is_the_in_band_figure(binary, tmp_path):
-    noisy = params(tmp_path, noise_rms=100e-6)
+def test_noise_rms_is_a_draw_a_clock(binary, tmp_path):
+    # a white draw a clock leaves 1/256 of its power in the band, so 1.6 mV reads 100 uV
+    noisy = params(tmp_path, noise_rms=1.6e-3)
     count = 2 ** 17
     levels, _ = simulate(binary, tmp_path, noisy, count, seed=3, amplitude=0.25, tone_cycles=17)
     measured = sndr.sndr(levels, CLOCK_HZ, BAND_HZ, 17 * CLOCK_HZ / count)["sndr_db"]

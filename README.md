@@ -92,8 +92,9 @@ the crossings of the supply, temperature and process ranges
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this machine, as well as
-ngspice 45, KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, Magic and
-Netgen. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
+ngspice 45, KLayout with the IHP SG13G2 kit under `$PDK_ROOT`, Magic,
+Netgen, Icarus Verilog, Yosys, OpenROAD and OpenROAD-flow-scripts under
+`$FLOW_HOME`. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that everything that failed stands in `signoff/pending`, a row
 each with its reason.
 
@@ -116,6 +117,11 @@ drawn op-amp's phase margin). `.ci/run` installs what it needs and calls it.
 | `make layout` | build/gds/opamp1.gds from `layout/opamp1.py` |
 | `make layout-png` | doc/opamp1_layout.png from the built layout |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
+| `make calibration` | the calibration logic's self-checking bench and reset test around the model |
+| `make flow` | the calibration logic through the kit's OpenROAD flow, with its slacks and route violations |
+| `make characterise CORNER=tt` | the model's parameters from the characterisation decks at one corner, outside CI |
+| `make sndr CORNER=tt` | the characterisation and the model's SNDR sweep and ripple spur at one corner, outside CI |
+| `make plots` | the datasheet's plots from the run folders of `make test` and `make sndr` |
 
 ## Bench times
 
@@ -144,7 +150,10 @@ own time is the open step (design notes).
 |---|---|
 | cells | one SPICE subcircuit a cell |
 | benches | ngspice bench decks |
-| kapmod | Python measurement code |
+| kapmod | Python measurement code, the model's characterisation driver and bench scripts |
+| model | real-number SystemVerilog model of the modulator and its SNDR testbench |
+| rtl | calibration logic in SystemVerilog |
+| flow | OpenROAD-flow-scripts configuration, constraints and the flow script |
 | layout | klayout.db script of the drawn first op-amp and its picture |
 | signoff | configurations, locked limits and the pending list |
 | tests | tests of the measurement code, with their inputs in tests/cases, and planted faults in tests/faults |
