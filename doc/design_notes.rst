@@ -1063,3 +1063,42 @@ of the driver 12 core-minutes (fast: 355 s, 309 s and 64 s). The aim was
 3 core-minutes a corner. About 700 time points a clock at reltol 1e-4 and
 gear set the integrator deck's cost, and the comparator deck spends about
 2.4 s a clock on its clockgen and fblogic.
+
+At slow and cold the driver stops in its fits ("3 clocks for 4 terms" and
+"2 clocks for 4 terms"). The first two clocks after the idle phase 2 leave
+the first integrator about 0.34 V (slow) and 0.42 V (cold) off the schedule
+of the forced bits, the second integrator then runs into its rail near
+1.03 V, and too few clocks stay inside the 0.55 V fit window. Cancelling the
+state at the end of the idle phase did not help, because that state is about
+0 V and the error arises in clocks 0 and 1. The model rows therefore stay
+out of ``signoff run``, and ``make characterise`` and ``make sndr`` run them
+one corner at a time.
+
+Model against the running loop
+------------------------------
+
+A least-squares fit of the increments of both integrators of the whole
+modulator at tt (``signoff sim signoff/kapmod.toml modulator --corner tt
+--at xin=0.3 --at ncount=48``, extracted opamp1, clocks 6 to 61) on the
+recorded bits reads 0.0747 V for the input term at 0.15 V (gain1 0.498),
+0.2498 V for the first feedback (fb1 0.4996), 0.498 for inter2 and 0.2496 V
+for the second feedback (fb2 0.4992), with residuals of 0.19 and 0.10 mV rms.
+The bits line up as the model has them: both integrators of clock n take
+d[n-1]. The characterisation decks read fb1 0.5050 and fb2 0.5068 at tt, 1 %
+and 1.5 % above, so the per-clock check of ``kapmod/modulator.py`` with the
+characterised parameters reads 3.0 and 4.2 mV at most on a run of 24 clocks
+at -0.3 of full scale, 1.4 and 1.9 times what it allows (three times the
+settling and leak terms plus 2 mV). The cause was not found. The decks force
+the DAC bits from sources through 100 ohm with their own edges, where the
+loop takes them from fblogic, which is the first difference to look at. A
+coefficient error of 1 % hardly moves a fraction of ones, but the check is
+meant to hold the model's equations to the transistors, so it is not in the
+modulator bench's post yet.
+
+The model with the characterised parameters of tt (noise 285 uV a clock,
+17.8 uV in band) reads a peak SNDR of 84.0 dB at -2 dBFS, 80.1 dB at -6 dBFS
+and a ripple spur of -98.0 dBFS (``python -m kapmod.sndr_bench`` on the
+parameter file of the tt run above), and with those of fast 83.9 dB at
+-2 dBFS and -98.7 dBFS. range1 and range2 are 0.9 V there (vdd - 0.3 V),
+not measured, and the sweep's highest amplitude is -2 dBFS, so the peak may
+lie higher.
