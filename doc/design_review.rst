@@ -58,7 +58,9 @@ First review
      - blocks offset_calibrated
      - A seventh, rounding count keeps k or k + 1, whichever count is nearer
        N/2. Codes saturate at 0 and 63 with a flag.
-     - calibration bench, pending (not built yet).
+     - calibration bench around the model in CI (``failures``, 85 cases with
+       these offsets, LSB scales and codes, and beyond the range), with the
+       planted fault ``calibration_rounding_swap``.
    * - 5
      - At cold, short-channel NMOS switches do not conduct near 0.5 V, so the
        reference loses 11 % and input peaks lose 80 mV. The comparator's NMOS
@@ -99,14 +101,17 @@ First review
      - The noise budget left out the first op-amp's noise in phase 2.
      - costs margin
      - gm of 0.75 mS or more and the op-amp term in the model's noise.
-     - ``.noise`` of opamp1 feeding the sndr bench, pending (not built yet).
+     - ``.noise`` of opamp1 and the sampling in the characterisation decks
+       (``make characterise``), an estimate of 17.8 uV in band at tt. The sndr
+       row is pending, because the characterisation stops at slow and cold.
    * - 10
      - The first integrator reaches 1.37 of full scale at -6 dBFS, against
        +-0.68 V from a 0.2 V to VDD - 0.2 V range at 1.08 V.
      - costs margin
      - Output range 0.15 V to VDD - 0.15 V per side. The model clips at the
        range measured at the corner.
-     - model SNDR sweep at slow and cold, pending (not built yet).
+     - model SNDR sweep at slow and cold, pending: the characterisation stops
+       there, and its range1 and range2 are vdd - 0.3 V, not measured.
 
 Second review
 -------------
@@ -139,14 +144,19 @@ Second review
        with the model's equations on the recorded bits, and prints no
        ``model_error`` where they differ by more than the measured block
        errors allow.
-     - pending (not built yet, it comes with the model).
+     - ``kapmod/modulator.py``, tested on synthetic loops in which Cfb2 takes
+       the held bit or the second integrator has no memory. Not in the
+       modulator bench's post yet: the characterised fb1 and fb2 stand 1 % and
+       1.5 % above the running loop's, so the check reads 1.4 and 1.9 times
+       its allowance on a healthy run (design notes).
    * - R3
      - A signed offset or model error passes a lone upper limit at any negative
        value.
      - hides a miss
      - ``offset_after_mv`` and ``model_error`` are defined as magnitudes, and
        each measurement is tested with a known error of either sign.
-     - pending (not built yet, it comes with the trim bench and the model).
+     - ``model_error`` is printed as a magnitude by ``kapmod/modulator.py``,
+       not yet in CI. The trim bench with ``offset_after_mv`` is not built.
    * - R4
      - The psrr figure left out the supply tone that the second integrator
        forces onto the first op-amp's output: an opamp2 term of 2 mV/V would
