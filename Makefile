@@ -39,7 +39,7 @@ sndr: venv layout
 
 # datasheet plots from the run folders of a whole signoff run and of make sndr
 plots: venv
-	$(VENV)/bin/python doc/plots.py
+	PYTHONPATH=. $(VENV)/bin/python doc/plots.py
 
 # the drawn first op-amp, rebuilt every time because the script runs in seconds
 layout:

@@ -85,13 +85,209 @@ Operating conditions
 Results
 -------
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
 
-The transistor figures come from the clean-clone CI run named in the
-README, with opamp1 extracted from its drawn layout (capacitances only) and
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - cold
+     - fast
+     - Worst margin
+     - Source
+   * - fraction of ones, +0.3 of full scale
+     - 0.63 to 0.67
+     - 0.648
+     - 0.648
+     - 0.648
+     - 0.648
+     - 0.018
+     - transistors, extracted opamp1
+   * - fraction of ones, -0.3 of full scale
+     - 0.33 to 0.37
+     - 0.352
+     - 0.352
+     - 0.352
+     - 0.352
+     - 0.018
+     - transistors, extracted opamp1
+   * - total power (mW)
+     - at most 0.8 at tt
+     - 0.596
+     - 0.524
+     - 0.362
+     - 0.701
+     - 0.204 at tt
+     - transistors, extracted opamp1
+   * - summing-node common mode at the end of phase 2 (mV)
+     - 
+     - -5.6 / -4.0
+     - -4.6 / -4.6
+     - -3.9 / -4.0
+     - -4.4 / -4.4
+     - 
+     - transistors, extracted opamp1
+   * - first integrator settling to 0.1 % (ns)
+     - at most 55
+     - 34.9
+     - 33.9
+     - 37.2
+     - 34.1
+     - 17.8 (cold)
+     - extracted opamp1
+   * - opamp1 phase margin with its integrator load (deg)
+     - at least 55
+     - 68.5
+     - 73.8
+     - 73.0
+     - 63.9
+     - 8.9 (fast)
+     - extracted opamp1
+   * - opamp1 alone, phase margin (deg)
+     - at least 55
+     - 68.5
+     - 73.8
+     - 73.0
+     - 63.9
+     - 8.9 (fast)
+     - extracted opamp1
+   * - opamp1 CMFB phase margin (deg)
+     - at least 55
+     - 104.2
+     - 104.9
+     - 105.2
+     - 103.7
+     - 48.7 (fast)
+     - extracted opamp1
+   * - opamp2 phase margin (deg)
+     - at least 55
+     - 71.9
+     - 76.9
+     - 75.3
+     - 68.4
+     - 13.4 (fast)
+     - schematic
+   * - opamp2 CMFB phase margin (deg)
+     - at least 55
+     - 105.6
+     - 106.3
+     - 105.1
+     - 105.4
+     - 50.1 (cold)
+     - schematic
+   * - 10 kHz supply tone at opamp1's output, below VDD (dB)
+     - at least 50
+     - 74.4
+     - 69.9
+     - 72.9
+     - 75.4
+     - 19.9 (slow)
+     - extracted opamp1
+   * - the same, 20 mismatch samples at tt (dB)
+     - at least 50
+     - 54.6 to 73.8
+     - 
+     - 
+     - 
+     - 4.6 (sample 4)
+     - extracted opamp1
+   * - bias start-up, 10 us and 1 ms ramps (us)
+     - at most 5
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 0 / 0
+     - 5
+     - schematic
+   * - bias start from the zero-current state (us)
+     - at most 5
+     - 0.86
+     - 0.95
+     - 0.90
+     - 0.79
+     - 4.05 (slow)
+     - schematic
+   * - calibration bench failures
+     - 0
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - RTL and model, no corner
+   * - unknown outputs after reset
+     - 0
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - RTL, no corner
+   * - calibration logic setup slack (ns)
+     - at least 0
+     - 45.6
+     - 
+     - 
+     - 
+     - 45.6
+     - routed, slow and fast Liberty, 5 % derate
+   * - calibration logic hold slack (ns)
+     - at least 0
+     - 0.121
+     - 
+     - 
+     - 
+     - 0.121
+     - routed, slow and fast Liberty, 5 % derate
+   * - detailed-route violations
+     - 0
+     - 0
+     - 
+     - 
+     - 
+     - 
+     - routed
+   * - peak SNDR in 16 kHz (dB)
+     - at least 80
+     - 84.0
+     - not run
+     - not run
+     - 83.9
+     - 4.0 at tt
+     - model, characterised blocks (pending)
+   * - ripple spur, 10 mV of 1 kHz on VDD (dBFS)
+     - at most -80 (stretch)
+     - -98.0
+     - not run
+     - not run
+     - -98.7
+     - 18.0 at tt
+     - model, characterised blocks
+   * - offset after calibration (mV)
+     - at most 0.5, 20 samples
+     - not run
+     - not run
+     - not run
+     - not run
+     - 
+     - trim bench not built (pending)
+   * - model against transistors, fraction of ones
+     - at most 0.02
+     - not run
+     - not run
+     - not run
+     - not run
+     - 
+     - pending
+
+The transistor and logic figures come from the clean-clone CI run of
+revision 9e1b84a (``make test``), with opamp1 extracted from its drawn layout (capacitances only) and
 every other cell a schematic with estimated wire loads. The model figures
-come from ``make sndr`` and from the calibration testbench run on the
-parameters of the characterisation decks, as named in each row. The model
+come from ``make sndr CORNER=tt`` on the same revision, from
+``python -m kapmod.sndr_bench`` on the parameter file of a characterisation
+run at fast, and from the calibration testbench run on the parameters of the
+characterisation decks. The model
 rows are not yet judged in CI, because the characterisation stops at slow and
 cold and costs about 12 core-minutes a corner. They stand in
 ``signoff/pending`` with their reasons.
@@ -99,7 +295,36 @@ cold and costs about 12 core-minutes a corner. They stand in
 Offset and calibration
 ----------------------
 
-OFFSET_TABLE
+The offset before calibration is the input-referred offset at code 32,
+read by the characterisation decks from the drift of the switched first
+integrator with the input shorted. The residual is what the calibration
+logic leaves, in its testbench around the model with those parameters
+(noise on, seed 1). These are single runs, not the 80 of the
+offset_calibrated row, which waits for the trim bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Offset before (mV)
+     - Final code
+     - Residual after (mV)
+   * - tt, no mismatch
+     - 0.036
+     - 32
+     - 0.036
+   * - fast, no mismatch
+     - 0.044
+     - 32
+     - 0.045
+   * - tt, mismatch sample 1
+     - 4.18
+     - 44
+     - 0.119
+   * - tt, mismatch sample 2
+     - 3.28
+     - 41
+     - 0.065
 
 Noise
 -----
@@ -121,8 +346,8 @@ Plots
 
 .. figure:: sndr_sweep.png
 
-   SNDR against input amplitude, model with the characterised blocks of each
-   corner that the characterisation runs at (tt and fast).
+   SNDR against input amplitude, model with the characterised blocks of tt
+   (``make sndr CORNER=tt``).
 
 .. figure:: settling.png
 

@@ -39,9 +39,11 @@ def folder(bench, corner):
 
 
 def log_value(path, name):
-    match = re.search(rf"(?m)^\s*{name}\s*=\s*(\S+)", (path / "run.log").read_text())
+    # a deck's output is run.log, a command bench's command.log
+    log = path / "run.log" if (path / "run.log").is_file() else path / "command.log"
+    match = re.search(rf"(?m)^\s*{name}\s*=\s*(\S+)", log.read_text())
     if not match:
-        raise PlotError(f"{path.relative_to(ROOT)}/run.log has no {name}")
+        raise PlotError(f"{log.relative_to(ROOT)} has no {name}")
     return float(match[1])
 
 

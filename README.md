@@ -63,6 +63,8 @@ cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
 |---|---|---|---|---|---|---|---|
 | first integrator settling to 0.1 % (ns) | at most 55 | 34.9 | 33.9 | 37.2 | 34.1 | extracted | settling |
 | output common mode left at the end of phase 2 (mV) | | 4.3 | 11.5 | 9.4 | 1.4 | extracted | settling |
+| opamp1 phase margin (deg) | at least 55 | 68.5 | 73.8 | 73.0 | 63.9 | extracted | stability |
+| opamp1 CMFB phase margin (deg) | at least 55 | 104.2 | 104.9 | 105.2 | 103.7 | extracted | stability |
 | opamp2 phase margin (deg) | at least 55 | 71.9 | 76.9 | 75.3 | 68.4 | schematic | stability |
 | opamp2 CMFB phase margin (deg) | at least 55 | 105.6 | 106.3 | 105.1 | 105.4 | schematic | stability |
 | opamp1 alone, phase margin (deg) | at least 55 | 68.5 | 73.8 | 73.0 | 63.9 | extracted | loop |
@@ -74,16 +76,28 @@ cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
 | total power at +0.3 of full scale (mW) | at most 0.8 at tt | 0.596 | 0.524 | 0.362 | 0.701 | extracted | modulator |
 | bias start-up, 10 us and 1 ms ramps (us) | at most 5 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | startup |
 | bias start from the zero-current state (us) | at most 5 | 0.86 | 0.95 | 0.90 | 0.79 | schematic | startup |
-| bias output current (uA) | | 10.2 | 11.4 | 7.3 | 9.6 | schematic | startup |
+| calibration bench failures | 0 | 0 | | | | RTL and model | calibration |
+| unknown outputs after reset | 0 | 0 | | | | RTL | calibration |
+| setup slack, slow and fast with 5 % derate (ns) | at least 0 | 45.6 | | | | routed | flow |
+| hold slack, slow and fast with 5 % derate (ns) | at least 0 | 0.121 | | | | routed | flow |
+| detailed-route violations | 0 | 0 | | | | routed | flow |
+| peak SNDR in 16 kHz (dB) | at least 80 | 84.0 | | | 83.9 | model | make sndr, pending |
+| ripple spur, 10 mV of 1 kHz (dBFS) | at most -80, stretch | -98.0 | | | -98.7 | model | make sndr |
 
-The figures are from the clean-clone CI run of this revision (`make test`,
-which runs `signoff run` on `signoff/kapmod.toml` and
-`signoff/opamp1.toml`). The psrr bench steps the supply by
-110 mV over eight clocks in place of the 10 kHz tone's first clocks, and its
-figures above about 65 dB stand within 10 dB of the null pair, so there they
-show a rejection above about 65 dB rather than an exact value (design
-notes). The offset, SNDR, model-agreement, logic and flow rows have no
-figure yet: their parts are not built, and each stands in `signoff/pending`.
+The figures are from the clean-clone CI run of revision 9e1b84a (`make
+test`, which runs `signoff run` on `signoff/kapmod.toml` and
+`signoff/opamp1.toml`), except the last two rows. Those come from the
+real-number model with the parameters of the characterisation decks, at tt
+from `make sndr CORNER=tt` and at fast from the sndr script on a
+characterisation run at fast. The characterisation stops at slow and cold
+and costs about 12 core-minutes a corner, so the model's rows (offset after
+calibration, SNDR and the agreement with the transistors) are not yet in
+`signoff run` and stand in `signoff/pending`. The psrr bench steps the supply
+by 110 mV over eight clocks in place of the 10 kHz tone's first clocks, and
+its figures above about 65 dB stand within 10 dB of the null pair, so there
+they show a rejection above about 65 dB rather than an exact value (design
+notes). The datasheet (doc/datasheet.rst) gives the margins and the offset
+before and after calibration.
 
 The comparator's decision window and the sampling switches are judged at
 the crossings of the supply, temperature and process ranges
@@ -127,22 +141,25 @@ drawn op-amp's phase margin). `.ci/run` installs what it needs and calls it.
 
 Each bench runs one ngspice process on one core, and `signoff run` spreads
 the runs over the machine's cores. The times below are from the clean-clone
-CI run of this revision on eight cores, read from the start and end of each
+CI run of revision 9e1b84a on eight cores, read from the start and end of each
 run folder.
 
 | Bench | Runs in `signoff run` | Time a run | Core-minutes |
 |---|---|---|---|
-| modulator | 8 (four corners, +-0.3 of full scale) | 32 to 35 min, all eight side by side | 266 |
-| psrr | 25 (four corners, 20 mismatch samples at tt, the null pair at tt) | 5 to 7 min | 156 |
-| settling | 4 | 3 min | 12 |
-| stability | 4 | under 1 min | 3 |
-| startup | 8 (four corners, two ramps), and 8 more for the planted start-up fault | under 0.5 min | 2 |
+| modulator | 8 (four corners, +-0.3 of full scale) | 29 to 31 min, all eight side by side | 239 |
+| psrr | 25 (four corners, 20 mismatch samples at tt, the null pair at tt) | 4.6 to 6.7 min | 125 |
+| settling | 4 | 2.5 min | 10 |
+| stability | 4 | under 1 min | 2 |
+| startup | 8 (four corners, two ramps), and 8 more for the planted start-up fault | under 0.2 min | 1 |
+| calibration | 1, and 1 more for the planted logic fault | 1.7 min | 3 |
+| flow | 1 | 2.6 min | 3 |
 | loop, DRC, LVS and extraction of opamp1, with its planted fault | 4 | under 1 min in all | 1 |
 
-That is about 440 core-minutes. The modulator's eight runs fill the eight
-cores for their first 35 minutes, so the whole `.ci/run` took 64
-minutes, against an aim of 30 and a target of 45. Cutting the modulator's
-own time is the open step (design notes).
+That is about 385 core-minutes. The modulator's eight runs fill the eight
+cores for their first 31 minutes, so the whole `.ci/run` took 55.5 minutes
+(378 CPU minutes), against an aim of 30 and a target of 45. The modulator's
+own time is the open step (design notes). Outside CI, `make sndr` takes
+about 13 core-minutes a corner, 12 of them in the characterisation decks.
 
 ## Layout of the repository
 
