@@ -157,7 +157,10 @@ run folder.
 
 That is about 385 core-minutes. The modulator's eight runs fill the eight
 cores for their first 31 minutes, so the whole `.ci/run` took 55.5 minutes
-(378 CPU minutes), against an aim of 30 and a target of 45. The modulator's
+(378 CPU minutes), against an aim of 30 and a target of 45. A second
+clean-clone run of the revision after it, which changes only documents, took
+60.8 minutes (412 CPU minutes, psrr 151 core-minutes), so the whole time
+moves by about 5 minutes between runs. The modulator's
 own time is the open step (design notes). Outside CI, `make sndr` takes
 about 13 core-minutes a corner, 12 of them in the characterisation decks.
 
