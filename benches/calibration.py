@@ -9,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "calibration.sv", ROOT / "model" / "kapmod.sv"]
-PARAMS = ROOT / "tests" / "cases" / "calibration_params.txt"
+PARAMS = ROOT / "model" / "nominal_params.txt"
 NOMINAL_LSB = 0.35e-3
 NOISE_RMS = 152e-6
 

@@ -597,7 +597,7 @@ rises, together with saturated when the code is 0 or 63.
 
 The testbench ``benches/calibration_tb.sv`` runs the logic around the
 real-number model with the nominal parameters of
-``tests/cases/calibration_params.txt``. The offset is set through offset1,
+``model/nominal_params.txt``. The offset is set through offset1,
 so the input-referred offset is offset1 times noise_gain1, and the LSB
 through trim_lsb. ``benches/calibration.py`` runs 85 cases: offsets of
 +-(m + f) LSB for m of 0, 15 and 31 and f of 0.05, 0.45, 0.55 and 0.95, at

@@ -434,22 +434,31 @@ def characterise(folder, header, netlist, temperature, vdd):
     return parameters, notes
 
 
-def main():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+def run(folder):
+    """the parameters of this corner and sample, written to model.params in folder, and their lines"""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
-        print(f"characterise: {', '.join(missing)} not set", file=sys.stderr)
+        raise CharacterisationError(f"{', '.join(missing)} not set")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    parameters, notes = characterise(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                     float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+    lines = [f"{name} = {parameters[name]:.6g}" for name in PARAMETERS]
+    (folder / "model.params").write_text("\n".join(lines) + "\n")
+    (folder / "characterise.log").write_text("noise_rms is an estimate from .noise\n" + "\n".join(notes) + "\n")
+    return folder / "model.params", lines
+
+
+def main():
+    if not os.environ.get("SIGNOFF_DIR"):
+        print("characterise: SIGNOFF_DIR not set", file=sys.stderr)
         return 1
-    folder = os.environ["SIGNOFF_DIR"]
     try:
-        parameters, notes = characterise(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                                         float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
+        _, lines = run(os.environ["SIGNOFF_DIR"])
     except CharacterisationError as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
-    lines = [f"{name} = {parameters[name]:.6g}" for name in PARAMETERS]
-    Path(folder, "model.params").write_text("\n".join(lines) + "\n")
-    Path(folder, "characterise.log").write_text("noise_rms is an estimate from .noise\n" + "\n".join(notes) + "\n")
     print("\n".join(lines))
     return 0
 

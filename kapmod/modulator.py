@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from kapmod import sndr
+from kapmod import characterise, sndr
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model" / "kapmod.sv", ROOT / "model" / "sndr_tb.sv"]
@@ -121,21 +121,6 @@ def model_fraction(params_path, x_volts, settle, count, folder):
     return float(np.mean(levels > 0))
 
 
-def characterise(folder):
-    """the characterisation decks in a folder of their own, at this run's corner and sample"""
-    folder.mkdir(exist_ok=True)
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, "-m", "kapmod.characterise"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    (folder / "characterise.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise ModulatorError(f"characterisation failed, log in {folder / 'characterise.out'}")
-    params = folder / "model.params"
-    if not params.is_file():
-        raise ModulatorError("characterisation wrote no model.params")
-    return params
-
-
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     log = read_log(folder / "run.log")
@@ -145,7 +130,8 @@ def main():
     x_volts = log["xin"] * FULL_SCALE_V
     settle, count = int(round(log["nsettle"])), int(round(log["ncount"]))
 
-    params_path = characterise(folder / "characterise")
+    # the characterisation decks in a folder of their own, at this run's corner and sample
+    params_path, _ = characterise.run(folder / "characterise")
     params = read_params(params_path)
 
     time, y1, y2, bitstream = read_states(folder / "modulator_states.txt")
@@ -173,6 +159,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (ModulatorError, OSError, ValueError, KeyError) as error:
+    except (ModulatorError, characterise.CharacterisationError, OSError, ValueError, KeyError) as error:
         print(f"modulator post: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,7 +6,7 @@ import subprocess
 import sys
 import time
 
-from kapmod import sndr
+from kapmod import characterise, sndr
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "model" / "kapmod.sv", ROOT / "model" / "sndr_tb.sv"]
@@ -54,20 +54,6 @@ def simulate(binary, folder, params, seed, name, clocks=CLOCKS, **plusargs):
     return levels, figures
 
 
-def characterise(folder):
-    """block figures of this corner and sample from the characterisation decks"""
-    folder.mkdir(exist_ok=True)
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, "-m", "kapmod.characterise"], cwd=ROOT, env=environment,
-                            capture_output=True, text=True)
-    (folder / "characterise.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise BenchError(f"characterisation failed, log in {folder / 'characterise.out'}")
-    # the block figures go into the bench's own output as well
-    print(result.stdout, end="")
-    return folder / "model.params"
-
-
 def label(amplitude_dbfs):
     return f"m{-amplitude_dbfs}" if amplitude_dbfs < 0 else f"p{amplitude_dbfs}"
 
@@ -98,7 +84,9 @@ def main():
     if arguments.params:
         params = pathlib.Path(arguments.params).resolve()
     else:
-        params = characterise(folder / "characterise")
+        # block figures of this corner and sample, printed into the bench's own output as well
+        params, lines = characterise.run(folder / "characterise")
+        print("\n".join(lines))
     if not params.is_file():
         raise BenchError(f"no parameter file {params}")
 
@@ -130,6 +118,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (BenchError, OSError, ValueError, KeyError) as error:
+    except (BenchError, characterise.CharacterisationError, OSError, ValueError, KeyError) as error:
         print(f"sndr bench: {error}", file=sys.stderr)
         sys.exit(1)
