@@ -81,6 +81,7 @@ def main():
 
     # offset cases
     misses = []
+    largest_after, worst_case = 0.0, None
     for name, scale, offset, noise, seed in cases():
         params = dict(base)
         lsb = scale * NOMINAL_LSB
@@ -91,9 +92,12 @@ def main():
         write_params(path, params)
 
         output = run(["vvp", "-n", "cases.vvp", f"+params={path}", f"+case={name}", f"+seed={seed}"], work)
-        match = result_line(output, rf"^result {re.escape(name)} .* errors (\d+)$", name)
+        match = result_line(output, rf"^result {re.escape(name)} .* offset_after_mv (\S+) .* errors (\d+)$", name)
         print(match.group(0))
-        if int(match.group(1)):
+        # code 32 adds nothing, so the trim reaches -32 to +31 LSB
+        if -32.5 <= offset <= 31.5 and float(match.group(1)) > largest_after:
+            largest_after, worst_case = float(match.group(1)), name
+        if int(match.group(2)):
             misses += [line for line in output.splitlines() if line.startswith("miss ")]
 
     # reset test
@@ -106,6 +110,10 @@ def main():
 
     for line in misses:
         print(line)
+    if worst_case is None:
+        sys.exit("no case inside the trim range")
+    print(f"largest offset after calibration inside the trim range in case {worst_case}")
+    print(f"offset_after_max_mv = {largest_after:.4f}")
     print(f"failures = {len([line for line in misses if line.startswith('miss ')])}")
     print(f"reset_unknowns = {match.group(2)}")
 

@@ -31,6 +31,10 @@ module calibration_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
+  function automatic real magnitude(input real value);
+    return value < 0 ? -value : value;
+  endfunction
+
   task automatic fail(input string message);
     $display("miss %s: %s", name, message);
     errors++;
@@ -67,9 +71,9 @@ module calibration_tb;
     if (!$value$plusargs("case=%s", name)) $fatal(1, "missing plusarg case");
     read_params;
 
-    // expected code, where code k removes (k - 31.5) LSB
+    // expected code, where code 32 adds nothing and code k removes (k - 32) LSB
     offset = offset1 * noise_gain1;
-    ideal = offset / trim_lsb + 31.5;
+    ideal = offset / trim_lsb + 32.0;
     nearest = $floor(ideal + 0.5);
     if (nearest < 0) nearest = 0;
     if (nearest > 63) nearest = 63;
@@ -95,7 +99,7 @@ module calibration_tb;
       if (trim !== code[5:0] || cal_short !== 1'b0 || done !== 1'b1) fail("outputs moved after done");
     end
 
-    residual = offset - (code - 31.5) * trim_lsb;
+    residual = offset - (code - 32.0) * trim_lsb;
     if (ideal >= -0.5 && ideal <= 63.5) begin
       if (residual > trim_lsb / 2 + COUNTING_ERROR || residual < -(trim_lsb / 2 + COUNTING_ERROR))
         fail($sformatf("residual %.4f mV", residual * 1e3));
@@ -107,8 +111,8 @@ module calibration_tb;
     if (saturated !== (code == 0 || code == 63))
       fail($sformatf("saturated %b with code %0d", saturated, code));
 
-    $display("result %s offset_mv %.4f code %0d nearest %0d residual_mv %.4f saturated %b errors %0d",
-             name, offset * 1e3, code, nearest, residual * 1e3, saturated, errors);
+    $display("result %s offset_before_mv %.4f code %0d nearest %0d offset_after_mv %.4f saturated %b errors %0d",
+             name, magnitude(offset) * 1e3, code, nearest, magnitude(residual) * 1e3, saturated, errors);
     $finish;
   end
 

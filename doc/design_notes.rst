@@ -562,9 +562,9 @@ one clock, an asynchronous active-low reset and no latches. The release of
      - high with done when the final code is 0 or 63
 
 A positive offset gives more ones than half the count, and code k removes
-(k - 31.5) LSB, so a trial bit is kept when its count is above 4096. Each of
-the seven steps holds its trial code for 64 settling clocks, which are not
-counted, and then counts ones over 8192 clocks. Steps 0 to 5 decide bits 5
+(k - 32) LSB (see Trim convention), so a trial bit is kept when its count is
+above 4096. Each of the seven steps holds its trial code for 64 settling
+clocks, which are not counted, and then counts ones over 8192 clocks. Steps 0 to 5 decide bits 5
 to 0. Step 6 measures the neighbour that step 5 left out: code k + 1 when bit
 0 was kept, or code k when it was dropped and k + 1 was the trial. The final
 code is k or k + 1, whichever count lies nearer 4096, with k kept on a tie.
@@ -599,17 +599,25 @@ The testbench ``benches/calibration_tb.sv`` runs the logic around the
 real-number model with the nominal parameters of
 ``model/nominal_params.txt``. The offset is set through offset1,
 so the input-referred offset is offset1 times noise_gain1, and the LSB
-through trim_lsb. ``benches/calibration.py`` runs 85 cases: offsets of
+through trim_lsb. The expected code is the nearest to 32 plus the offset in
+LSB, and the residual is the offset less (code - 32) LSB.
+``benches/calibration.py`` runs 85 cases: offsets of
 +-(m + f) LSB for m of 0, 15 and 31 and f of 0.05, 0.45, 0.55 and 0.95, at
-0.85, 1 and 1.15 times the nominal 0.35 mV LSB (72 cases, near codes 32,
-16, 47, 0 and 63), eight offsets beyond the trim range, and five with
-noise_rms of 152 uV a clock (9.5 uV in band) and seeds 1 to 5. A case fails if the residual
-input-referred offset exceeds LSB/2 + 0.18 mV, if the code is more than one
-away from the nearest code, if a case beyond the range does not end at 0 or
-63, if saturated does not match a final code of 0 or 63, if done does not
-rise within three clocks of 57 792 after release, or if an output moves in
-the 256 clocks after done. The cases at 0.05 and 0.95 LSB lie 0.05 LSB
-from a rounding boundary, which the counting error can cross.
+0.85, 1 and 1.15 times the nominal 0.35 mV LSB (72 cases, around codes 32,
+16, 48, 0 and 63), eight offsets beyond the trim range, and five with
+noise_rms of 152 uV a clock (9.5 uV in band) and seeds 1 to 5. Code 63
+removes 31 LSB, so the cases at +31.55 and +31.95 LSB lie beyond the top of
+the range, and 70 cases remain inside it. A case inside the range fails if
+its residual input-referred offset exceeds LSB/2 + 0.18 mV or if its code is
+more than one away from the nearest code. A case beyond the range fails if it
+does not end at 0 or 63. Every case fails if saturated does not match a final
+code of 0 or 63, if done does not rise within three clocks of 57 792 after
+release, or if an output moves in the 256 clocks after done. The cases at
+0.45 and 0.55 LSB lie 0.05 LSB from a rounding boundary, which the counting
+error can cross. Each case prints the input-referred offset before and after
+calibration as magnitudes (``offset_before_mv``, ``offset_after_mv``), and
+the bench prints the largest offset after calibration inside the range as
+``offset_after_max_mv``.
 
 The reset test ``benches/calibration_reset_tb.sv`` starts with every
 register unknown, asserts ``rst_n`` between clock edges, releases it, resets
@@ -643,11 +651,14 @@ entries in its report.
    * - failures
      - 0 of 85 cases and the reset checks
      - RTL with the model
-   * - largest residual in range
-     - 0.221 mV (0.55 LSB at 1.15 LSB, +0.05 LSB case)
+   * - offset_before_mv
+     - 0.0149 to 12.86 inside the range, up to 29.75 beyond it
+     - RTL with the model
+   * - offset_after_max_mv
+     - 0.2214 (0.55 LSB at 1.15 LSB, -0.45 LSB case), seven cases alike
      - RTL with the model
    * - codes beside the nearest
-     - 9 of 77 in range, all at 0.05 or 0.95 LSB
+     - 12 of 70 in range, all at 0.45 or 0.55 LSB, each one code below
      - RTL with the model
    * - reset_unknowns
      - 0 of 241 193 clock edges
@@ -665,16 +676,18 @@ entries in its report.
      - 711 placed, fillers aside (62 flip-flops, 25 clock buffers), 689 after synthesis
      - extracted layout
 
-The figures come from ``signoff sim signoff/kapmod.toml calibration
---corner tt`` and ``signoff sim signoff/kapmod.toml flow --corner tt`` on the
-tree of this change, with the model of ``model/kapmod.sv`` as it stands
-there. The calibration bench runs on one core and took 94 to 118 s of CPU
-time in four runs (one direct, three through signoff). The flow script took
-154 s wall and 198 s of CPU time on two threads when run directly, and 174 s
-wall through signoff. The planted fault ``calibration_rounding_swap``
-compares the two counts of step 6 the wrong way round after a dropped bit 0.
-On a patched copy the bench read failures = 20, residuals of 0.37 to
-0.58 mV, and codes of 1 in place of 0 beyond the negative end of the range.
+The calibration figures come from ``make calibration`` with the model's trim
+counted from code 32. At 0.45 and 0.55 LSB the counts of the two codes
+differ by less than one, so the tie keeps the lower code. The flow figures
+come from ``signoff sim signoff/kapmod.toml flow --corner tt`` on the logic
+as it stands. The calibration bench runs on one core and took 94 s of CPU
+time. The flow script took 154 s wall and 198 s of CPU time on two threads
+when run directly, and 174 s wall through signoff. The planted fault
+``calibration_rounding_swap`` compares the two counts of step 6 the wrong way
+round after a dropped bit 0. On a patched copy ``python3
+benches/calibration.py`` read failures = 14, residuals of 0.37 to 0.42 mV
+(beyond the bounds of 0.355 mV at 1 LSB and 0.381 mV at 1.15 LSB), and
+codes of 1 in place of 0 beyond the negative end of the range.
 
 Real-number model of the modulator
 ----------------------------------
@@ -687,12 +700,16 @@ gain-scaled accumulator with linear settling, slewing and clipping::
 
     I(y, u, c) = clip(y + clip((leak - 1) y + (1 - settle) u + c, slew), range)
 
+The value inside the outer clip is kept as ``y1_ideal`` and ``y2_ideal``.
+Every clock at which it lies beyond +-range, so that the integrator clips,
+adds one to ``clips1`` or ``clips2``.
+
 At the falling edge that ends phase 1, opamp2 has integrated, the comparator
 decides and Cs1 holds its input sample::
 
     y2[n] = I2(y2[n-1], inter2 ys[n-1] - fb2 vref d[n-1] + (1.5 inter2 + fb2) offset2, 0)
     d[n]  = +1 if y2[n] + offset_comparator > 0, else -1
-    x[n]  = xin + noise_gain1 offset1 - (k - 31.5) trim_lsb + noise_rms g[n]
+    x[n]  = xin + noise_gain1 offset1 - (k - 32) trim_lsb + noise_rms g[n]
 
 At the rising edge that ends phase 2, opamp1 has integrated and Cs2 takes its
 output::
@@ -719,10 +736,16 @@ The following points of the model are not obvious from the parameter table:
   -80 dBFS only for abs(k_int) under 2.5e-3 (1e-3 reads -88.0 dBFS). The
   direct part k_dir enters after the first integrator and is shaped by
   1 - z^-1, so 1e-2 of it reads -130.2 dBFS at 1 kHz.
-* The trim term follows the convention k - 31.5. The trimdac as built adds
-  -(k - 32) steps (see Trim convention), so at a given code the model sits
-  half a step (0.175 mV at the input) from the circuit unless the
-  characterised offset carries that half step.
+* The trim term counts from code 32 as the trimdac does (see Trim
+  convention), so code 32 adds nothing and noise_gain1 offset1 is the
+  input-referred offset before calibration. ``tests/test_model.py`` reads the
+  input back from the bitstream at codes 0, 32, 33 and 63 to within 42 uV,
+  which half a step (0.175 mV) would exceed.
+* The per-clock check of the modulator bench (``kapmod/modulator.py``)
+  predicts each increment from the same two equations on the recorded bits,
+  with the offset2 term and the trim at code 32. Leaving out the offset2 term
+  at the 3.56 mV of tt, mismatch sample 2, reads 2.2 times the allowance on
+  the synthetic loop of ``tests/test_modulator.py`` at +0.3 of full scale.
 * A missing, repeated or unreadable parameter stops the model with
   ``$fatal`` naming it, and so does a non-zero ``noise_rms`` without a seed.
 
@@ -735,94 +758,197 @@ the -1/+1 stream. The tone's power is the sum over its bin and the three
 bins on either side. Noise and distortion are every other bin from bin 1 to
 the band edge, leaving out DC and its three bins. Their mean level is also
 taken for the bins under the tone and DC, so that a white floor reads its
-whole in-band power. A spur is read over the same seven bins as a tone. The
-tests in ``tests/test_sndr.py`` hold the measure to known tones and white
-noise, and ``tests/test_model.py`` holds the model to the loop figures below.
+whole in-band power. A spur is read over the same seven bins as a tone.
+
+The tone must complete a whole number of cycles in the record. A tone off
+its bin leaks well past three bins under the Hann window, and that leakage
+would be counted as noise, so ``sndr`` raises an error naming the tone's
+distance from its bin and the bin spacing when the distance exceeds 1e-6 of
+a bin, where the leakage lies about 150 dB below the tone. A sine of
+amplitude 0.5 at 1001.3 Hz with 100 uV rms of white noise (NumPy seed 1),
+over 2^16 samples at 8.192 MHz, read 72.9 dB in ``sndr`` without the check
+against the 95.1 dB that the noise sets, and is now refused. The same noise
+under a 1000 Hz tone, on bin 8, reads 95.2 dB. A spur's level in dBFS is
+still read off a bin, because its lobe holds its power to within 0.05 dB.
+The tests in ``tests/test_sndr.py`` hold the measure to known tones and
+white noise, and ``tests/test_model.py`` holds the model to the loop figures
+below.
 
 The sndr bench driver, ``python -m kapmod.sndr_bench PARAMS --out DIR``
 (``$SIGNOFF_DIR`` by default), compiles the model with ``model/sndr_tb.sv`` in
 Icarus and runs one record per amplitude. A record is 2^17 clocks after 1024
 settling clocks, so a bin is 62.5 Hz and the tone sits on bin 17
-(1062.5 Hz). The sweep covers -80, -60, -40, -20, -12, -9 and -7 to -2 dBFS
+(1062.5 Hz). The sweep covers -80, -60, -40, -20, -12, -9 and -7 to 0 dBFS
 with seed 1, and a last record carries 10 mV of 1 kHz (bin 16) on
-``ripple`` with no input. It prints ``sndr_at_m6_db`` and the like for each
-amplitude, ``peak_sndr_db``, ``ripple_spur_dbfs``, the first integrator's
-peak and the noise-shaping slope at the peak amplitude, and writes
-``sndr_sweep.txt`` for plots. It exits non-zero when Icarus fails, the model
-stops on a parameter, or a record is missing, garbled or short.
+``ripple`` with no input. ``model/sndr_tb.sv`` prints each integrator's peak
+and its clip count over the recorded clocks. An amplitude counts toward the
+peak only when neither integrator clipped, that is when both peaks stay
+inside range1 and range2, the swings measured at the corner. The bench fails
+when no amplitude counts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Content
+   * - ``sndr_at_m6_db`` and the like
+     - SNDR at each amplitude (``p0`` for 0 dBFS)
+   * - ``clips1_at_m6``, ``clips2_at_m6``
+     - clocks at which each integrator clipped in that record
+   * - ``counted_at_m6``
+     - 1 where the amplitude counts toward the peak, else 0
+   * - ``peak_sndr_db``, ``peak_amplitude_dbfs``
+     - highest SNDR over the counted amplitudes, and its amplitude
+   * - ``y1_peak_v``, ``y2_peak_v``
+     - both integrators' peaks at that amplitude
+   * - ``shaping_db_per_decade``
+     - slope of the noise floor from 30 to 300 kHz at that amplitude
+   * - ``ripple_spur_dbfs``
+     - level of the 1 kHz line in the ripple record
+   * - ``cpu_seconds``
+     - CPU time of the driver and its Icarus runs
+
+``sndr_sweep.txt`` holds the same rows for plots, with the columns
+amplitude_dbfs, signal_dbfs, sndr_db, y1_peak_v, y2_peak_v, clips1, clips2
+and counted. The driver exits non-zero when Icarus fails, the model stops on
+a parameter, a record is missing, garbled or short, a clip count or peak is
+not printed, or an SNDR is not finite.
 
 Model figures with nominal parameters
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The figures below come from the model with the nominal parameters in
 ``model/nominal_params.txt``, not from characterised block figures, and show
-only that the model and the measure behave as the loop should.
+only that the model and the measure behave as the loop should. The trim is
+counted from code 32 in every run below.
 
 With no input noise, DC inputs of +0.15 V and -0.15 V (+-0.3 of full scale)
-give 0.6484 and 0.3477 over 256 clocks after 16 settling clocks, and
-0.6445 to 0.6523 and 0.3477 to 0.3555 for every start from 16 to 64 clocks.
+give 0.6523 and 0.3477 over 256 clocks after 16 settling clocks, and
+0.6484 to 0.6523 and 0.3477 to 0.3516 for every start from 16 to 64 clocks.
 The transistor modulator reads 0.648 and 0.352. At -6 dBFS with the clip
-levels raised to 10 V, the first integrator peaks at 0.681 V (1.36 of full
+levels raised to 10 V, the first integrator peaks at 0.677 V (1.35 of full
 scale), just inside range1 = 0.69 V. These are Icarus runs of
 ``model/sndr_tb.sv`` (``+dc=0.15``, ``+dc=-0.15`` over 320 clocks, and
 ``+amplitude=0.25`` over 2^16 clocks).
 
-The sweep was run as ``python -m kapmod.sndr_bench model/nominal_params.txt``
-and again on a copy with ``noise_rms = 152e-6`` (9.5 uV in band), the thermal noise
-budget.
+The sweep was run as ``python -m kapmod.sndr_bench model/nominal_params.txt
+--out DIR`` and again on a copy with ``noise_rms = 152e-6``
+(9.5 uV in band), the thermal noise budget. The clip counts are those of
+range1 = 0.69 V and range2 = 0.55 V, the plan's budgets.
 
 .. list-table::
    :header-rows: 1
 
    * - Amplitude (dBFS)
      - SNDR, no noise (dB)
+     - Clipped clocks y1, y2, no noise
      - SNDR, 9.5 uV in band (dB)
+     - Clipped clocks y1, y2, 9.5 uV
+     - Counted
    * - -80
-     - 24.9
-     - 10.9
+     - 23.3
+     - 0, 0
+     - 11.2
+     - 0, 0
+     - yes
    * - -60
-     - 44.8
-     - 31.4
+     - 45.1
+     - 0, 0
+     - 31.3
+     - 0, 0
+     - yes
    * - -40
-     - 65.7
-     - 51.4
+     - 67.2
+     - 0, 0
+     - 51.5
+     - 0, 0
+     - yes
    * - -20
-     - 88.2
+     - 87.8
+     - 0, 0
      - 71.6
+     - 0, 0
+     - yes
    * - -12
-     - 95.7
+     - 95.6
+     - 0, 0
      - 79.6
+     - 0, 0
+     - yes
    * - -9
-     - 97.5
+     - 97.9
+     - 0, 0
      - 82.5
+     - 0, 0
+     - yes
    * - -7
-     - 98.9
-     - 84.6
+     - 99.4
+     - 0, 0
+     - 84.5
+     - 0, 0
+     - yes
    * - -6
-     - 100.0
-     - 85.4
+     - 97.8
+     - 0, 0
+     - 85.5
+     - 0, 0
+     - yes
    * - -5
-     - 76.1
-     - 74.5
+     - 75.2
+     - 35, 0
+     - 75.0
+     - 33, 0
+     - no
    * - -4
-     - 67.0
-     - 67.1
+     - 67.4
+     - 74, 16
+     - 69.1
+     - 89, 9
+     - no
    * - -3
-     - 62.5
-     - 65.5
+     - 63.6
+     - 165, 62
+     - 61.4
+     - 190, 71
+     - no
    * - -2
-     - 61.8
-     - 64.0
+     - 62.0
+     - 265, 338
+     - 62.1
+     - 335, 396
+     - no
+   * - -1
+     - 63.6
+     - 913, 4946
+     - 63.0
+     - 905, 4904
+     - no
+   * - 0
+     - 43.7
+     - 1192, 24506
+     - 43.7
+     - 1229, 24495
+     - no
 
-The peak is at -6 dBFS in both runs, 100.0 dB without noise and 85.4 dB with
-it, which is the 85 dB that the noise budget gives at -6 dBFS. Above -6 dBFS
-the first integrator clips at 0.69 V and the SNDR falls by 10 dB within the
-next dB of input, so the nominal range leaves no headroom above the peak.
-The noise floor rises at 39.7 dB a decade between 30 and 300 kHz (39.4 dB
-with noise). With k_int and k_dir at 0 the ripple record reads
--167.2 dBFS without noise and -105.3 dBFS with it, which is the floor in the
-seven bins and not a spur. Each sweep, thirteen records of 2^17 clocks,
-took 47 s and 51 s of CPU time with the two run side by side.
+Without noise the peak over the counted amplitudes is 99.4 dB at -7 dBFS,
+with the integrators at 0.652 V and 0.474 V. With noise it is 85.5 dB at
+-6 dBFS, with the integrators at 0.678 V and 0.515 V, which is the 85 dB
+that the noise budget gives at -6 dBFS. From -5 dBFS up the first
+integrator clips, and from -4 dBFS the second as well, so the nominal range
+leaves no headroom above -6 dBFS. At 0 dBFS the second integrator clips at
+about one clock in five and the SNDR is 43.7 dB. The noise floor rises at
+40.7 dB a decade between 30 and 300 kHz (38.2 dB with noise). With k_int and
+k_dir at 0 the ripple record reads -351.4 dBFS without noise, because with
+the trim at code 32 and no offset the input is exactly 0 and the bitstream
+repeats, and -105.3 dBFS with noise, which is the floor in the seven bins
+and not a spur.
+
+A sweep of fifteen records of 2^17 clocks took 44.7 to 53.2 s of CPU time
+in three runs on the nominal file and 51.1 s with noise, one run at a time
+on a shared machine. The driver before the sweep reached 0 dBFS, thirteen
+records ending at -2 dBFS, took 44.1 and 47.0 s on the nominal file in the
+same way. A single record takes 2.6 to 3.1 s in Icarus, so the records at
+-1 and 0 dBFS add about 6 s, and the clip counts add nothing measurable.
 
 Parameters of the real-number model
 -----------------------------------

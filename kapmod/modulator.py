@@ -81,14 +81,15 @@ def level(decision):
     return np.where(decision, 1.0, -1.0)
 
 
-def increment_errors(y1_end, y2_end, decision, params, x_volts):
+def increment_errors(y1_end, y2_end, decision, params, x_volts, trim=32):
     """measured minus predicted increments of both integrators, and what the block errors allow"""
     vref = params["vref"]
-    x = x_volts + params["noise_gain1"] * params["offset1"] - 0.5 * params["trim_lsb"]
+    x = x_volts + params["noise_gain1"] * params["offset1"] - (trim - 32) * params["trim_lsb"]
     held = level(decision[:-1])
 
     # second integrator in phase 1 of clock k: y1 of clock k-1, Cfb2 on d[k-1]
-    ideal2 = params["inter2"] * y1_end[:-1] - params["fb2"] * vref * held
+    ideal2 = (params["inter2"] * y1_end[:-1] - params["fb2"] * vref * held
+              + (1.5 * params["inter2"] + params["fb2"]) * params["offset2"])
     predicted2 = (params["leak2"] - 1) * y2_end[:-1] + (1 - params["settle2"]) * ideal2
     measured2 = np.diff(y2_end)
     allowed2 = 3 * (abs(params["settle2"] * ideal2) + abs((1 - params["leak2"]) * y2_end[:-1])) + FLOOR_V

@@ -1,5 +1,6 @@
 import argparse
 import math
+import sys
 
 import numpy as np
 
@@ -8,6 +9,11 @@ SPREAD = 3
 
 # fewest noise bins the band must keep besides DC and the tone
 FEWEST_NOISE_BINS = 16
+
+# A tone off its bin leaks past its lobe into the noise bins, and 0.001 of a bin
+# already limits the reading to about 93 dB at -6 dBFS. At this offset the
+# leakage lies some 150 dB below the tone.
+OFF_BIN = 1e-6
 
 
 def read_bits(path):
@@ -49,6 +55,17 @@ def bin_of(frequency_hz, clock_hz, count):
     return int(round(frequency_hz * count / clock_hz))
 
 
+def check_on_bin(frequency_hz, clock_hz, count):
+    """a tone must complete a whole number of cycles in the record"""
+    cycles = frequency_hz * count / clock_hz
+    index = int(round(cycles))
+    if abs(cycles - index) > OFF_BIN:
+        raise ValueError(f"the tone at {frequency_hz:g} Hz lies {abs(cycles - index):.3g} of a bin from bin {index} "
+                         f"of a {count}-sample record at {clock_hz:g} Hz. The Hann window leaks such a tone past "
+                         f"its {SPREAD} bins into the noise, so its SNDR cannot be read. Give a tone of a whole "
+                         f"number of cycles in the record (a multiple of {clock_hz / count:g} Hz)")
+
+
 def band_bins(count, clock_hz, band_hz):
     """last bin inside the band, which counts from bin 1"""
     last = int(math.floor(band_hz * count / clock_hz + 1e-9))
@@ -67,16 +84,17 @@ def check_clear(index, last, what):
 def sndr(levels, clock_hz, band_hz, tone_hz):
     """SNDR in dB and the tone's level in dBFS
 
-    The tone's power is the sum over its lobe. Noise and distortion are the
-    other bins of the band, DC and its spread left out, and their mean level is
-    taken for the left-out bins too, so a white floor reads its whole in-band
-    power.
+    The tone must lie on a bin. Its power is the sum over its lobe. Noise and
+    distortion are the other bins of the band, DC and its spread left out, and
+    their mean level is taken for the left-out bins too, so a white floor reads
+    its whole in-band power.
     """
     levels = to_levels(levels)
     count = levels.size
     last = band_bins(count, clock_hz, band_hz)
     tone = bin_of(tone_hz, clock_hz, count)
     check_clear(tone, last, "tone")
+    check_on_bin(tone_hz, clock_hz, count)
     power = power_spectrum(levels)
 
     bins = np.arange(1, last + 1)
@@ -150,4 +168,8 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (OSError, ValueError) as error:
+        print(f"sndr: {error}", file=sys.stderr)
+        sys.exit(1)

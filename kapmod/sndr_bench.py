@@ -1,4 +1,6 @@
 import argparse
+import dataclasses
+import math
 import os
 import pathlib
 import re
@@ -21,12 +23,42 @@ TONE_CYCLES = 17
 RIPPLE_CYCLES = 16
 RIPPLE_V = 10e-3
 SETTLE = 1024
-AMPLITUDES_DBFS = [-80, -60, -40, -20, -12, -9, -7, -6, -5, -4, -3, -2]
+AMPLITUDES_DBFS = [-80, -60, -40, -20, -12, -9, -7, -6, -5, -4, -3, -2, -1, 0]
 SEED = 1
 
 
 class BenchError(Exception):
     pass
+
+
+@dataclasses.dataclass
+class Row:
+    amplitude_dbfs: float
+    signal_dbfs: float
+    sndr_db: float
+    y1_peak_v: float
+    y2_peak_v: float
+    clips1: int
+    clips2: int
+    levels: object = None
+
+    @property
+    def counted(self):
+        """an amplitude counts only where neither integrator left its measured swing"""
+        return self.clips1 == 0 and self.clips2 == 0
+
+
+def counted_peak(rows):
+    """the row of highest SNDR among those that count"""
+    rows = list(rows)
+    for row in rows:
+        if not math.isfinite(row.sndr_db):
+            raise BenchError(f"SNDR at {row.amplitude_dbfs} dBFS is not finite")
+    counted = [row for row in rows if row.counted]
+    if not counted:
+        raise BenchError(f"no amplitude of the {len(rows)} in the sweep keeps both integrators inside their range")
+    best, _ = sndr.peak((row.amplitude_dbfs, row.sndr_db) for row in counted)
+    return next(row for row in counted if row.amplitude_dbfs == best)
 
 
 def run(command, folder):
@@ -48,6 +80,9 @@ def simulate(binary, folder, params, seed, name, clocks=CLOCKS, **plusargs):
     arguments += [f"+{key}={value}" for key, value in plusargs.items()]
     output = run(["vvp", "-n", binary, *arguments], folder)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", output, re.MULTILINE))
+    for figure in ("y1_peak_v", "y2_peak_v", "clips1", "clips2"):
+        if figure not in figures:
+            raise BenchError(f"the model run {name} printed no {figure}:\n{output}")
     levels = sndr.read_bits(bits)
     if levels.size != clocks:
         raise BenchError(f"{bits}: {levels.size} samples, expected {clocks}")
@@ -65,7 +100,8 @@ def sweep(binary, folder, params, seed):
         levels, figures = simulate(binary, folder, params, seed, f"sine_{label(amplitude_dbfs)}",
                                    amplitude=f"{amplitude:.9g}", tone_cycles=TONE_CYCLES)
         measured = sndr.sndr(levels, CLOCK_HZ, BAND_HZ, TONE_CYCLES * CLOCK_HZ / CLOCKS)
-        rows.append((amplitude_dbfs, measured["signal_dbfs"], measured["sndr_db"], float(figures["y1_peak_v"]), levels))
+        rows.append(Row(amplitude_dbfs, measured["signal_dbfs"], measured["sndr_db"], float(figures["y1_peak_v"]),
+                        float(figures["y2_peak_v"]), int(figures["clips1"]), int(figures["clips2"]), levels))
     return rows
 
 
@@ -93,18 +129,23 @@ def main():
     binary = compile_model(folder)
     rows = sweep(binary, folder, params, arguments.seed)
     with open(folder / "sndr_sweep.txt", "w") as table:
-        table.write("amplitude_dbfs signal_dbfs sndr_db y1_peak_v\n")
-        for amplitude_dbfs, signal_dbfs, sndr_db, y1_peak, _ in rows:
-            table.write(f"{amplitude_dbfs} {signal_dbfs:.3f} {sndr_db:.3f} {y1_peak:.4f}\n")
-    for amplitude_dbfs, _, sndr_db, _, _ in rows:
-        print(f"sndr_at_{label(amplitude_dbfs)}_db = {sndr_db:.2f}")
+        table.write("amplitude_dbfs signal_dbfs sndr_db y1_peak_v y2_peak_v clips1 clips2 counted\n")
+        for row in rows:
+            table.write(f"{row.amplitude_dbfs} {row.signal_dbfs:.3f} {row.sndr_db:.3f} {row.y1_peak_v:.4f} "
+                        f"{row.y2_peak_v:.4f} {row.clips1} {row.clips2} {int(row.counted)}\n")
+    for row in rows:
+        name = label(row.amplitude_dbfs)
+        print(f"sndr_at_{name}_db = {row.sndr_db:.2f}")
+        print(f"clips1_at_{name} = {row.clips1}")
+        print(f"clips2_at_{name} = {row.clips2}")
+        print(f"counted_at_{name} = {int(row.counted)}")
 
-    best, peak_sndr = sndr.peak((row[0], row[2]) for row in rows)
-    best_row = next(row for row in rows if row[0] == best)
-    print(f"peak_sndr_db = {peak_sndr:.2f}")
-    print(f"peak_amplitude_dbfs = {best}")
-    print(f"y1_peak_v = {best_row[3]:.4f}")
-    print(f"shaping_db_per_decade = {sndr.shaping_slope(best_row[4], CLOCK_HZ, 30e3, 300e3):.1f}")
+    best = counted_peak(rows)
+    print(f"peak_sndr_db = {best.sndr_db:.2f}")
+    print(f"peak_amplitude_dbfs = {best.amplitude_dbfs}")
+    print(f"y1_peak_v = {best.y1_peak_v:.4f}")
+    print(f"y2_peak_v = {best.y2_peak_v:.4f}")
+    print(f"shaping_db_per_decade = {sndr.shaping_slope(best.levels, CLOCK_HZ, 30e3, 300e3):.1f}")
 
     levels, _ = simulate(binary, folder, params, arguments.seed, "ripple",
                          ripple=f"{RIPPLE_V:.9g}", ripple_cycles=RIPPLE_CYCLES)

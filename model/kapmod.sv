@@ -21,6 +21,10 @@ module kapmod_model (
 
   // integrator states, differential volts at the op-amp outputs
   real y1, y2;
+  real y1_ideal, y2_ideal;
+
+  // clocks at which an integrator's unclipped value lay beyond its range
+  integer clips1, clips2;
   real y1_seen;
   real x, supply;
   bit decision, dac1, sampled;
@@ -69,12 +73,12 @@ module kapmod_model (
     return value;
   endfunction
 
-  // leaky accumulator with linear settling, slewing and clipping
+  // leaky accumulator with linear settling and slewing, before clipping at its range
   function automatic real integrate(input real state, input real increment, input real coupled,
-                                    input real leak, input real settle, input real slew, input real limit);
+                                    input real leak, input real settle, input real slew);
     real change;
     change = (leak - 1.0) * state + (1.0 - settle) * increment + coupled;
-    return clip(state + clip(change, slew), limit);
+    return state + clip(change, slew);
   endfunction
 
   task automatic read_parameters(input string path);
@@ -137,6 +141,10 @@ module kapmod_model (
 
     y1 = 0;
     y2 = 0;
+    y1_ideal = 0;
+    y2_ideal = 0;
+    clips1 = 0;
+    clips2 = 0;
     y1_seen = 0;
     x = 0;
     supply = 0;
@@ -154,13 +162,16 @@ module kapmod_model (
   // end of phase 1
   always @(negedge clk) begin
     // opamp2's offset is integrated through Cs2, Cfb2 and C_CM2 = Cs2/2
-    y2 = integrate(y2, inter2 * y1_seen - fb2 * vref * level(decision) + (1.5 * inter2 + fb2) * offset2, 0.0,
-                   leak2, settle2, slew2, range2);
+    y2_ideal = integrate(y2, inter2 * y1_seen - fb2 * vref * level(decision) + (1.5 * inter2 + fb2) * offset2, 0.0,
+                         leak2, settle2, slew2);
+    if (y2_ideal > range2 || y2_ideal < -range2) clips2++;
+    y2 = clip(y2_ideal, range2);
     dac1 = decision;
     decision = y2 + offset_comparator > 0;
     bitstream <= decision;
 
-    x = (cal_short ? 0.0 : $bitstoreal(xin)) + noise_gain1 * offset1 - (trim - 31.5) * trim_lsb;
+    // code 32 adds nothing and code k adds -(k - 32) steps, as in the trimdac
+    x = (cal_short ? 0.0 : $bitstoreal(xin)) + noise_gain1 * offset1 - (trim - 32.0) * trim_lsb;
     if (noise_rms != 0)
       x = x + noise_rms * $dist_normal(seed, 0, 1000000) / 1.0e6;
     supply = $bitstoreal(ripple);
@@ -169,9 +180,11 @@ module kapmod_model (
 
   // end of phase 2
   always @(posedge clk) begin
-    if (sampled)
-      y1 = integrate(y1, gain1 * x - fb1 * vref * level(dac1), k_int * supply,
-                     leak1, settle1, slew1, range1);
+    if (sampled) begin
+      y1_ideal = integrate(y1, gain1 * x - fb1 * vref * level(dac1), k_int * supply, leak1, settle1, slew1);
+      if (y1_ideal > range1 || y1_ideal < -range1) clips1++;
+      y1 = clip(y1_ideal, range1);
+    end
     y1_seen = y1 + k_dir * supply;
   end
 

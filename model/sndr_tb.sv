@@ -19,6 +19,7 @@ module sndr_tb;
   integer clocks, settle, tone_cycles, ripple_cycles, file, clock, code, short;
   real dc, amplitude, ripple_amplitude;
   real y1_peak = 0, y2_peak = 0;
+  integer clips1_before = 0, clips2_before = 0;
   string bits_path;
 
   // the phase is reduced to one period first, so long records keep their precision
@@ -48,6 +49,10 @@ module sndr_tb;
 
     drive(0);
     for (clock = 0; clock < settle + clocks; clock++) begin
+      if (clock == settle) begin
+        clips1_before = dut.clips1;
+        clips2_before = dut.clips2;
+      end
       @(posedge clk);
       if (clock >= settle) $fwrite(file, "%0d\n", bitstream);
       drive(clock + 1);
@@ -56,6 +61,8 @@ module sndr_tb;
     $fclose(file);
     $display("y1_peak_v = %.6f", y1_peak);
     $display("y2_peak_v = %.6f", y2_peak);
+    $display("clips1 = %0d", dut.clips1 - clips1_before);
+    $display("clips2 = %0d", dut.clips2 - clips2_before);
     $finish;
   end
 

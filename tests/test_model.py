@@ -67,12 +67,48 @@ def test_noise_shaping_is_second_order(binary, tmp_path):
     assert sndr.shaping_slope(levels, CLOCK_HZ, 30e3, 300e3) == pytest.approx(40, abs=3)
 
 
+# clipping at the measured swing
+
+def test_no_clock_clips_inside_the_range(binary, tmp_path):
+    wide = params(tmp_path, range1=10, range2=10)
+    _, figures = simulate(binary, tmp_path, wide, 2 ** 14, amplitude=0.25, tone_cycles=5)
+    assert figures["clips1"] == 0 and figures["clips2"] == 0
+
+
+def test_every_recorded_clock_clips_at_a_range_of_almost_nothing(binary, tmp_path):
+    # each first increment is 0.05 V +- 0.25 V, so every clock passes 1 uV and counts once
+    narrow = params(tmp_path, range1=1e-6)
+    _, figures = simulate(binary, tmp_path, narrow, 1000, settle=16, dc=0.1)
+    assert figures["clips1"] == 1000
+    assert figures["y1_peak_v"] == pytest.approx(1e-6, rel=1e-3)
+
+    # with inter2 at 0 each second increment is the feedback alone, +-0.25 V
+    narrow = params(tmp_path, range2=1e-6, inter2=0)
+    _, figures = simulate(binary, tmp_path, narrow, 1000, settle=16, dc=0.1)
+    assert figures["clips2"] == 1000
+    assert figures["y2_peak_v"] == pytest.approx(1e-6, rel=1e-3)
+
+
+def test_clips_are_counted_where_the_swing_passes_the_range(binary, tmp_path):
+    # at -6 dBFS the first integrator reaches 0.6 to 0.7 V (above), so 0.5 V clips and 0.8 V does not
+    counts = {}
+    for range1 in (0.5, 0.8):
+        limited = params(tmp_path, range1=range1, range2=10)
+        _, figures = simulate(binary, tmp_path, limited, 2 ** 14, amplitude=0.25, tone_cycles=5)
+        counts[range1] = figures["clips1"]
+        assert figures["y1_peak_v"] <= range1 + 1e-9
+        assert figures["clips2"] == 0
+    assert counts[0.5] > 0 and counts[0.8] == 0
+
+
 # offsets, trim and calibration short
 
+# code 32 adds nothing and code k adds -(k - 32) steps, so half a step (0.175 mV) off would be caught
 @pytest.mark.parametrize("offset1, trim, expected", [
-    (5e-3, 32, 2 * 5e-3 - 0.5 * 0.35e-3),
-    (0, 0, 31.5 * 0.35e-3),
-    (-2e-3, 63, 2 * -2e-3 - 31.5 * 0.35e-3),
+    (5e-3, 32, 2 * 5e-3),
+    (0, 0, 32 * 0.35e-3),
+    (-2e-3, 63, 2 * -2e-3 - 31 * 0.35e-3),
+    (0, 33, -0.35e-3),
 ])
 def test_offset_and_trim_reach_the_input(binary, tmp_path, offset1, trim, expected):
     shifted = params(tmp_path, offset1=offset1)
@@ -85,8 +121,7 @@ def test_later_offsets_are_taken_out_by_the_loop(binary, tmp_path):
     shifted = params(tmp_path, offset2=20e-3, offset_comparator=50e-3)
     levels, _ = simulate(binary, tmp_path, shifted, 2 ** 16, dc=0.05)
     value, bound = input_read_back(levels)
-    # the testbench holds the trim at mid-code 32, which removes half a step
-    assert value == pytest.approx(0.05 - 0.5 * 0.35e-3, abs=bound)
+    assert value == pytest.approx(0.05, abs=bound)
 
 
 # noise and supply

@@ -1,4 +1,6 @@
 import math
+import subprocess
+import sys
 
 import numpy as np
 import pytest
@@ -96,12 +98,50 @@ def test_dc_is_left_out_and_the_first_bin_past_its_spread_is_not():
     assert near_dc < reference - 20
 
 
-def test_a_tone_half_a_bin_off_keeps_its_level_but_its_leakage_is_noise():
-    on_bin = sndr.sndr(sine(0.5, TONE_BIN), CLOCK_HZ, BAND_HZ, TONE_BIN * BIN_HZ)
-    off_bin = sndr.sndr(sine(0.5, TONE_BIN + 0.5), CLOCK_HZ, BAND_HZ, (TONE_BIN + 0.5) * BIN_HZ)
-    assert off_bin["signal_dbfs"] == pytest.approx(on_bin["signal_dbfs"], abs=0.05)
-    assert off_bin["sndr_db"] < on_bin["sndr_db"] - 40
-    assert off_bin["sndr_db"] < 90
+def test_a_tone_off_its_bin_is_refused():
+    # the Hann leakage of 1001.3 Hz over 2^16 samples read 72.9 dB as noise against the 95.1 dB of the floor
+    count = 2 ** 16
+    samples = sine(0.5, 1001.3 * count / CLOCK_HZ, count) + np.random.default_rng(11).normal(0, 1e-4, count)
+    with pytest.raises(ValueError, match="0.0104 of a bin from bin 8"):
+        sndr.sndr(samples, CLOCK_HZ, BAND_HZ, 1001.3)
+    assert sndr.level_dbfs(samples, CLOCK_HZ, BAND_HZ, 1001.3) == pytest.approx(20 * math.log10(0.5), abs=0.05)
+
+
+def test_the_command_refuses_a_tone_off_its_bin(tmp_path):
+    path = tmp_path / "bits.txt"
+    path.write_text("".join("1\n" if value > 0 else "0\n" for value in sine(0.5, 8, 2 ** 16)))
+    refused = subprocess.run([sys.executable, "-m", "kapmod.sndr", path, "--tone", "1001.3"],
+                             capture_output=True, text=True)
+    assert refused.returncode != 0 and "of a bin from bin 8" in refused.stderr
+    read = subprocess.run([sys.executable, "-m", "kapmod.sndr", path, "--tone", "1000"], capture_output=True, text=True)
+    assert read.returncode == 0 and "sndr_db = " in read.stdout
+
+
+def test_a_tone_on_a_bin_of_the_same_record_reads_the_noise():
+    count = 2 ** 16
+    readings = []
+    for seed in range(8):
+        noise = np.random.default_rng(seed).normal(0, 1e-4, count)
+        readings.append(sndr.sndr(sine(0.5, 8, count) + noise, CLOCK_HZ, BAND_HZ, 1000.0)["sndr_db"])
+    assert np.mean(readings) == pytest.approx(exact_sndr_db(0.5, 1e-4, CLOCK_HZ, BAND_HZ), abs=0.5)
+    assert exact_sndr_db(0.5, 1e-4, CLOCK_HZ, BAND_HZ) == pytest.approx(95.05, abs=0.01)
+
+
+def test_a_tone_half_a_bin_off_is_refused_and_keeps_its_level():
+    on_bin = sndr.level_dbfs(sine(0.5, TONE_BIN), CLOCK_HZ, BAND_HZ, TONE_BIN * BIN_HZ)
+    off_bin = sine(0.5, TONE_BIN + 0.5)
+    with pytest.raises(ValueError, match="of a bin"):
+        sndr.sndr(off_bin, CLOCK_HZ, BAND_HZ, (TONE_BIN + 0.5) * BIN_HZ)
+    assert sndr.level_dbfs(off_bin, CLOCK_HZ, BAND_HZ, (TONE_BIN + 0.5) * BIN_HZ) == pytest.approx(on_bin, abs=0.05)
+
+
+def test_a_tone_within_the_tolerance_of_its_bin_reads_as_on_it():
+    samples = sine(0.5, TONE_BIN) + np.random.default_rng(12).normal(0, 1e-4, COUNT)
+    exact = sndr.sndr(samples, CLOCK_HZ, BAND_HZ, TONE_BIN * BIN_HZ)["sndr_db"]
+    near = sndr.sndr(samples, CLOCK_HZ, BAND_HZ, (TONE_BIN + 0.5 * sndr.OFF_BIN) * BIN_HZ)["sndr_db"]
+    assert near == exact
+    with pytest.raises(ValueError):
+        sndr.sndr(samples, CLOCK_HZ, BAND_HZ, (TONE_BIN + 2 * sndr.OFF_BIN) * BIN_HZ)
 
 
 def test_a_wrong_tone_frequency_does_not_read_the_tone():
