@@ -995,9 +995,10 @@ inputs, bits and reference are read in the middle of their phase.
      - the first integrator's increment per volt of the opamp1 source,
        divided by gain1
    * - offset1
-     - the constant at code 32 divided by gain1, plus half a trim step,
-       because the model's code k removes (k - 31.5) trim_lsb while the
-       circuit's code 32 adds nothing, divided by noise_gain1
+     - the constant at code 32 divided by gain1 and by noise_gain1. Code 32
+       adds nothing in the model, as in the trimdac. The offset1 figures in
+       the table below were taken under the earlier convention and carry
+       half a trim step (about 0.08 mV of offset1)
    * - offset2
      - the second integrator's constant divided by its increment per volt
        of the opamp2 source (1.27 at tt), so a positive offset2 raises the

@@ -203,7 +203,7 @@ def fit_second(table, skip=2):
 
 def offsets(first, second, trim_codes=TRIM_STEP_CODES):
     """offset1 in the model's convention, where the input sees
-    noise_gain1 * offset1 - (k - 31.5) * trim_lsb, from the drift at code 32"""
+    noise_gain1 * offset1 - (k - 32) * trim_lsb, from the drift at code 32"""
     gain = first["gain"]
     if not gain > 0:
         raise CharacterisationError(f"the first integrator's input gain is {gain:.4g}, not positive")
@@ -218,7 +218,7 @@ def offsets(first, second, trim_codes=TRIM_STEP_CODES):
     return {
         "trim_lsb": trim_lsb,
         "noise_gain1": noise_gain1,
-        "offset1": (at_code32 + 0.5 * trim_lsb) / noise_gain1,
+        "offset1": at_code32 / noise_gain1,
         "offset2": second["drift"] / noise_gain2,
         "input_offset_code32": at_code32,
         "noise_gain2": noise_gain2,

@@ -63,8 +63,8 @@ def test_offsets_in_the_model_convention():
     assert offset["trim_lsb"] == pytest.approx(0.35e-3, rel=1e-6)
     assert offset["noise_gain1"] == pytest.approx(2.1, rel=1e-6)
     assert offset["input_offset_code32"] == pytest.approx(40e-6, rel=1e-6)
-    # code 32 stands half a code from the model's 31.5
-    assert offset["offset1"] == pytest.approx((40e-6 + 0.175e-3) / 2.1, rel=1e-6)
+    # code 32 adds nothing in the model as in the trimdac
+    assert offset["offset1"] == pytest.approx(40e-6 / 2.1, rel=1e-6)
     assert offset["offset2"] == pytest.approx(-5e-6 / 1.3, rel=1e-6)
 
 
