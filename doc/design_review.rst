@@ -247,3 +247,80 @@ that covers it. Figures are from the schematic unless a row says extracted.
        which the mirrored layout ended (design notes). The loop's speed is
        listed as open.
      - settling at every corner, extracted.
+
+Review after the model's first landing
+--------------------------------------
+
+The model, its characterisation, the calibration logic and the SNDR
+measurement were read as code, and some of their benches were rerun in
+copies, at tt unless a row names another corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - M1
+     - The integrator and comparator characterisation decks start their
+       clocks at 977.6 ns, before the 1 us supply ramp ends, so at slow and
+       cold clock 0 runs at 1.056 V with the bias and opamp1's common-mode
+       loop unsettled, and the fits stop at exactly those corners.
+     - Open. Clocks are to start once the bias has started and the
+       common-mode loops have refreshed.
+     - pending (``model``).
+   * - M2
+     - The deck's forced DAC bits end before the bottom-plate switch opens:
+       fb1 0.5050 and fb2 0.5068 from the deck against 0.4996 and 0.4992
+       fitted on the running loop.
+     - Open. The bits are to be gated as ``fblogic`` gates them, with p1d
+       and p2d.
+     - pending (``integrator_increment_check``).
+   * - M3
+     - The per-clock check left out the second integrator's offset term
+       (1.5 inter2 + fb2) offset2, so a correct model with offset2 of
+       3.56 mV failed it by about 2.2 times.
+     - The term is in ``kapmod/modulator.py``.
+     - ``tests/test_modulator.py``: 3.56 mV of offset2 passes with the
+       term, and reads 2.22 and 4.45 times the allowance without it and
+       with the wrong sign.
+   * - M4
+     - The SNDR row rests on a swing that no run has measured: range1 and
+       range2 are VDD - 0.3 V, and the model falls to 76.1 dB at -5 dBFS
+       with ranges of 0.69 and 0.55 V.
+     - The model counts the clocks at which each integrator passes its
+       range, and the sndr bench sweeps to 0 dBFS and takes its peak only
+       over amplitudes with no clip. The swing itself is not measured yet.
+     - ``tests/test_model.py`` and ``tests/test_sndr_bench.py``; the
+       measured swing is pending (``model``).
+   * - M5
+     - A 1001.3 Hz tone over 2^16 samples with 1e-4 rms noise read 72.9 dB
+       against 95.1 dB, with no warning.
+     - ``kapmod/sndr.py`` refuses a tone more than 1e-6 of a bin off its
+       bin and names the nearest bin.
+     - ``tests/test_sndr.py``: the 1001.3 Hz case is refused, a tone on a
+       bin reads 95.05 dB within 0.5 dB.
+   * - M6
+     - The offset before calibration read half a step high, because the
+       model counted the trim from 31.5 and the circuit from 32.
+     - The model counts from 32, the characterisation carries no half step
+       and the calibration bench prints both offsets as magnitudes.
+     - ``make calibration`` (failures 0) and ``tests/test_model.py``, which
+       reads the trim back at codes 0, 32, 33 and 63 within 42 uV.
+   * - M7
+     - The characterisation cost 12 core-minutes a corner against 3.
+     - Open.
+     - pending (``model``).
+   * - M8
+     - The modulator's tolerance cannot be loosened: reltol 3e-4 stopped in
+       three of eight runs with a time step too small on node vdd.
+     - Fewer device instances in the extracted opamp1 (wider fingers), to
+       be taken with the layout.
+     - modulator cost in the README, from the clean-clone run.
+   * - M9
+     - The README said that no figure came from the model two sentences
+       before quoting the model's rows.
+     - The results paragraph names the model's runs.
+     - README.

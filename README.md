@@ -53,10 +53,11 @@ integrator, 0.5 for the interstage and feedback gains into the second).
 The first op-amp is drawn (`layout/opamp1.py`) and extracted with its
 capacitances only. Every bench that holds opamp1 (settling, stability, psrr
 and the modulator) simulates that extracted netlist, and the other cells are
-schematics with estimated wire loads. Figures come from ngspice with the
-kit's corner models, through `signoff sim` one bench at a time on the
-revision named in the design notes, none from the model, which is not
-written yet. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C),
+schematics with estimated wire loads. The transistor figures come from
+ngspice with the kit's corner models, in the clean-clone CI run named below.
+The rows marked model come from the real-number model with characterised
+block figures, in the runs named below the table, and were taken before the
+model counted the trim from code 32 as the circuit does. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C),
 cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
 
 | Row | Limit | tt | slow | cold | fast | Netlist | Bench |
