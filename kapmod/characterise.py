@@ -19,10 +19,18 @@ OSR = 256
 # trim bit 4 steps the code from 32 to 48 in the integrator deck
 TRIM_STEP_CODES = 16
 
-# largest state used in the linear fits, and the output stages' headroom to
-# each rail
-FIT_STATE_LIMIT = 0.55
-HEADROOM = 0.15
+# clocks after the first one that the common-mode loops need before a fit
+WARM_UP = 4
+
+# largest state of the small-signal fits, and of the fits over the range that
+# the sndr sweep reaches
+SMALL_SIGNAL_LIMIT = 0.55
+SNDR_STATE_LIMIT = 0.9
+
+# staircase increments read for the swing, and the gain drop that ends it
+STAIR_SMALLEST = 0.05
+STAIR_LARGEST = 0.15
+SWING_DROP = 0.01
 
 # outputs come back from vdd within this time of each op-amp's turn-on, so the
 # slope that sets slew1 and slew2 is read after it
@@ -136,8 +144,8 @@ def least_squares(columns, target, names):
 
 
 def usable(table, skip):
-    """clocks whose increment is a plain one: not among the first, not next to
-    a held phase and with both states inside the fitting range"""
+    """clocks whose increment is a plain one: not among the first and not next
+    to a held phase"""
     count = len(table["y1"])
     keep = np.zeros(count, dtype=bool)
     keep[skip:] = True
@@ -147,22 +155,46 @@ def usable(table, skip):
     return keep
 
 
-def fit_first(table, skip=2):
-    """y1[n] - y1[n-1] = gain1 x - fb1 vref d1 + (leak1 - 1) y1[n-1] + drift
-    + trim_step T + probe_gain P1"""
-    y1 = table["y1"]
+def steady(table, skip, trim_name, probe_name):
+    """clocks that neither step the trim code nor switch a probe"""
     keep = usable(table, skip)
-    keep[1:] &= (np.abs(y1[1:]) < FIT_STATE_LIMIT) & (np.abs(y1[:-1]) < FIT_STATE_LIMIT)
-    keep[1:] &= (table["trim"][1:] == table["trim"][:-1])
-    keep[1:] &= np.abs(table["probe1"][1:] - table["probe1"][:-1]) < 1e-6
+    if trim_name:
+        keep[1:] &= table[trim_name][1:] == table[trim_name][:-1]
+    keep[1:] &= np.abs(table[probe_name][1:] - table[probe_name][:-1]) < 1e-6
+    return keep
+
+
+def first_columns(table):
+    """terms of y1[n] - y1[n-1] = gain1 x - fb1 vref d1 + (leak1 - 1) y1[n-1] + drift
+    + trim_step T + probe_gain P1, one entry a clock"""
+    y1 = table["y1"]
+    previous = np.concatenate(([math.nan], y1[:-1]))
+    columns = {
+        "gain": table["x"], "feedback": table["vref"] * table["d1"], "state": previous,
+        "drift": np.ones(len(y1)), "trim_step": table["trim"], "probe_gain": table["probe1"],
+    }
+    return columns, y1 - previous
+
+
+def second_columns(table):
+    """terms of y2[n] - y2[n-1] = inter2 y1[n-1] - fb2 vref d2[n-1] + (leak2 - 1) y2[n-1]
+    + drift + probe_gain P2"""
+    y1, y2 = table["y1"], table["y2"]
+
+    def delayed(column):
+        return np.concatenate(([math.nan], column[:-1]))
+
+    columns = {
+        "gain": delayed(y1), "feedback": delayed(table["vref"] * table["d2"]), "state": delayed(y2),
+        "drift": np.ones(len(y2)), "probe_gain": table["probe2"],
+    }
+    return columns, y2 - delayed(y2)
+
+
+def fit_increments(columns, target, keep, optional):
     rows = np.flatnonzero(keep)
-    columns = [table["x"][rows], table["vref"][rows] * table["d1"][rows], y1[rows - 1], np.ones(len(rows))]
-    names = ["gain", "feedback", "state", "drift"]
-    for name, column in (("trim_step", table["trim"]), ("probe_gain", table["probe1"])):
-        if np.ptp(column[rows]) > 0:
-            columns.append(column[rows])
-            names.append(name)
-    terms, residual = least_squares(columns, y1[rows] - y1[rows - 1], names)
+    names = [name for name in columns if name not in optional or np.ptp(columns[name][rows]) > 0]
+    terms, residual = least_squares([columns[name][rows] for name in names], target[rows], names)
     return {
         "gain": terms["gain"],
         "feedback": -terms["feedback"],
@@ -172,38 +204,76 @@ def fit_first(table, skip=2):
         "probe_gain": terms.get("probe_gain", math.nan),
         "residual": residual,
         "clocks": len(rows),
+        "terms": terms,
     }
 
 
-def fit_second(table, skip=2):
-    """y2[n] - y2[n-1] = inter2 y1[n-1] - fb2 vref d2[n-1] + (leak2 - 1) y2[n-1]
-    + drift + probe_gain P2"""
+def fit_first(table, skip=WARM_UP, limit=SMALL_SIGNAL_LIMIT):
+    y1 = table["y1"]
+    keep = steady(table, skip, "trim", "probe1")
+    keep[1:] &= (np.abs(y1[1:]) < limit) & (np.abs(y1[:-1]) < limit)
+    columns, target = first_columns(table)
+    return fit_increments(columns, target, keep, ("trim_step", "probe_gain"))
+
+
+def fit_second(table, skip=WARM_UP, limit=SMALL_SIGNAL_LIMIT):
     y1, y2 = table["y1"], table["y2"]
-    keep = usable(table, skip)
-    keep[1:] &= (np.abs(y2[1:]) < FIT_STATE_LIMIT) & (np.abs(y2[:-1]) < FIT_STATE_LIMIT)
-    keep[1:] &= np.abs(y1[:-1]) < FIT_STATE_LIMIT
-    keep[1:] &= np.abs(table["probe2"][1:] - table["probe2"][:-1]) < 1e-6
-    rows = np.flatnonzero(keep)
-    columns = [y1[rows - 1], table["vref"][rows - 1] * table["d2"][rows - 1], y2[rows - 1], np.ones(len(rows))]
-    names = ["gain", "feedback", "state", "drift"]
-    if np.ptp(table["probe2"][rows]) > 0:
-        columns.append(table["probe2"][rows])
-        names.append("probe_gain")
-    terms, residual = least_squares(columns, y2[rows] - y2[rows - 1], names)
-    return {
-        "gain": terms["gain"],
-        "feedback": -terms["feedback"],
-        "leak": 1 + terms["state"],
-        "drift": terms["drift"],
-        "probe_gain": terms.get("probe_gain", math.nan),
-        "residual": residual,
-        "clocks": len(rows),
-    }
+    keep = steady(table, skip, None, "probe2")
+    keep[1:] &= (np.abs(y2[1:]) < limit) & (np.abs(y2[:-1]) < limit)
+    keep[1:] &= np.abs(y1[:-1]) < limit
+    columns, target = second_columns(table)
+    return fit_increments(columns, target, keep, ("probe_gain",))
+
+
+def predicted(columns, fit):
+    return sum(value * columns[name] for name, value in fit["terms"].items())
+
+
+# swing, where the per-clock gain falls below the small-signal fit
+
+def side_swing(levels, ratios, drop=SWING_DROP):
+    """level at which the ratio first falls below 1 - drop, interpolated
+    between the staircase's steps in order of magnitude"""
+    order = np.argsort(np.abs(levels))
+    levels, ratios = np.asarray(levels)[order], np.asarray(ratios)[order]
+    below = np.flatnonzero(ratios < 1 - drop)
+    if not len(below):
+        raise CharacterisationError(f"the staircase to {levels[-1] if len(levels) else 0:.3f} V never drops {drop:.0%} in gain")
+    first = below[0]
+    if first == 0:
+        raise CharacterisationError(f"the staircase starts at {levels[0]:.3f} V, already {drop:.0%} down in gain")
+    share = (ratios[first - 1] - (1 - drop)) / (ratios[first - 1] - ratios[first])
+    return levels[first - 1] + share * (levels[first] - levels[first - 1])
+
+
+def swing(state, columns, target, fit, keep):
+    """(positive, negative) swing of one integrator from its outward
+    staircase steps, read against its small-signal fit"""
+    expected = predicted(columns, fit)
+    previous = np.concatenate(([math.nan], state[:-1]))
+    with np.errstate(invalid="ignore"):
+        step = keep & (np.abs(expected) >= STAIR_SMALLEST) & (np.abs(expected) <= STAIR_LARGEST)
+        step &= (np.sign(expected) == np.sign(state)) & (np.abs(state) > np.abs(previous))
+    sides = []
+    for sign in (1, -1):
+        rows = np.flatnonzero(step & (np.sign(state) == sign))
+        if len(rows) < 3:
+            raise CharacterisationError(f"{len(rows)} staircase steps on the {'positive' if sign > 0 else 'negative'} side")
+        sides.append(side_swing(state[rows], target[rows] / expected[rows]))
+    return tuple(sides)
+
+
+def swings(table, first, second, skip=WARM_UP):
+    columns, target = first_columns(table)
+    swing1 = swing(table["y1"], columns, target, first, steady(table, skip, "trim", "probe1"))
+    columns, target = second_columns(table)
+    swing2 = swing(table["y2"], columns, target, second, steady(table, skip, None, "probe2"))
+    return swing1, swing2
 
 
 def offsets(first, second, trim_codes=TRIM_STEP_CODES):
     """offset1 in the model's convention, where the input sees
-    noise_gain1 * offset1 - (k - 31.5) * trim_lsb, from the drift at code 32"""
+    noise_gain1 * offset1 - (k - 32) * trim_lsb, from the drift at code 32"""
     gain = first["gain"]
     if not gain > 0:
         raise CharacterisationError(f"the first integrator's input gain is {gain:.4g}, not positive")
@@ -218,7 +288,7 @@ def offsets(first, second, trim_codes=TRIM_STEP_CODES):
     return {
         "trim_lsb": trim_lsb,
         "noise_gain1": noise_gain1,
-        "offset1": (at_code32 + 0.5 * trim_lsb) / noise_gain1,
+        "offset1": at_code32 / noise_gain1,
         "offset2": second["drift"] / noise_gain2,
         "input_offset_code32": at_code32,
         "noise_gain2": noise_gain2,
@@ -334,13 +404,6 @@ def read_spectrum(path):
     return data[:, 0], data[:, 1]
 
 
-# output range, from the headroom of the op-amps' output stages rather than a run
-
-def output_range(vdd, headroom=HEADROOM):
-    """largest differential output with each side at least headroom from either rail"""
-    return vdd - 2 * headroom
-
-
 # running the decks
 
 def run_deck(name, folder, seconds):
@@ -373,9 +436,14 @@ def characterise(folder, header, netlist, temperature, vdd):
     time_step, step = read_columns(folder / "integrators_step.txt", INTEGRATOR_COLUMNS)
     ends1, ends2 = phase_ends(time_quiet, quiet["clk"], quiet["vdd"])
     table = clock_table(time_quiet, quiet, clocks(ends1, ends2))
-    first = fit_first(table)
-    second = fit_second(table)
-    offset = offsets(first, second)
+    small1 = fit_first(table)
+    small2 = fit_second(table)
+    swing1, swing2 = swings(table, small1, small2)
+    range1 = min(abs(value) for value in swing1)
+    range2 = min(abs(value) for value in swing2)
+    first = fit_first(table, limit=min(SNDR_STATE_LIMIT, range1))
+    second = fit_second(table, limit=min(SNDR_STATE_LIMIT, range1, range2))
+    offset = offsets(small1, small2)
     settle = settling(time_quiet, quiet, table)
     supply = supply_terms(time_quiet, quiet, time_step, step, folder)
 
@@ -397,13 +465,13 @@ def characterise(folder, header, netlist, temperature, vdd):
         "leak1": first["leak"],
         "settle1": settle["settle1"],
         "slew1": settle["slew1"],
-        "range1": output_range(vdd),
+        "range1": range1,
         "inter2": second["gain"],
         "fb2": second["feedback"],
         "leak2": second["leak"],
         "settle2": settle["settle2"],
         "slew2": settle["slew2"],
-        "range2": output_range(vdd),
+        "range2": range2,
         "offset1": offset["offset1"],
         "noise_gain1": offset["noise_gain1"],
         "offset2": offset["offset2"],
@@ -419,12 +487,17 @@ def characterise(folder, header, netlist, temperature, vdd):
 
     kelvin = temperature + 273.15
     notes += [
-        f"first integrator fit: {first['clocks']} clocks, residual {first['residual'] * 1e6:.2f} uV",
-        f"second integrator fit: {second['clocks']} clocks, residual {second['residual'] * 1e6:.2f} uV",
+        f"first integrator fit: {first['clocks']} clocks within {min(SNDR_STATE_LIMIT, range1):.3f} V, "
+        f"residual {first['residual'] * 1e6:.2f} uV",
+        f"second integrator fit: {second['clocks']} clocks within {min(SNDR_STATE_LIMIT, range1, range2):.3f} V, "
+        f"residual {second['residual'] * 1e6:.2f} uV",
+        f"small-signal fits within {SMALL_SIGNAL_LIMIT} V: gain1 {small1['gain']:.5f}, fb1 {small1['feedback']:.5f}, "
+        f"leak1 {small1['leak']:.5f}, inter2 {small2['gain']:.5f}, fb2 {small2['feedback']:.5f}, leak2 {small2['leak']:.5f}",
+        f"swing where the per-clock gain is {SWING_DROP:.0%} below the small-signal fit: first integrator "
+        f"{swing1[0]:+.3f} V and {swing1[1]:+.3f} V, second {swing2[0]:+.3f} V and {swing2[1]:+.3f} V",
         f"input-referred offset at code 32: {offset['input_offset_code32'] * 1e3:.4f} mV",
         f"opamp2 offset reaches the second integrator's increment multiplied by {offset['noise_gain2']:.4f}",
         f"held steps: {settle['step1']:.3f} V (opamp1), {settle['step2']:.3f} V (opamp2); slew is the steepest slope after turn-on times the rest of the phase",
-        f"range1 and range2 are not measured: vdd - 2 x {HEADROOM} V headroom at {vdd} V",
         f"comparator trip {trip * 1e3:.3f} mV, read to {resolution * 1e3:.3f} mV",
         f"supply split: rejection {supply['rejection_db']:.1f} dB over {supply['samples']} clocks",
         f"noise estimate at {kelvin:.2f} K: phase 1 sampling {math.sqrt(phase1) * 1e6:.1f} uV, "

@@ -63,8 +63,8 @@ def test_offsets_in_the_model_convention():
     assert offset["trim_lsb"] == pytest.approx(0.35e-3, rel=1e-6)
     assert offset["noise_gain1"] == pytest.approx(2.1, rel=1e-6)
     assert offset["input_offset_code32"] == pytest.approx(40e-6, rel=1e-6)
-    # code 32 stands half a code from the model's 31.5
-    assert offset["offset1"] == pytest.approx((40e-6 + 0.175e-3) / 2.1, rel=1e-6)
+    # the model counts the trim from code 32, as the circuit does
+    assert offset["offset1"] == pytest.approx(40e-6 / 2.1, rel=1e-6)
     assert offset["offset2"] == pytest.approx(-5e-6 / 1.3, rel=1e-6)
 
 
@@ -185,9 +185,76 @@ def test_noise_per_clock_and_in_band():
     assert in_band == pytest.approx(100e-6 / 16, rel=1e-9)
 
 
-def test_output_range_from_headroom():
-    assert ch.output_range(1.08) == pytest.approx(0.78)
-    assert ch.output_range(1.32) == pytest.approx(1.02)
+def staircase_run(knee_positive=0.8, knee_negative=-0.9, slope=0.1, gain1=0.5, fb1=0.5, leak1=0.999):
+    """first integrator of the fit's form whose increment shrinks by slope per
+    volt beyond each knee, with the warm-up, a fit stretch and two staircases"""
+    x = [0.0] * 4 + [0.4, -0.2, -0.4, 0.3, 0.1, -0.3, 0.2, 0.0]
+    d1 = [1, -1, -1, 1] + [-1, 1, 1, -1, 1, -1, 1, 1]
+    x += [0.4] + [-0.3] * 9 + [-0.4] * 4 + [0.3] * 8
+    d1 += [-1] + [-1] * 9 + [1] * 4 + [1] * 8
+    count = len(x)
+    x, d1 = np.array(x), np.array(d1, dtype=float)
+    vref = np.full(count, 0.5)
+    y1 = np.zeros(count)
+    for n in range(1, count):
+        step = gain1 * x[n] - fb1 * vref[n] * d1[n] + (leak1 - 1) * y1[n - 1]
+        level = y1[n - 1] + step
+        beyond = max(level - knee_positive, knee_negative - level, 0.0)
+        y1[n] = y1[n - 1] + step * (1 - slope * beyond)
+    zeros = np.zeros(count)
+    return {
+        "x": x, "vref": vref, "d1": d1, "d2": d1, "trim": zeros, "probe1": zeros, "probe2": zeros,
+        "y1": y1, "y2": zeros, "long1": np.zeros(count, dtype=bool), "long2": np.zeros(count, dtype=bool),
+    }
+
+
+def first_swing(table):
+    fit = ch.fit_first(table)
+    columns, target = ch.first_columns(table)
+    return ch.swing(table["y1"], columns, target, fit, ch.steady(table, ch.WARM_UP, "trim", "probe1"))
+
+
+def test_swing_where_the_gain_drops_one_percent():
+    # the gain falls 10 % a volt beyond the knee, so 1 % down is 0.1 V beyond
+    # it, read between staircase steps about 0.1 V apart
+    positive, negative = first_swing(staircase_run(0.8, -0.9))
+    assert positive == pytest.approx(0.9, abs=0.01)
+    assert negative == pytest.approx(-1.0, abs=0.01)
+
+
+def test_swing_sides_in_both_orders():
+    positive, negative = first_swing(staircase_run(0.9, -0.7))
+    assert positive == pytest.approx(1.0, abs=0.01)
+    assert negative == pytest.approx(-0.8, abs=0.01)
+
+
+def test_swing_catches_a_gain_drop_twice_as_steep():
+    positive, _ = first_swing(staircase_run(0.8, -0.9, slope=0.2))
+    assert positive == pytest.approx(0.85, abs=0.01)
+
+
+def test_side_swing_interpolates_in_order_of_magnitude():
+    levels = [-0.9, -0.6, -0.8, -0.7]
+    ratios = [0.98, 1.0, 0.995, 0.999]
+    assert ch.side_swing(levels, ratios) == pytest.approx(-0.8 - 0.1 / 3, abs=1e-9)
+
+
+def test_staircase_that_never_drops_fails():
+    with pytest.raises(ch.CharacterisationError):
+        ch.side_swing([0.6, 0.7, 0.8], [1.0, 0.999, 0.995])
+
+
+def test_staircase_that_starts_beyond_the_swing_fails():
+    with pytest.raises(ch.CharacterisationError):
+        ch.side_swing([0.6, 0.7, 0.8], [0.98, 0.97, 0.9])
+
+
+def test_run_without_a_staircase_fails():
+    table = synthetic_run()
+    first = ch.fit_first(table)
+    columns, target = ch.first_columns(table)
+    with pytest.raises(ch.CharacterisationError):
+        ch.swing(table["y1"], columns, target, first, ch.steady(table, ch.WARM_UP, "trim", "probe1"))
 
 
 def test_missing_file_fails(tmp_path):

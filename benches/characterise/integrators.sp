@@ -1,4 +1,4 @@
-kapmod characterisation, both integrators with forced dac bits and known inputs
+kapmod characterisation, both integrators with dac bits from fblogic and known inputs
 .include corner.sp
 .include ../../cells/clockgen.spice
 .include ../../cells/bias.spice
@@ -6,15 +6,24 @@ kapmod characterisation, both integrators with forced dac bits and known inputs
 .include ../../cells/trimdac.spice
 .include ../../cells/sc2.spice
 .include ../../cells/opamp2.spice
+.include ../../cells/fblogic.spice
+
+* reltol 1e-3 and trtol 25 cut the run to a third of the header's setting and
+* moved fb1 and fb2 by under 1e-4 at tt. A 4 ns maximum step stopped the supply
+* step run at tt with a time step too small on vdd, so it stays at 2 ns.
+.option reltol=1e-3 trtol=25
 
 .param tck=122.0703125n
 .param tramp=1u
-.param tclk0={8*tck + 1n}
+* clocks start 0.22 us after vdd reaches 1.08 V at slow and 0.27 us after the
+* bias has started, and the fits skip the first four clocks, which give both
+* common-mode loops their refresh phases
+.param tclk0={10*tck + 1n}
 .param txin={-tck/2 + 8n}
 .param td2=8n
 .param ttone={tclk0 + 4*tck}
-.param tstep_end={tclk0 + 16*tck}
-.param tend={tclk0 + 29*tck}
+.param tstep_end={tclk0 + 14*tck}
+.param tend={tclk0 + (55 + 2)*tck + 40n}
 .param step_v=0.11
 .param step=0
 .param probe_v=2m
@@ -37,88 +46,72 @@ Vrefn refn_s 0 0
 Rrefn refn_s refn 20
 Rcal 0 cal_short 1k
 
-* clock, phase 1 of clock 24 and its phase 2 each held one period longer, so
-* that both integrators show their final values after the largest steps
-.param thigh={tclk0 + 24.25*tck}
-.param tlow={tclk0 + 25.75*tck}
+* clock, phase 1 and phase 2 of clock 14 each held one period longer
+.param thigh={tclk0 + (14 + 0.25)*tck}
+.param tlow={tclk0 + (14 + 1.75)*tck}
 Vclkp clkp 0 PULSE(0 {vdd} {tclk0} 0.5n 0.5n {tck/2 - 0.5n} {tck})
 Bclk clk_s 0 V = (time > {thigh} && time < {thigh + tck}) ? {vdd} :
 + ((time > {tlow} && time < {tlow + tck}) ? 0 : v(clkp))
 Rclk clk_s clk 100
 
-* differential input in volts for each clock, changed in the phase 2 before.
-* Clocks 0 to 15 repeat the psrr bench's bits 1, 0, 0, 1 with the input at
-* zero, and the supply step run covers those alone. Clocks 16 to 23 vary the
-* input against the bits for the fit, and clock 24 takes the largest steps.
+* differential input of each clock, changed in the phase 2 before. Clocks 0
+* to 13 repeat the bits 1, 0, 0, 1 of the psrr bench with no input, and the
+* supply step run covers those alone. Clock 14 takes the held steps. From
+* clock 19 each integrator in turn runs a staircase of about 0.1 V a clock
+* towards either rail, the second with the first held at -0.7 V and +0.7 V and
+* the first with the second clipped. The first integrator's staircases start
+* vdd - 1.2 V further out, because its swing follows vdd.
 Vx xlevel 0 PWL(
 + 0 0
-+ {tclk0 + 16*tck + txin} 0 {tclk0 + 16*tck + txin + 1n} 0.2
-+ {tclk0 + 17*tck + txin} 0.2 {tclk0 + 17*tck + txin + 1n} -0.2
-+ {tclk0 + 18*tck + txin} -0.2 {tclk0 + 18*tck + txin + 1n} 0.4
-+ {tclk0 + 19*tck + txin} 0.4 {tclk0 + 19*tck + txin + 1n} 0
-+ {tclk0 + 20*tck + txin} 0 {tclk0 + 20*tck + txin + 1n} -0.4
-+ {tclk0 + 21*tck + txin} -0.4 {tclk0 + 21*tck + txin + 1n} 0.1
-+ {tclk0 + 22*tck + txin} 0.1 {tclk0 + 22*tck + txin + 1n} -0.3
-+ {tclk0 + 23*tck + txin} -0.3 {tclk0 + 23*tck + txin + 1n} 0.3
-+ {tclk0 + 24*tck + txin} 0.3 {tclk0 + 24*tck + txin + 1n} 0.4
-+ {tclk0 + 27*tck + txin} 0.4 {tclk0 + 27*tck + txin + 1n} 0
++ {tclk0 + 14*tck + txin} 0 {tclk0 + 14*tck + txin + 1n} 0.4
++ {tclk0 + 17*tck + txin} 0.4 {tclk0 + 17*tck + txin + 1n} -0.4
++ {tclk0 + 18*tck + txin} -0.4 {tclk0 + 18*tck + txin + 1n} -0.2
++ {tclk0 + 19*tck + txin} -0.2 {tclk0 + 19*tck + txin + 1n} 0.3
++ {tclk0 + 20*tck + txin} 0.3 {tclk0 + 20*tck + txin + 1n} -0.5
++ {tclk0 + 22*tck + txin} -0.5 {tclk0 + 22*tck + txin + 1n} -0
++ {tclk0 + 23*tck + txin} -0 {tclk0 + 23*tck + txin + 1n} -0.5
++ {tclk0 + 30*tck + txin} -0.5 {tclk0 + 30*tck + txin + 1n} 0.4
++ {tclk0 + 31*tck + txin} 0.4 {tclk0 + 31*tck + txin + 1n} 0.1
++ {tclk0 + 32*tck + txin} 0.1 {tclk0 + 32*tck + txin + 1n} 0.4
++ {tclk0 + 33*tck + txin} 0.4 {tclk0 + 33*tck + txin + 1n} -0.1
++ {tclk0 + 34*tck + txin} -0.1 {tclk0 + 34*tck + txin + 1n} -0.5
++ {tclk0 + 35*tck + txin} -0.5 {tclk0 + 35*tck + txin + 1n} 0.5
++ {tclk0 + 42*tck + txin} 0.5 {tclk0 + 42*tck + txin + 1n} {0.2 + 2*(vdd - 1.2)}
++ {tclk0 + 43*tck + txin} {0.2 + 2*(vdd - 1.2)} {tclk0 + 43*tck + txin + 1n} -0.3
++ {tclk0 + 48*tck + txin} -0.3 {tclk0 + 48*tck + txin + 1n} -0.5
++ {tclk0 + 50*tck + txin} -0.5 {tclk0 + 50*tck + txin + 1n} -0.3
++ {tclk0 + 51*tck + txin} -0.3 {tclk0 + 51*tck + txin + 1n} {0.2 - 2*(vdd - 1.2)}
++ {tclk0 + 52*tck + txin} {0.2 - 2*(vdd - 1.2)} {tclk0 + 52*tck + txin + 1n} 0.3
 + )
 Binp inp_s 0 V = 0.25 + v(xlevel)/2
 Binn inn_s 0 V = 0.25 - v(xlevel)/2
 Rinp inp_s inp 200
 Rinn inn_s inn 200
 
-* dac bits, d1 in phase 1 and d2 in phase 2 of each clock
-Vd1 d1level 0 PWL(
+* comparator decisions as return-to-zero outputs, reset while p1b is low. The
+* decision of clock k is the bit of both integrators in clock k + 1.
+Vdec decision 0 PWL(
 + 0 1
-+ {tclk0 + 1*tck + txin} 1 {tclk0 + 1*tck + txin + 1n} 0
-+ {tclk0 + 3*tck + txin} 0 {tclk0 + 3*tck + txin + 1n} 1
-+ {tclk0 + 5*tck + txin} 1 {tclk0 + 5*tck + txin + 1n} 0
-+ {tclk0 + 7*tck + txin} 0 {tclk0 + 7*tck + txin + 1n} 1
-+ {tclk0 + 9*tck + txin} 1 {tclk0 + 9*tck + txin + 1n} 0
-+ {tclk0 + 11*tck + txin} 0 {tclk0 + 11*tck + txin + 1n} 1
-+ {tclk0 + 13*tck + txin} 1 {tclk0 + 13*tck + txin + 1n} 0
-+ {tclk0 + 15*tck + txin} 0 {tclk0 + 15*tck + txin + 1n} 1
-+ {tclk0 + 18*tck + txin} 1 {tclk0 + 18*tck + txin + 1n} 0
-+ {tclk0 + 19*tck + txin} 0 {tclk0 + 19*tck + txin + 1n} 1
-+ {tclk0 + 20*tck + txin} 1 {tclk0 + 20*tck + txin + 1n} 0
-+ {tclk0 + 21*tck + txin} 0 {tclk0 + 21*tck + txin + 1n} 1
-+ {tclk0 + 22*tck + txin} 1 {tclk0 + 22*tck + txin + 1n} 0
-+ {tclk0 + 23*tck + txin} 0 {tclk0 + 23*tck + txin + 1n} 1
-+ {tclk0 + 24*tck + txin} 1 {tclk0 + 24*tck + txin + 1n} 0
-+ {tclk0 + 27*tck + txin} 0 {tclk0 + 27*tck + txin + 1n} 1
-+ {tclk0 + 28*tck + txin} 1 {tclk0 + 28*tck + txin + 1n} 0
++ {tclk0 + 0*tck + tck/4} 1 {tclk0 + 0*tck + tck/4 + 1n} 0
++ {tclk0 + 2*tck + tck/4} 0 {tclk0 + 2*tck + tck/4 + 1n} 1
++ {tclk0 + 4*tck + tck/4} 1 {tclk0 + 4*tck + tck/4 + 1n} 0
++ {tclk0 + 6*tck + tck/4} 0 {tclk0 + 6*tck + tck/4 + 1n} 1
++ {tclk0 + 8*tck + tck/4} 1 {tclk0 + 8*tck + tck/4 + 1n} 0
++ {tclk0 + 10*tck + tck/4} 0 {tclk0 + 10*tck + tck/4 + 1n} 1
++ {tclk0 + 12*tck + tck/4} 1 {tclk0 + 12*tck + tck/4 + 1n} 0
++ {tclk0 + 14*tck + tck/4} 0 {tclk0 + 14*tck + tck/4 + 1n} 1
++ {tclk0 + 18*tck + tck/4} 1 {tclk0 + 18*tck + tck/4 + 1n} 0
++ {tclk0 + 20*tck + tck/4} 0 {tclk0 + 20*tck + tck/4 + 1n} 1
++ {tclk0 + 22*tck + tck/4} 1 {tclk0 + 22*tck + tck/4 + 1n} 0
++ {tclk0 + 34*tck + tck/4} 0 {tclk0 + 34*tck + tck/4 + 1n} 1
++ {tclk0 + 42*tck + tck/4} 1 {tclk0 + 42*tck + tck/4 + 1n} 0
++ {tclk0 + 47*tck + tck/4} 0 {tclk0 + 47*tck + tck/4 + 1n} 1
 + )
-Vd2 d2level 0 PWL(
-+ 0 1
-+ {tclk0 + 1*tck + td2} 1 {tclk0 + 1*tck + td2 + 1n} 0
-+ {tclk0 + 3*tck + td2} 0 {tclk0 + 3*tck + td2 + 1n} 1
-+ {tclk0 + 5*tck + td2} 1 {tclk0 + 5*tck + td2 + 1n} 0
-+ {tclk0 + 7*tck + td2} 0 {tclk0 + 7*tck + td2 + 1n} 1
-+ {tclk0 + 9*tck + td2} 1 {tclk0 + 9*tck + td2 + 1n} 0
-+ {tclk0 + 11*tck + td2} 0 {tclk0 + 11*tck + td2 + 1n} 1
-+ {tclk0 + 13*tck + td2} 1 {tclk0 + 13*tck + td2 + 1n} 0
-+ {tclk0 + 15*tck + td2} 0 {tclk0 + 15*tck + td2 + 1n} 1
-+ {tclk0 + 17*tck + td2} 1 {tclk0 + 17*tck + td2 + 1n} 0
-+ {tclk0 + 23*tck + td2} 0 {tclk0 + 23*tck + td2 + 1n} 1
-+ {tclk0 + 24*tck + td2} 1 {tclk0 + 24*tck + td2 + 1n} 0
-+ {tclk0 + 27*tck + td2} 0 {tclk0 + 27*tck + td2 + 1n} 1
-+ {tclk0 + 28*tck + td2} 1 {tclk0 + 28*tck + td2 + 1n} 0
-+ )
-Vwin1 win1p 0 PULSE(0 {vdd} {tclk0 + 4n} 0.3n 0.3n {tck/2 - 6n} {tck})
-Vwin2 win2p 0 PULSE(0 {vdd} {tclk0 + tck/2 + 4n} 0.3n 0.3n {tck/2 - 6n} {tck})
-Bwin1 win1 0 V = (time > {thigh} && time < {thigh + tck}) ? {vdd} :
-+ ((time > {tlow} && time < {tlow + tck}) ? 0 : v(win1p))
-Bwin2 win2 0 V = (time > {thigh} && time < {thigh + tck}) ? 0 :
-+ ((time > {tlow} && time < {tlow + tck}) ? {vdd} : v(win2p))
-Bf1p f1p_s 0 V = v(win1)*v(d1level)
-Bf1n f1n_s 0 V = v(win1)*(1 - v(d1level))
-Bf2p f2p_s 0 V = v(win2)*v(d2level)
-Bf2n f2n_s 0 V = v(win2)*(1 - v(d2level))
-Rf1p f1p_s f1p 100
-Rf1n f1n_s f1n 100
-Rf2p f2p_s f2p 100
-Rf2n f2n_s f2n 100
+Bq q_s 0 V = v(p1b)*v(decision)
+Bqb qb_s 0 V = v(p1b)*(1 - v(decision))
+Rq q_s q 5k  ; output inverter of the comparator
+Rqb qb_s qb 5k
+Clat p1b 0 10f  ; comparator latch gates
 
 * trim code 32, then 48 from clock 7
 Vhigh high_s 0 PWL(0 0 {tramp} {vdd})
@@ -131,12 +124,12 @@ Rt3 0 trim3 1k
 Rt4 t4_s trim4 1k
 Rt5 high_s trim5 1k
 
-* 2 mV in series with each op-amp's plus input, opamp1's from clock 10 and
-* opamp2's from clock 12, each switched in while its op-amp is off
-Vprobe1 opin1 a1p PWL(0 0 {tclk0 + 10*tck + td2} 0 {tclk0 + 10*tck + td2 + 1n} {probe_v})
-Vprobe2 opin2 a2p PWL(0 0 {tclk0 + 11.5*tck + 8n} 0 {tclk0 + 11.5*tck + 9n} {probe_v})
+* 2 mV in series with each op-amp's plus input, opamp1's from clock 9 and
+* opamp2's from clock 11, each switched in while its op-amp is off
+Vprobe1 opin1 a1p PWL(0 0 {tclk0 + 9*tck + td2} 0 {tclk0 + 9*tck + td2 + 1n} {probe_v})
+Vprobe2 opin2 a2p PWL(0 0 {tclk0 + 10.5*tck + 8n} 0 {tclk0 + 10.5*tck + 9n} {probe_v})
 
-* first integrator with its clocks, bias and trim, loaded by the second
+* both integrators with their clocks, bias, trim and feedback logic
 Xclk clk p1 p1b p2 p2b p1d p1db p2d p2db vdd 0 clockgen
 Xbias vdd 0 iop1 iop2 icmp bias
 Xsc1 inp inn refp refn cal_short f1p f1n p1 p2 p1d p1db p2d sp sn a1p a1n o1p o1n vdd 0 sc1
@@ -144,9 +137,11 @@ Xtrim trim0 trim1 trim2 trim3 trim4 trim5 refp refn p1d p2d sp sn vdd 0 trimdac
 Xop1 opin1 a1n o1p o1n p2d p2db iop1 vdd 0 opamp1
 Xsc2 o1p o1n refp refn f2p f2n p1 p2 p1d p2d p2db a2p a2n o2p o2n vdd 0 sc2
 Xop2 opin2 a2n o2p o2n p1d p1db iop2 vdd 0 opamp2
+Xfb q qb p1d p2 p2b p2d f1p f1n f2p f2n bitstream vdd 0 fblogic
 XMcmp icmp icmp 0 0 sg13_lv_nmos w=6u l=1u ng=2  ; comparator bias diode
 Cco2p o2p 0 20f  ; comparator input
 Cco2n o2n 0 20f
+Cbit bitstream 0 50f  ; decimator input
 
 .control
 set num_threads=1
@@ -157,7 +152,7 @@ save v(f1p) v(f1n) v(f2p) v(f2n) v(trim4) v(opin1) v(a1p) v(opin2) v(a2p)
 tran $&tgrid $&tend 0 $&tmax
 wrdata integrators_quiet.txt v(clk) v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(inp) v(inn) v(refp) v(refn) v(f1p) v(f1n) v(f2p) v(f2n) v(trim4) v(opin1) v(a1p) v(opin2) v(a2p)
 
-* the first 16 clocks again with the supply step
+* the first 14 clocks again with the supply step
 alterparam step=1
 reset
 tran $&tgrid $&tstep_end 0 $&tmax
