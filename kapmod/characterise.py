@@ -39,7 +39,7 @@ INTEGRATOR_COLUMNS = (
     "clk", "o1p", "o1n", "o2p", "o2n", "vdd", "inp", "inn", "refp", "refn",
     "f1p", "f1n", "f2p", "f2n", "trim4", "opin1", "a1p", "opin2", "a2p",
 )
-COMPARATOR_COLUMNS = ("q", "qb", "o2p", "o2n", "clk")
+COMPARATOR_COLUMNS = ("q", "qb", "o2p", "o2n", "clk", "vdd", "icmp")
 
 
 class CharacterisationError(Exception):
@@ -293,6 +293,8 @@ def comparator_trip(time_, data, vdd):
     decisions = sample(time_, data["q"] - data["qb"], pairs[:, 1] - PERIOD / 4)
     if np.any(np.abs(decisions) < vdd / 2):
         raise CharacterisationError("a comparator decision is not a full logic level")
+    if np.any(np.diff(levels) <= 0):
+        raise CharacterisationError("the comparator levels do not rise from clock to clock")
     high = decisions > 0
     if not high.any() or high.all():
         raise CharacterisationError("the comparator ramp does not cross the trip point")
@@ -302,20 +304,59 @@ def comparator_trip(time_, data, vdd):
     return (levels[first - 1] + levels[first]) / 2, levels[first] - levels[first - 1]
 
 
+# lowest supply at which a bench may clock, and how far the comparator's bias
+# diode may still be from its level in the last clock when the clock starts
+SUPPLY_LOW = 1.08
+BIAS_SETTLED = 1e-3
+
+
+def clock_start(time_, data, vdd):
+    """supply and bias drift at the first clock edge, which must come once vdd
+    is in range and the bias has started"""
+    rising = np.flatnonzero((data["clk"][1:] > vdd / 2) & (data["clk"][:-1] <= vdd / 2))
+    if len(rising) == 0:
+        raise CharacterisationError("the comparator run has no clock edge")
+    edge = time_[rising[0] + 1]
+    supply = float(sample(time_, data["vdd"], edge))
+    if supply < min(SUPPLY_LOW, vdd) - 1e-3:
+        raise CharacterisationError(f"the comparator's clock starts at {supply:.3f} V")
+    ends1, ends2 = phase_ends(time_, data["clk"], np.full_like(time_, vdd))
+    last = clocks(ends1, ends2)[-1, 1] - PERIOD / 4
+    drift = float(sample(time_, data["icmp"], edge - PERIOD / 4) - sample(time_, data["icmp"], last))
+    if not abs(drift) <= BIAS_SETTLED:
+        raise CharacterisationError(f"the comparator's bias is {drift * 1e3:.2f} mV from its level when the clock starts")
+    return supply, drift
+
+
 # noise
 
-def spectrum_variance(frequency, density):
-    """integral of a noise density (V/sqrt(Hz)) squared over its frequencies"""
+NOISE_BAND = (1e5, 1e10)
+
+
+def spectrum_variance(frequency, density, band=None):
+    """integral of a noise density (V/sqrt(Hz)) squared over its frequencies,
+    which must span band where one is given"""
     frequency = np.asarray(frequency, dtype=float)
     density = np.asarray(density, dtype=float)
-    if len(frequency) < 10 or np.any(np.diff(frequency) <= 0) or not np.all(np.isfinite(density)):
-        raise CharacterisationError("noise spectrum too short, unordered or not finite")
+    if len(frequency) < 10 or len(density) != len(frequency):
+        raise CharacterisationError("noise spectrum too short")
+    if not np.all(np.isfinite(frequency)) or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise CharacterisationError("noise spectrum not finite or negative")
+    if np.any(np.diff(frequency) <= 0):
+        raise CharacterisationError("noise spectrum not in frequency order")
+    if band is not None and not (frequency[0] <= band[0] * (1 + 1e-9) and frequency[-1] >= band[1] * (1 - 1e-9)):
+        raise CharacterisationError(f"noise spectrum from {frequency[0]:.3g} to {frequency[-1]:.3g} Hz misses "
+                                    f"{band[0]:.3g} to {band[1]:.3g} Hz")
     power = density ** 2
     return float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency)))
 
 
 def noise_per_clock(sampled_variance, cint_variance, gain1):
     """input-referred rms of one clock's draw, and the in-band rms it gives at OSR 256"""
+    if not gain1 > 0:
+        raise CharacterisationError(f"the first integrator's input gain is {gain1:.4g}, not positive")
+    if not (sampled_variance >= 0 and cint_variance >= 0):
+        raise CharacterisationError("a noise variance is negative or not a number")
     total = sampled_variance + cint_variance / gain1 ** 2
     rms = math.sqrt(total)
     return rms, rms / math.sqrt(OSR)
@@ -329,9 +370,40 @@ def read_spectrum(path):
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise CharacterisationError(f"{path.name}: {error}") from error
-    if data.shape[1] != 2:
+    if data.ndim != 2 or data.shape[1] != 2:
         raise CharacterisationError(f"{path.name}: expected frequency and density")
     return data[:, 0], data[:, 1]
+
+
+def operating_point(text, names):
+    """the values that a deck printed as 'v(node) = value', each exactly once"""
+    values = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals and name.strip() in names:
+            if name.strip() in values:
+                raise CharacterisationError(f"{name.strip()} is printed twice")
+            try:
+                values[name.strip()] = float(value)
+            except ValueError as error:
+                raise CharacterisationError(f"{line.strip()}: not a number") from error
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise CharacterisationError(f"the noise deck did not print {', '.join(missing)}")
+    return values
+
+
+def check_noise_points(text, vdd):
+    """the phase 2 and phase 1 operating points the noise deck found: opamp1's
+    outputs at vdd/2 and the summing nodes at vss, as the switched circuit has them"""
+    values = operating_point(text, ("v(o1p)", "v(o1n)", "v(a1p)", "v(a1n)", "v(sp)", "v(sn)"))
+    common = (values["v(o1p)"] + values["v(o1n)"]) / 2
+    if abs(common - vdd / 2) > 0.02:
+        raise CharacterisationError(f"opamp1's output common mode is {common:.3f} V in the noise deck")
+    for name in ("v(a1p)", "v(a1n)", "v(sp)", "v(sn)"):
+        if abs(values[name]) > 5e-3:
+            raise CharacterisationError(f"{name} is {values[name] * 1e3:.1f} mV in the noise deck")
+    return values
 
 
 # output range, from the headroom of the op-amps' output stages rather than a run
@@ -382,12 +454,14 @@ def characterise(folder, header, netlist, temperature, vdd):
     noise_log = run_deck("noise", folder, seconds)
     if "Using SPARSE" not in noise_log or "KLU" in noise_log:
         raise CharacterisationError("the noise deck did not run on the sparse solver")
-    phase2 = spectrum_variance(*read_spectrum(folder / "noise_phase2.txt"))
-    phase1 = spectrum_variance(*read_spectrum(folder / "noise_phase1.txt"))
+    check_noise_points(noise_log, vdd)
+    phase2 = spectrum_variance(*read_spectrum(folder / "noise_phase2.txt"), band=NOISE_BAND)
+    phase1 = spectrum_variance(*read_spectrum(folder / "noise_phase1.txt"), band=NOISE_BAND)
     noise_rms, in_band = noise_per_clock(phase1, phase2, first["gain"])
 
     run_deck("comparator", folder, seconds)
     time_fine, fine = read_columns(folder / "comparator_fine.txt", COMPARATOR_COLUMNS)
+    clock_supply, bias_drift = clock_start(time_fine, fine, vdd)
     trip, resolution = comparator_trip(time_fine, fine, vdd)
 
     parameters = {
@@ -425,7 +499,8 @@ def characterise(folder, header, netlist, temperature, vdd):
         f"opamp2 offset reaches the second integrator's increment multiplied by {offset['noise_gain2']:.4f}",
         f"held steps: {settle['step1']:.3f} V (opamp1), {settle['step2']:.3f} V (opamp2); slew is the steepest slope after turn-on times the rest of the phase",
         f"range1 and range2 are not measured: vdd - 2 x {HEADROOM} V headroom at {vdd} V",
-        f"comparator trip {trip * 1e3:.3f} mV, read to {resolution * 1e3:.3f} mV",
+        f"comparator trip {trip * 1e3:.3f} mV, read to {resolution * 1e3:.3f} mV; its clock starts at "
+        f"{clock_supply:.3f} V with the bias diode {bias_drift * 1e3:.2f} mV from its level in the last clock",
         f"supply split: rejection {supply['rejection_db']:.1f} dB over {supply['samples']} clocks",
         f"noise estimate at {kelvin:.2f} K: phase 1 sampling {math.sqrt(phase1) * 1e6:.1f} uV, "
         f"phase 2 {math.sqrt(phase2) / first['gain'] * 1e6:.1f} uV a clock, in band {in_band * 1e6:.2f} uV rms",

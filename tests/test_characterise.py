@@ -222,3 +222,152 @@ def test_missing_environment_fails(monkeypatch, capsys):
         monkeypatch.delenv(name, raising=False)
     assert ch.main() == 1
     assert "not set" in capsys.readouterr().err
+
+
+def test_single_pole_spectrum_variance():
+    # s0 fc atan(f/fc) over 0 to 10 fc, read on a fine grid
+    frequency = np.linspace(0, 1e9, 200001)
+    density = np.sqrt(1e-16 / (1 + (frequency / 1e8) ** 2))
+    expected = 1e-16 * 1e8 * math.atan(10)
+    assert ch.spectrum_variance(frequency, density) == pytest.approx(expected, rel=1e-6)
+
+
+def test_spectrum_short_of_the_band_fails():
+    frequency = np.logspace(5, 9, 81)
+    density = np.full_like(frequency, 10e-9)
+    assert ch.spectrum_variance(frequency, density, band=(1e5, 1e9)) > 0
+    with pytest.raises(ch.CharacterisationError):
+        ch.spectrum_variance(frequency, density, band=ch.NOISE_BAND)
+    with pytest.raises(ch.CharacterisationError):
+        ch.spectrum_variance(frequency[1:], density[1:], band=(1e5, 1e9))
+
+
+def test_spectrum_not_finite_or_negative_fails():
+    frequency = np.logspace(5, 10, 101)
+    density = np.full_like(frequency, 10e-9)
+    for index, value, column in ((3, math.nan, "frequency"), (3, math.nan, "density"), (3, -1e-9, "density")):
+        trial = {"frequency": frequency.copy(), "density": density.copy()}
+        trial[column][index] = value
+        with pytest.raises(ch.CharacterisationError):
+            ch.spectrum_variance(trial["frequency"], trial["density"])
+
+
+def test_garbled_spectrum_fails():
+    with pytest.raises(ch.CharacterisationError):
+        ch.read_spectrum("tests/cases/noise_spectrum_garbled.txt")
+    with pytest.raises(ch.CharacterisationError):
+        ch.read_spectrum("tests/cases/no_such_spectrum.txt")
+
+
+def test_noise_per_clock_weights_phase2_by_gain_squared():
+    # 40 uV across cint1 at gain 0.25 is 160 uV at the input
+    rms, _ = ch.noise_per_clock(sampled_variance=0.0, cint_variance=(40e-6) ** 2, gain1=0.25)
+    assert rms == pytest.approx(160e-6, rel=1e-9)
+    rms, _ = ch.noise_per_clock(sampled_variance=(30e-6) ** 2, cint_variance=0.0, gain1=0.25)
+    assert rms == pytest.approx(30e-6, rel=1e-9)
+
+
+def test_noise_per_clock_bad_inputs_fail():
+    with pytest.raises(ch.CharacterisationError):
+        ch.noise_per_clock(1e-10, 1e-10, 0.0)
+    with pytest.raises(ch.CharacterisationError):
+        ch.noise_per_clock(math.nan, 1e-10, 0.5)
+    with pytest.raises(ch.CharacterisationError):
+        ch.noise_per_clock(1e-10, -1e-10, 0.5)
+
+
+def test_noise_operating_points_read_from_the_log():
+    text = open("tests/cases/noise_log_points.txt").read()
+    values = ch.check_noise_points(text, 1.2)
+    assert values["v(o1p)"] == pytest.approx(0.59818534146)
+    assert values["v(a1n)"] == pytest.approx(-0.7051738545e-3)
+    assert values["v(sn)"] == pytest.approx(2.5520570435e-8)
+
+
+def test_noise_operating_point_off_its_levels_fails():
+    text = open("tests/cases/noise_log_points.txt").read()
+    # the same outputs against a supply 0.1 V higher are 50 mV below vdd/2
+    with pytest.raises(ch.CharacterisationError):
+        ch.check_noise_points(text, 1.3)
+    with pytest.raises(ch.CharacterisationError):
+        ch.check_noise_points(text.replace("v(a1p) = -7.051738765e-04", "v(a1p) = 1.49e-02"), 1.2)
+    with pytest.raises(ch.CharacterisationError):
+        ch.check_noise_points(text.replace("v(sp) = 2.5520570387e-08", "v(sp) = -8.0e-03"), 1.2)
+
+
+def test_noise_operating_point_missing_or_repeated_fails():
+    text = open("tests/cases/noise_log_points.txt").read()
+    with pytest.raises(ch.CharacterisationError):
+        ch.check_noise_points(text.replace("v(o1n) = 5.9818534140e-01\n", ""), 1.2)
+    with pytest.raises(ch.CharacterisationError):
+        ch.check_noise_points(text + "v(sp) = 2.5e-08\n", 1.2)
+    with pytest.raises(ch.CharacterisationError):
+        ch.check_noise_points(text.replace("v(sn) = 2.5520570435e-08", "v(sn) = nan0"), 1.2)
+
+
+def started_run(levels, trip=0.4e-3, vdd=1.2, supply_at_start=None, bias_step=0.0):
+    """ramp_run with a supply and a bias diode, the diode moving by bias_step
+    two periods before the end"""
+    time_, data = ramp_run(trip, levels)
+    data["vdd"] = np.full_like(time_, vdd)
+    if supply_at_start is not None:
+        data["vdd"][time_ < 8.5 * PERIOD] = supply_at_start
+    data["icmp"] = np.where(time_ > time_[-1] - 2 * PERIOD, 0.33 + bias_step, 0.33)
+    return time_, data
+
+
+def test_clock_start_known_answer():
+    time_, data = started_run(np.arange(8) * 0.5e-3)
+    supply, drift = ch.clock_start(time_, data, 1.2)
+    assert supply == pytest.approx(1.2)
+    assert drift == pytest.approx(0.0, abs=1e-12)
+    time_, data = started_run(np.arange(8) * 0.5e-3, bias_step=-0.6e-3)
+    assert ch.clock_start(time_, data, 1.2)[1] == pytest.approx(0.6e-3, rel=1e-6)
+
+
+def test_clock_before_the_supply_is_in_range_fails():
+    time_, data = started_run(np.arange(8) * 0.5e-3, vdd=1.08, supply_at_start=1.056)
+    with pytest.raises(ch.CharacterisationError):
+        ch.clock_start(time_, data, 1.08)
+    time_, data = started_run(np.arange(8) * 0.5e-3, vdd=1.08, supply_at_start=1.0795)
+    assert ch.clock_start(time_, data, 1.08)[0] == pytest.approx(1.0795)
+
+
+def test_clock_before_the_bias_has_started_fails():
+    for step in (2e-3, -2e-3):
+        time_, data = started_run(np.arange(8) * 0.5e-3, bias_step=step)
+        with pytest.raises(ch.CharacterisationError):
+            ch.clock_start(time_, data, 1.2)
+
+
+def test_clock_start_without_an_edge_fails():
+    time_, data = started_run(np.arange(8) * 0.5e-3)
+    data["clk"] = np.zeros_like(time_)
+    with pytest.raises(ch.CharacterisationError):
+        ch.clock_start(time_, data, 1.2)
+
+
+def test_comparator_trip_sign_and_step():
+    # a trip at -1.3 mV on 0.5 mV steps from -3 mV reads midway between -1.5 and -1.0 mV
+    levels = np.arange(12) * 0.5e-3 - 3e-3
+    time_, data = ramp_run(-1.3e-3, levels)
+    trip, resolution = ch.comparator_trip(time_, data, 1.2)
+    assert trip == pytest.approx(-1.25e-3, abs=1e-9)
+    assert resolution == pytest.approx(0.5e-3, rel=1e-6)
+
+
+def test_comparator_levels_not_rising_fail():
+    levels = np.array([-2, -1, 1, 0.5, 2, 3]) * 1e-3
+    time_, data = ramp_run(0.0, levels)
+    with pytest.raises(ch.CharacterisationError):
+        ch.comparator_trip(time_, data, 1.2)
+
+
+def test_comparator_decisions_back_low_on_a_rising_ramp_fail():
+    levels = np.arange(8) * 0.5e-3 - 2e-3
+    time_, data = ramp_run(-0.2e-3, levels)
+    phase = (time_ - 8 * PERIOD - 1e-9) / PERIOD
+    late = (phase >= 5) & (phase < 6) & (phase % 1 >= 0.5)
+    data["q"][late], data["qb"][late] = 0.0, 1.2
+    with pytest.raises(ch.CharacterisationError):
+        ch.comparator_trip(time_, data, 1.2)

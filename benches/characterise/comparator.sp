@@ -5,21 +5,23 @@ kapmod characterisation, comparator trip point with its own clocks
 .include ../../cells/comparator.spice
 .include ../../cells/fblogic.spice
 
+* the clock starts 1.2 us after the ramp has brought vdd to its level,
+* because the bias can take 0.95 us to start even from its zero-current state
 .param tck=122.0703125n
 .param tramp=1u
-.param tclk0={8*tck + 1n}
-.param nlevel=12
-.param vfirst=-48m
-.param vstep=8m
-.param tend={tclk0 + nlevel*tck}
+.param tclk0={18*tck + 1n}
+.param vfirst=-40m
+.param vstep=16m
 .csparam tgrid={tck/4}
-.csparam tend={tend}
-.csparam nlevel={nlevel}
 .csparam tck={tck}
 .csparam tclk0={tclk0}
 .csparam vdd={vdd}
-.csparam coarse_first={vfirst}
-.csparam coarse_step={vstep}
+
+* trtol 15 cuts the time a clock by about a third. At tt, trtol 25 and 100
+* left the trip where trtol 7 has it, to 0.1 mV. At cold trtol 7 and 25 stop
+* in the supply ramp with a time step too small on node vdd, as trtol 100
+* does at tt in its clocks.
+.option trtol=15
 
 Vsupply vsrc 0 PWL(0 0 {tramp} {vdd})
 Rsupply vsrc vdd 0.5
@@ -50,34 +52,68 @@ Cbit bitstream 0 50f
 
 .control
 set num_threads=1
-save v(q) v(qb) v(o2p) v(o2n) v(clk)
+save v(q) v(qb) v(o2p) v(o2n) v(clk) v(vdd) v(icmp)
 
-* coarse ramp, then a fine one around the first clock that decided high
-tran $&tgrid $&tend
-wrdata comparator_coarse.txt v(q) v(qb) v(o2p) v(o2n) v(clk)
-linearize v(q)
-let first = -1
-let n = 0
-while n < nlevel
-  let k = 4*(8 + n) + 3
-  if first < 0
-    if v(q)[k] > vdd/2
-      let first = n
-    end
+* three ramps, each over the step of the one before where its decisions
+* turned high: 16 mV over +-40 mV, then 2 mV, then 0.5 mV. The last is kept
+* and runs half a period on, so that its last decision is read.
+let first = 0
+let low = -40m
+let step = 16m
+let count = 6
+let stage = 1
+while stage <= 3
+  if stage = 1
+    let start = low
   end
-  let n = n + 1
+  if stage = 2
+    let start = low + step
+  end
+  if stage = 3
+    let start = low - step
+    let count = 6
+  end
+  alterparam vfirst = $&start
+  alterparam vstep = $&step
+  reset
+  let stop = tclk0 + count*tck
+  if stage = 3
+    let stop = stop + tck/2
+  end
+  tran $&tgrid $&stop
+  if stage = 3
+    wrdata comparator_fine.txt v(q) v(qb) v(o2p) v(o2n) v(clk) v(vdd) v(icmp)
+  end
+  linearize v(q)
+  let first = -1
+  let n = 0
+  while n < count
+    let k = 4*(18 + n) + 3
+    if first < 0
+      if v(q)[k] > vdd/2
+        let first = n
+      end
+    end
+    let n = n + 1
+  end
+  if first < 0
+    echo "comparator trip above the ramp of stage $&stage"
+    quit 1
+  end
+  if stage = 1
+    if first < 1
+      echo "comparator trip below the coarse ramp"
+      quit 1
+    end
+    let low = start + step*(first - 1)
+    let step = 2m
+    let count = 8
+  end
+  if stage = 2
+    let low = start + step*(first - 1)
+    let step = 0.5m
+  end
+  let stage = stage + 1
 end
-if first < 1
-  echo "comparator trip outside the coarse ramp"
-  quit 1
-end
-let vfine = coarse_first + coarse_step*(first - 1) - coarse_step/14
-let vfine_step = coarse_step/14
-alterparam vfirst=$&vfine
-alterparam vstep=$&vfine_step
-reset
-let tfine = tclk0 + 16*tck
-tran $&tgrid $&tfine
-wrdata comparator_fine.txt v(q) v(qb) v(o2p) v(o2n) v(clk)
 .endc
 .end

@@ -6,6 +6,7 @@ kapmod characterisation, first integrator noise in each phase
 .include ../../cells/sc2.spice
 .include ../../cells/opamp2.spice
 
+.param rdc=1e6
 .csparam vdd={vdd}
 
 Vsupply vsrc 0 {vdd}
@@ -67,23 +68,24 @@ XMcmp icmp icmp 0 0 sg13_lv_nmos w=6u l=1u ng=2  ; comparator bias diode
 Cco2p o2p 0 20f  ; comparator input
 Cco2n o2n 0 20f
 
-* dc paths for what the switched circuit sets by charge: 100 mohm across each
+* dc paths for what the switched circuit sets by charge: 1 mohm across each
 * integrating capacitor and from each summing node to -vdd/2, which closes the
 * differential loops at dc and puts the summing nodes near vss, where the
 * switched circuit holds them. opamp1's cm sense node is driven through
-* 100 mohm so that its output cm sits at vdd/2; the refresh switch overrides
-* it in phase 1. Above 100 khz these paths add under 1 % to the noise.
+* 1 mohm so that its output cm sits at vdd/2; the refresh switch overrides
+* it in phase 1. The paths are noiseless, so they move the noise only below
+* about 30 khz, under the band that is integrated.
 Vsumming summing 0 {-vdd/2}
-Rdcf1p a1n o1p 1e8
-Rdcf1n a1p o1n 1e8
-Rdci1p summing a1n 1e8
-Rdci1n summing a1p 1e8
-Rdcf2p a2n o2p 1e8
-Rdcf2n a2p o2n 1e8
-Rdci2p summing a2n 1e8
-Rdci2n summing a2p 1e8
+Rdcf1p a1n o1p {rdc} noisy=0
+Rdcf1n a1p o1n {rdc} noisy=0
+Rdci1p summing a1n {rdc} noisy=0
+Rdci1n summing a1p {rdc} noisy=0
+Rdcf2p a2n o2p {rdc} noisy=0
+Rdcf2n a2p o2n {rdc} noisy=0
+Rdci2p summing a2n {rdc} noisy=0
+Rdci2n summing a2p {rdc} noisy=0
 Bcm1 cm1 0 V = min(max(v(xop1.cmref) + 10*((v(o1p) + v(o1n))/2 - {vdd}/2), 0), {vdd})
-Rcm1 cm1 xop1.cmsense 1e8
+Rcm1 cm1 xop1.cmsense {rdc} noisy=0
 
 * charge left on cint1 in phase 2, and the charge sampled on cs1 and cfb1 in
 * phase 1 referred to the input through cs1, all halves weighted 1/2
@@ -95,10 +97,10 @@ Bsampled sampled 0 V = (4*v(sp) - v(xsc1.csap) - v(xsc1.csbp) - v(xsc1.cfap) - v
 set num_threads=1
 set vddv = $&vdd
 
-* the operating points come from a 20 ms pseudo-transient, 30 time constants
-* of the dc paths, because newton iterations from zero end in nan here. Its
-* 1 us step is needed at fast, where 10 us stops with a time step too small.
-optran 0 0 0 1u 20m 0
+* newton from zero ends in nan here, and gmin and source stepping fail too,
+* so each operating point comes from a pseudo-transient of 100 us, about
+* 16 time constants of the 1 mohm paths with cint1
+optran 0 0 0 100n 100u 0
 
 * phase 2, opamp1 integrating
 op
