@@ -892,32 +892,190 @@ inputs, bits and reference are read in the middle of their phase.
    * - offset_comparator
      - a comparator deck with clockgen, bias and fblogic as its load, whose
        input falls from VDD to VDD/2 in each phase 1 with a differential
-       level that ramps 8 mV a clock, then 0.57 mV a clock around the first
-       high decision. The trip point is midway between the last low and the
-       first high decision, and offset_comparator is its negative, so that a
-       decision is high when the input plus offset_comparator is positive
+       level that ramps 16 mV a clock, then 2 mV and last 0.5 mV a clock
+       around the first high decision of the ramp before. The trip point is
+       midway between the last low and the first high decision of the last
+       ramp, and offset_comparator is its negative, so that a decision is
+       high when the input plus offset_comparator is positive
    * - noise_rms
      - an estimate from ``.noise``, see below
    * - vref
      - refp - refn at the DAC capacitors, mean over the clocks
 
 The noise deck holds the same cells with static phases and gives opamp1 and
-opamp2 dc paths of 100 Mohm across each integrating capacitor and from each
-summing node to -VDD/2, with opamp1's output common mode held at VDD/2
-through its sense node. The operating points come from a 20 ms pseudo
-transient with a 1 us step, because Newton iterations from zero end in NaN
-here and a 10 us step stops with a time step too small at fast. In phase 2
-the output is the voltage across both Cint1 halves, whose sampled value is
-the charge that the clock keeps. In phase 1 it is the sum of the voltages
-across the Cs1 and Cfb1 halves, each weighted 1/2, which is that charge
-referred to the input through Cs1. Both are integrated from 100 kHz to
-10 GHz, and noise_rms is the square root of the phase 1 variance plus the
-phase 2 variance over gain1 squared. White over half the clock rate, it
-gives noise_rms/16 in the 16 kHz band at OSR 256. The deck runs on the
-sparse solver, and the driver fails if its log does not say so. A 20 um
-rppd resistor read 9.29 nV/sqrt(Hz) at 1 MHz in ``.noise`` at tt, the
+opamp2 noiseless dc paths (``noisy=0``) of 1 Mohm across each integrating
+capacitor and from each summing node to -VDD/2, with opamp1's output common
+mode held at VDD/2 through its sense node. Newton iterations from zero end in
+NaN here, and gmin and source stepping fail as well, so each operating point
+comes from a 100 us pseudo-transient with a 100 ns step, about 16 time
+constants of the dc paths with Cint1. The driver fails unless opamp1's
+output common mode is within 20 mV of VDD/2 and its summing nodes within
+5 mV of VSS in both phases. In phase 2 the output is the voltage across both
+Cint1 halves, whose sampled value is the charge that the clock keeps. In
+phase 1 it is the sum of the voltages across the Cs1 and Cfb1 halves, each
+weighted 1/2, which is that charge referred to the input through Cs1. Both
+are integrated from 100 kHz to 10 GHz, and the driver fails if a spectrum
+does not span that band. noise_rms is the square root of the phase 1
+variance plus the phase 2 variance over gain1 squared. White over half the
+clock rate, it gives noise_rms/16 in the 16 kHz band at OSR 256. The deck
+runs on the sparse solver, and the driver fails if its log does not say so.
+A 20 um rppd resistor read 9.29 nV/sqrt(Hz) at 1 MHz in ``.noise`` at tt, the
 4kTR of its 5.21 kohm. Flicker noise between 100 kHz and 1 MHz adds about
-2 % to the phase 2 variance, and the dc paths under 1 %.
+2 % to the phase 2 variance.
+
+The comparator deck ramps VDD to its corner value in 1 us and starts the
+clock 18 periods in (2.2 us), 1.2 us after VDD has reached its level, because
+the bias takes up to 0.95 us (slow) to start from its zero-current state. The
+driver fails unless VDD is within 1 mV of its range at the first clock edge
+and the comparator's bias node is within 1 mV of its level in the last clock.
+Three ramps then find the trip point: 6 clocks of 16 mV over +-40 mV, 8
+clocks of 2 mV over the step where the first ramp turned high, and 6 clocks
+of 0.5 mV over the step where the second did, from 0.5 mV below a level that
+was decided low to a level that was decided high. The driver reads only the
+last ramp and fails unless its levels rise and its decisions change exactly
+once. The deck runs at ``trtol`` 15.
+
+Noise and comparator decks over corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from the schematic cells with the extracted opamp1,
+through ``signoff sim`` of a scratch copy of ``signoff/model/kapmod.toml``
+with a command bench that runs only the noise and comparator decks through
+the driver's functions, one run at each corner (``--corner CORNER --samples
+0``) and the two mismatch samples from a scratch row with ``samples = 2`` at
+tt (``--corner tt -j 1``). That bench takes gain1 as 0.4995, the integrator
+deck's tt figure, where the driver takes each corner's own fit (0.4998 at
+fast, a difference of under 0.1 % in noise_rms).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - cold
+     - fast
+     - tt, sample 1
+     - tt, sample 2
+   * - noise_rms (uV a clock, estimate)
+     - 285.3
+     - 275.2
+     - 240.5
+     - 290.4
+     - 291.3
+     - 289.3
+   * - phase 1 sampling (uV)
+     - 74.0
+     - 77.6
+     - 64.9
+     - 71.2
+     - 74.0
+     - 74.0
+   * - phase 2, input-referred (uV)
+     - 275.5
+     - 264.0
+     - 231.5
+     - 281.6
+     - 281.7
+     - 279.7
+   * - in band, noise_rms/16 (uV)
+     - 17.83
+     - 17.20
+     - 15.03
+     - 18.15
+     - 18.20
+     - 18.08
+   * - offset_comparator (mV)
+     - -0.25
+     - 0.25
+     - -0.25
+     - -0.25
+     - -1.75
+     - 2.25
+   * - VDD at the first clock edge (V)
+     - 1.200
+     - 1.080
+     - 1.080
+     - 1.320
+     - 1.200
+     - 1.200
+   * - bias node from its last-clock level (mV)
+     - 0.17
+     - 0.43
+     - 0.50
+     - 0.00
+     - 0.16
+     - 0.20
+   * - noise deck (s)
+     - 14.7
+     - 14.3
+     - 15.2
+     - 15.3
+     - 14.4
+     - 14.5
+   * - comparator deck (s)
+     - 31.4
+     - 30.4
+     - 33.1
+     - 35.6
+     - 33.3
+     - 30.3
+
+The two decks take 46 s at tt, against 275 s and 64 s for the earlier decks
+on the same scratch bench. The noise_rms and offset_comparator rows of the
+parameter table below come from the earlier decks. Every offset is read to 0.5 mV. Without mismatch
+the comparator is symmetric and its trip lies within 0.25 mV of zero, where
+the sign is set by numerics. The earlier decks read 0.29 mV at tt and fast
+and -1.43 mV and 2.00 mV in the samples, to 0.57 mV, which overlap the
+intervals above. At tt the earlier noise deck read 284.9 uV (74.0 uV phase 1,
+275.1 uV phase 2), so the new figure stands 0.15 % higher. Its phase 1
+figure is the same to 0.01 %, and the 0.4 uV of phase 2 come from the
+summing nodes, which the 100 Mohm paths left at 14.9 mV through junction
+leakage and the 1 Mohm paths leave at -0.7 mV, and from the 100 Mohm paths'
+own noise, which is gone. A pseudo-transient of 1 ms instead of 100 us gave
+the same operating point to 0.04 uV and the same noise to 0.01 %. The
+trapezoidal sum over the log-spaced points reads 0.6 % above a power-law
+integral between the points in phase 2 and 0.3 % in phase 1, as it did
+before.
+
+Comparator clocked before the bias had started
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first comparator deck started its clock at 977.6 ns, while its 1 us
+supply ramp was still at 1.056 V at slow and cold and the bias had not
+started. Run on its own at slow and at cold (ngspice on the deck with each
+corner's header and netlist from ``signoff sim``), it took its first decision,
+at -48 mV, high, and stopped with "comparator trip outside the coarse ramp".
+The earlier characterisation runs never reached the comparator there,
+because they stopped in the integrator fits first. The clock now starts
+18 periods in, and the driver checks the supply and the bias at the first
+edge, as described above.
+
+Cost of the noise and comparator decks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise deck's 20 ms pseudo-transient with a 1 us step ran four times a
+run, once for each ``op`` and again for each ``noise``, which computes its
+own operating point, so the deck took 275 s at tt. Its 100 Mohm dc paths set
+a 0.6 ms time constant with Cint1 and could not be made smaller while they
+made noise. Marked noiseless, they are now 1 Mohm and shape the noise only
+below about 30 kHz, under the integrated band, and a 100 us pseudo-transient
+settles them. The deck takes about 15 s.
+
+The comparator deck spent about 2.3 s a clock on 28 clocks at tt (about 500
+time points a clock, nearly all within 5 ns of a clock edge). Three ramps of
+6, 8 and 6 clocks replace the two of 12 and 16, for a finer step (0.5 mV
+against 0.57 mV), and ``trtol`` 15 cuts the time a clock by about a third.
+With the three ramps, ``trtol`` 100 stopped at tt with a time step too small
+on node vdd in the clocks, and at cold both the default ``trtol`` 7 and
+``trtol`` 25 stopped the same way in the supply ramp at 0.43 us, which the
+first deck had passed. That deck ran its first transient without a reset
+before it, which is the only difference in the ramp. Only
+``trtol`` 15 was then run at all four corners and in both samples, and it ran
+through in each. Its margin against such a stop is not known. The last ramp
+first ended on its last rising clock edge, so its last decision, the level
+already decided high, was not read, and the driver found no high decision in
+both samples. It now runs half a period on.
 
 The figures below are from ``signoff sim`` of a scratch copy of
 ``signoff/kapmod.toml`` with this command bench, on the schematic cells with
