@@ -1359,6 +1359,74 @@ state at the end of the idle phase did not help, because that state is about
 out of ``signoff run``, and ``make characterise`` and ``make sndr`` run them
 one corner at a time.
 
+Integrator deck driven through the feedback logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first integrator deck forced the DAC bits from sources whose windows
+ended 59.3 ns after the clock edge, while p1 falls about 62 ns after it. The
+DAC switches therefore opened while the bottom plate was still held and
+sampled a channel charge that depends on the bit, which is why the deck read
+fb1 0.5050 and fb2 0.5068 against 0.4996 and 0.4992 fitted on the running
+loop. The deck now drives the DAC through ``fblogic`` itself, with q and qb
+given as return-to-zero levels gated by the deck's own p1b through 5 kohm,
+and the bit schedule makes the decision of clock k the bit that both
+integrators use in clock k+1, as in the loop. Its clocks also start 10
+periods after time zero (1.22 us, 0.22 us after VDD reaches 1.08 V at slow),
+and the fits and the supply step leave out the first 4 clocks, so that the
+bias has started and the common-mode loops have refreshed. The deck runs at
+reltol 1e-3 with ``trtol`` 25 and a 2 ns maximum step (a 4 ns step stopped
+the supply-step run at tt with a time step too small on vdd).
+
+After the supply-step clocks each integrator runs staircases of about 0.1 V
+a clock towards either rail, and its swing is the level at which the
+per-clock gain falls 1 % below the small-signal fit (states under 0.55 V),
+read on both sides. range1 and range2 are the smaller side, and gain, feedback
+and leak are fitted within that range or 0.9 V, whichever is smaller.
+
+The figures below come from ngspice runs of the deck on the schematic cells
+with the extracted opamp1, with the corner headers that ``signoff sim`` wrote
+for ``signoff/model/kapmod.toml``, and the integrator lines of the driver
+applied to their output. They were made before the merge with the cheaper
+noise and comparator decks, and the whole driver was not run on them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+   * - gain1, fb1
+     - 0.49934, 0.49925
+     - 0.49877, 0.49873
+   * - inter2, fb2
+     - 0.49865, 0.49901
+     - 0.49797, 0.49825
+   * - range1 (V), positive and negative side
+     - 0.943 (+0.943, -0.949)
+     - 0.783 (+0.796, -0.783)
+   * - range2 (V), positive and negative side
+     - 0.928 (+0.928, -0.933)
+     - 0.791 (+0.791, -0.801)
+   * - offset1, offset2 (uV)
+     - 16, -2
+     - -16, -11
+   * - trim_lsb (mV), noise_gain1
+     - 0.355, 2.058
+     - 0.358, 2.129
+   * - k_int, k_dir
+     - 1.27e-4, -4.54e-4
+     - -2.7e-5, -1.66e-4
+   * - deck time, quiet and supply-step runs (s)
+     - 88 + 24
+     - 87 + 24
+
+fb1 and fb2 now stand 0.07 % and 0.04 % below the running loop's fit at tt.
+At fast the deck fails, as it must when a swing cannot be read: the first
+integrator's downward staircase reaches only -1.04 V and its gain never
+drops by 1 %, so one more level is needed there. Cold and the mismatch
+samples were not run, and no null pair yet shows the floor of k_int and k_dir
+at the looser tolerance.
+
 Model against the running loop
 ------------------------------
 
