@@ -1427,6 +1427,13 @@ drops by 1 %, so one more level is needed there. Cold and the mismatch
 samples were not run, and no null pair yet shows the floor of k_int and k_dir
 at the looser tolerance.
 
+After the merge, ``make characterise CORNER=tt`` ran the whole driver and
+printed every parameter (the tt column above, noise_rms 285.4 uV, 17.84 uV
+in band, offset_comparator -0.25 mV) in 186 s: integrators 127 s, noise
+19 s and comparator 40 s, with a second run beside it. ``make characterise
+CORNER=cold`` stopped in the integrator deck at 2.5 us with a time step too
+small on node vdd, at the deck's reltol of 1e-3.
+
 Model against the running loop
 ------------------------------
 
