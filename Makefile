@@ -30,14 +30,14 @@ calibration:
 flow:
 	python3 flow/run.py
 
-# the model's block figures and its SNDR sweep at one corner, outside CI
+# the model's block figures, and its SNDR sweep, at one corner while designing
 characterise: venv layout
 	signoff sim signoff/model/kapmod.toml characterise --corner $(CORNER) --out build/model/characterise-$(CORNER)
 
 sndr: venv layout
-	signoff sim signoff/model/kapmod.toml sndr --corner $(CORNER) --out build/model/sndr-$(CORNER)
+	signoff sim signoff/kapmod.toml sndr --corner $(CORNER) --out build/model/sndr-$(CORNER)
 
-# datasheet plots from the run folders of a whole signoff run and of make sndr
+# datasheet plots from the run folders of a whole signoff run
 plots: venv
 	PYTHONPATH=. $(VENV)/bin/python doc/plots.py
 

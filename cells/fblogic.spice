@@ -10,17 +10,21 @@ XM6 db d vss vss sg13_lv_nmos w=0.3u l=0.13u
 XM7 dbs q vdd vdd sg13_lv_pmos w=0.8u l=0.13u
 XM8 db d dbs vdd sg13_lv_pmos w=0.8u l=0.13u
 
-* half-delay latch, transparent while p2 is high
-XM9 ms d vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; clocked inverter, minimum
-XM10 m p2b ms vdd sg13_lv_pmos w=0.6u l=0.13u
-XM11 m p2 mn vss sg13_lv_nmos w=0.3u l=0.13u
-XM12 mn d vss vss sg13_lv_nmos w=0.3u l=0.13u
+* half-delay latch, transparent while p2 is high. The clocked devices sit at
+* the rails and the data devices at m: p2b rises one inverter before p2 falls,
+* and with the clocked devices at m, m shared its charge with a discharged kn
+* and took the kick of p2 while both clocked inverters were off, which turned
+* a held 0 into a 1 in the integrator deck's supply-step run at tt.
+XM9 ms p2b vdd vdd sg13_lv_pmos w=0.6u l=0.13u  ; clocked inverter, minimum
+XM10 m d ms vdd sg13_lv_pmos w=0.6u l=0.13u
+XM11 m d mn vss sg13_lv_nmos w=0.3u l=0.13u
+XM12 mn p2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XM13 d1 m vss vss sg13_lv_nmos w=0.3u l=0.13u
 XM14 d1 m vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XM15 ks d1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XM16 m p2 ks vdd sg13_lv_pmos w=0.3u l=0.13u
-XM17 m p2b kn vss sg13_lv_nmos w=0.3u l=0.13u
-XM18 kn d1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XM15 ks p2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; keeper, minimum
+XM16 m d1 ks vdd sg13_lv_pmos w=0.3u l=0.13u
+XM17 m d1 kn vss sg13_lv_nmos w=0.3u l=0.13u
+XM18 kn p2b vss vss sg13_lv_nmos w=0.3u l=0.13u
 XM19 d1b d1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 XM20 d1b d1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 

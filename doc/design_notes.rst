@@ -1421,11 +1421,9 @@ noise and comparator decks, and the whole driver was not run on them.
      - 87 + 24
 
 fb1 and fb2 now stand 0.07 % and 0.04 % below the running loop's fit at tt.
-At fast the deck fails, as it must when a swing cannot be read: the first
-integrator's downward staircase reaches only -1.04 V and its gain never
-drops by 1 %, so one more level is needed there. Cold and the mismatch
-samples were not run, and no null pair yet shows the floor of k_int and k_dir
-at the looser tolerance.
+At fast the deck failed, as it must when a swing cannot be read: the first
+integrator's downward staircase reached only -1.04 V and its gain never
+dropped by 1 %. The next note takes the deck through every corner.
 
 After the merge, ``make characterise CORNER=tt`` ran the whole driver and
 printed every parameter (the tt column above, noise_rms 285.4 uV, 17.84 uV
@@ -1433,6 +1431,182 @@ in band, offset_comparator -0.25 mV) in 186 s: integrators 127 s, noise
 19 s and comparator 40 s, with a second run beside it. ``make characterise
 CORNER=cold`` stopped in the integrator deck at 2.5 us with a time step too
 small on node vdd, at the deck's reltol of 1e-3.
+
+Characterisation at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Three changes brought the integrator deck through every corner. At fast the
+first integrator's downward staircase reached only -1.04 V without losing
+1 % of its gain, so the schedule has two more clocks there, and two more in
+the second integrator's downward staircase, which in mismatch sample 1 at tt
+reached only -0.91 V. At cold the quiet run stopped at 2.51 us with a time
+step too small on node vdd. Such stops come at clock edges (2.51, 7.39 and
+8.06 us are within 2 ns of an edge) and, in the comparator deck, in the
+supply ramp near 0.45 us where clockgen's cross-coupled pair settles, and
+they move with any numerical change: 1 Tohm from every node to ground, 100 pF
+on vdd and trtol 7 each ran through one of them and stopped at another. The
+decks therefore repeat a run that stops short at a tighter tolerance and
+print each repeat, and the supply pair always runs at one tolerance.
+
+A null pair shows why the last point matters. In a copy of the deck at tt
+(before the latch fix of the next note), a second quiet run of the first 14
+clocks, differing only in its maximum step (1.9 against 2 ns), fitted with
+the step run's supply as a rejection figure, reads k_int 1.3e-5, k_dir
+1.4e-4 and 73.8 dB, against 1.27e-4, -4.54e-4 and 58.9 dB from the supply
+pair itself: k_int stands ten times above its floor, k_dir only three. A
+quiet partner at reltol 1e-4 against the quiet run at 1e-3 reads k_dir
+1.2e-3, so a pair of mixed tolerances would have given noise for the figure.
+k_int and k_dir enter only the ripple spur, a stretch row; the supply
+rejection is judged by the psrr bench.
+
+The parameters below come from ``make characterise CORNER=...`` at each
+corner and from ``signoff sim`` of the same bench in mismatch samples 1 and 2
+at tt, all with the latch fix of the next note, the schematic cells and the
+extracted opamp1. The run times are wall seconds of single-threaded ngspice
+with five or six runs side by side on eight cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - cold
+     - fast
+     - tt, sample 1
+   * - gain1, fb1
+     - 0.49934, 0.49924
+     - 0.49877, 0.49874
+     - 0.49876, 0.49871
+     - 0.49960, 0.49952
+     - 0.49928, 0.49926
+   * - leak1
+     - 0.99856
+     - 0.99811
+     - 0.99807
+     - 0.99883
+     - 0.99852
+   * - inter2, fb2
+     - 0.49863, 0.49896
+     - 0.49796, 0.49825
+     - 0.49855, 0.49889
+     - 0.49915, 0.49950
+     - 0.49950, 0.49988
+   * - leak2
+     - 0.99748
+     - 0.99682
+     - 0.99770
+     - 0.99781
+     - 0.99834
+   * - settle1, settle2 (1e-5)
+     - -7.7, 0.3
+     - 17.5, 0.6
+     - -7.9, -1.3
+     - 5.3, 0.5
+     - -4.9, -1.8
+   * - slew1, slew2
+     - 3.57, 1.89
+     - 2.77, 2.62
+     - 2.44, 2.16
+     - 3.40, 0.47
+     - 3.44, 1.91
+   * - range1 (V), positive and negative side
+     - 0.945 (+0.945, -0.951)
+     - 0.780 (+0.796, -0.780)
+     - 0.873 (+0.882, -0.873)
+     - 1.087 (+1.088, -1.087)
+     - 0.946 (+0.947, -0.946)
+   * - range2 (V), positive and negative side
+     - 0.923 (+0.923, -0.933)
+     - 0.789 (+0.789, -0.801)
+     - 0.900 (+0.900, -0.914)
+     - 0.865 (+0.865, -1.034)
+     - 0.983 (+0.996, -0.983)
+   * - offset1, offset2 (uV)
+     - 9, 1
+     - -7, -7
+     - -15, -4
+     - 1, 7
+     - 2044, -1363
+   * - offset_comparator (mV)
+     - -0.25
+     - +0.25
+     - -0.25
+     - -0.25
+     - -1.75
+   * - trim_lsb (mV), noise_gain1
+     - 0.353, 2.058
+     - 0.361, 2.133
+     - 0.349, 2.096
+     - 0.358, 2.085
+     - 0.352, 2.066
+   * - k_int, k_dir (1e-4 per volt)
+     - 0.91, -3.09
+     - 0.15, -3.11
+     - -0.48, 2.83
+     - 0.78, -2.31
+     - -0.82, -9.93
+   * - noise_rms (uV a clock, estimate)
+     - 285.4
+     - 275.6
+     - 240.8
+     - 290.4
+     - 291.4
+   * - bias diode above its level at the first edge, and at the end of
+       the last clock left out of the fits (mV)
+     - 29.1, 2.3
+     - 34.6, 4.2
+     - 59.0, 5.4
+     - 3.0, 0.2
+     - 25.8, 2.1
+   * - run time: integrators, noise, comparator (s)
+     - 141, 17, 40
+     - 133, 18, 40
+     - 146, 21, 50
+     - 133, 18, 42
+     - 120, 19, 40
+   * - repeats
+     - none
+     - none
+     - none
+     - none
+     - none
+
+In sample 2 at tt the quiet run stopped at 8.06 us at reltol 1e-3 and at
+7.39 us at 5e-4, so both runs of the pair went to 1e-4; its parameters are
+given in the closing figures below. The runs cost 179 to 217 s, 3.0 to 3.6
+core-minutes, against the 3 asked; a run that repeats at 1e-4 costs about
+three times as much. k_int and k_dir moved by up to 1.5e-4 from the
+figures above the latch fix, within the null pair's floor for k_dir.
+
+Half-delay latch of the feedback logic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the integrator deck's maximum step at 1.9 ns, its supply-step run at tt
+gave the first integrator the wrong DAC bit in clock 6, and the supply split
+read k_int 1.28 and k_dir -10.5 per volt, against 1.3e-4 and -4.5e-4 from the
+run at 2 ns. The quiet run and the supply-step run differ only in VDD, so the
+difference was read as the supply's and no fit failed.
+
+Cause: the half-delay latch of ``fblogic`` that holds d1 for the first DAC is
+a pair of clocked inverters, and both had their clocked devices next to the
+output node m. p2b rises one inverter delay before p2 falls, so at the end of
+each phase 2 both inverters are briefly off. In the pattern d1 = 1 then 0 the
+keeper's inner node kn stays discharged from the 1, and when p2b rises it
+connects m to kn. Saving m in a copy of the run (tt, step run, clocks 1 to 6,
+schematic cells with the extracted opamp1) showed m go from 1.23 V to 0 V at
+the edge of clock 6, so d1 turned to 1. The same run without the supply step
+held the bit, so the fault is marginal: it depends on the edge timing and on
+the simulator's steps.
+
+Fix: the clocked devices now sit at the rails and the data devices at m, with
+the same sizes, so m meets no inner node while its data device is off. In
+the same copy, m then stays between 1.226 and 1.245 V at that edge, d1 stays
+0, and the clock kick on m at the other edges falls from up to 0.22 V above
+VDD to 0.11 V. The characterisation driver now also compares the bits of
+both runs of the supply pair clock by clock, and it fails where they differ.
+On the run folder of the faulty latch it reads "the supply step run's bit d1
+differs from the quiet run's at clock 6".
 
 Model against the running loop
 ------------------------------

@@ -268,16 +268,28 @@ copies, at tt unless a row names another corner.
        clocks at 977.6 ns, before the 1 us supply ramp ends, so at slow and
        cold clock 0 runs at 1.056 V with the bias and opamp1's common-mode
        loop unsettled, and the fits stop at exactly those corners.
-     - Open. Clocks are to start once the bias has started and the
-       common-mode loops have refreshed.
-     - pending (``model``).
+     - The integrator deck's clocks start at 1.22 us, with VDD in range at
+       every corner, and the driver fails a run whose supply is below
+       1.08 V or whose bias diode is still 50 mV or more below its level at
+       the first edge (the bias starts within the ramp and overshoots: 3 to
+       59 mV above its level at the first edge, 0.2 to 5.4 mV at the end of
+       the fourth clock, the last one left out of the fits). The comparator
+       deck starts at 2.2 us, where its bias is within 1 mV; at 1.22 us it
+       was 27 to 37 mV off and its driver stopped the run.
+     - ``make characterise`` at tt, slow, cold and fast and
+       ``signoff sim`` of it in mismatch samples 1 and 2 at tt; the
+       modulator's post and the sndr bench in ``signoff run`` at every
+       corner; ``tests/test_characterise.py``.
    * - M2
      - The deck's forced DAC bits end before the bottom-plate switch opens:
        fb1 0.5050 and fb2 0.5068 from the deck against 0.4996 and 0.4992
        fitted on the running loop.
-     - Open. The bits are to be gated as ``fblogic`` gates them, with p1d
-       and p2d.
-     - pending (``integrator_increment_check``).
+     - The deck drives the DAC through ``fblogic``, with the decisions as
+       return-to-zero levels gated by p1b. fb1 and fb2 read 0.49924 and
+       0.49896 at tt, 0.07 % and 0.05 % below the running loop's 0.4996 and
+       0.4992.
+     - The per-clock check in the modulator bench's post, at every corner
+       in ``signoff run``.
    * - M3
      - The per-clock check left out the second integrator's offset term
        (1.5 inter2 + fb2) offset2, so a correct model with offset2 of
@@ -290,11 +302,16 @@ copies, at tt unless a row names another corner.
      - The SNDR row rests on a swing that no run has measured: range1 and
        range2 are VDD - 0.3 V, and the model falls to 76.1 dB at -5 dBFS
        with ranges of 0.69 and 0.55 V.
-     - The model counts the clocks at which each integrator passes its
-       range, and the sndr bench sweeps to 0 dBFS and takes its peak only
-       over amplitudes with no clip. The swing itself is not measured yet.
-     - ``tests/test_model.py`` and ``tests/test_sndr_bench.py``; the
-       measured swing is pending (``model``).
+     - The integrator deck runs staircases of about 0.1 V a clock towards
+       both rails, and each integrator's swing is where its per-clock gain
+       falls 1 % below the small-signal fit: range1 0.945, 0.780, 0.873 and
+       1.087 V and range2 0.923, 0.789, 0.900 and 0.865 V at tt, slow, cold
+       and fast. The model counts the clocks at which each integrator passes
+       its range, and the sndr bench sweeps to 0 dBFS and takes its peak
+       only over amplitudes with no clip.
+     - ``tests/test_model.py``, ``tests/test_sndr_bench.py`` and
+       ``tests/test_characterise.py``; the sndr bench in ``signoff run`` at
+       every corner.
    * - M5
      - A 1001.3 Hz tone over 2^16 samples with 1e-4 rms noise read 72.9 dB
        against 95.1 dB, with no warning.
@@ -311,8 +328,12 @@ copies, at tt unless a row names another corner.
        reads the trim back at codes 0, 32, 33 and 63 within 42 uV.
    * - M7
      - The characterisation cost 12 core-minutes a corner against 3.
-     - Open.
-     - pending (``model``).
+     - One 100 us pseudo-transient for the noise, three short ramps for the
+       comparator and reltol 1e-3 in the integrator deck: 179 to 217 s a run
+       (3.0 to 3.6 core-minutes) with five or six runs side by side, so the
+       target is met at some corners and missed by up to 0.6 core-minutes at
+       others.
+     - pending (``model``), with the run times of the closing runs.
    * - M8
      - The modulator's tolerance cannot be loosened: reltol 3e-4 stopped in
        three of eight runs with a time step too small on node vdd.
@@ -324,3 +345,43 @@ copies, at tt unless a row names another corner.
        before quoting the model's rows.
      - The results paragraph names the model's runs.
      - README.
+   * - M10
+     - At cold the integrator deck's quiet run stopped at 2.51 us with a
+       time step too small on node vdd. Repeated at reltol 1e-4 alone, it
+       ran, but its supply pair then mixed two tolerances, and a null pair
+       of that kind (quiet at 1e-3 against quiet at 1e-4, tt) reads k_dir
+       1.2e-3, larger than the figure itself.
+     - A 1.9 ns maximum step, 1 Tohm from every node to ground, and a run
+       that stops short repeated at reltol 5e-4 and then 1e-4; the supply
+       step run starts at the quiet run's tolerance and a repeat of it takes
+       a quiet partner with it. The same null pair at one tolerance (1.9
+       against 2 ns) reads k_int 1.3e-5 and k_dir 1.4e-4 at tt.
+     - ``tests/test_characterise.py`` (a stop that was repeated passes, a
+       repeat that stops again fails, a run short of its printed end fails);
+       the null pair is in the design notes.
+   * - M11
+     - The half-delay latch of ``fblogic`` turned a held 0 into a 1 at the
+       end of a phase 2 in the supply-step run at tt (charge sharing with a
+       discharged inner node while both clocked inverters were off), and
+       the supply split read k_dir -10.5 per volt with no fit failing.
+     - The latch's clocked devices sit at the rails and its data devices at
+       the output node; the driver compares the bits of both runs of the
+       supply pair clock by clock.
+     - The latch's output node in a copy of the run (design notes);
+       ``tests/test_characterise.py``; the old run folder fails the bit
+       comparison at clock 6.
+   * - M12
+     - The comparator deck stopped in the supply ramp (0.41 us in mismatch
+       sample 1 at tt, 0.45 us at cold) with a time step too small on node
+       vdd, where clockgen's cross-coupled pair settles.
+     - A ramp that stops short is repeated at trtol 7 and then at reltol
+       3e-5, and the repeats are printed in the characterisation log.
+     - ``make characterise CORNER=cold`` and sample 1 at tt.
+   * - M13
+     - signoff gives a deck bench's post the variable SIGNOFF_HEADER but
+       writes that header only for command benches, so the modulator's post
+       could not run the characterisation.
+     - The post writes the header from the lines that signoff put at the
+       top of the run's own deck, before its cells.
+     - ``tests/test_modulator.py``; pending (``modulator_post_header``,
+       a tool row).

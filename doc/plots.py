@@ -1,7 +1,6 @@
-"""Datasheet plots from the run folders of a whole signoff run and of make sndr (make plots).
+"""Datasheet plots from the run folders of a whole signoff run (make plots).
 
-Reads build/signoff/kapmod/spec and build/model and writes the PNG files of
-doc/. Each plot names the bench and corner that made it, and whether it comes
+Reads build/signoff/kapmod/spec and writes the PNG files of doc/. Each plot names the bench and corner that made it, and whether it comes
 from the model or from transistors.
 """
 
@@ -29,12 +28,9 @@ class PlotError(Exception):
 
 
 def folder(bench, corner):
-    if bench == "sndr":
-        path = ROOT / "build" / "model" / f"sndr-{corner}" / "spec" / "sndr" / corner
-    else:
-        path = RUNS / bench / corner
+    path = RUNS / bench / corner
     if not path.is_dir():
-        raise PlotError(f"no run folder {path.relative_to(ROOT)}: run the whole signoff or make sndr first")
+        raise PlotError(f"no run folder {path.relative_to(ROOT)}: run the whole signoff first")
     return path
 
 
@@ -56,9 +52,6 @@ def figure():
 def sndr_sweep():
     fig, axes = figure()
     for corner in CORNERS:
-        if not (ROOT / "build" / "model" / f"sndr-{corner}").is_dir():
-            print(f"no make sndr run at {corner}, left out of the sweep plot")
-            continue
         table = np.loadtxt(folder("sndr", corner) / "sndr_sweep.txt", skiprows=1)
         axes.plot(table[:, 0], table[:, 2], marker="o", markersize=3, label=corner)
     axes.axhline(80, color="k", linestyle="--", linewidth=0.8)

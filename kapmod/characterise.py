@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -45,7 +46,7 @@ PARAMETERS = (
 
 INTEGRATOR_COLUMNS = (
     "clk", "o1p", "o1n", "o2p", "o2n", "vdd", "inp", "inn", "refp", "refn",
-    "f1p", "f1n", "f2p", "f2n", "trim4", "opin1", "a1p", "opin2", "a2p",
+    "f1p", "f1n", "f2p", "f2n", "trim4", "opin1", "a1p", "opin2", "a2p", "icmp",
 )
 COMPARATOR_COLUMNS = ("q", "qb", "o2p", "o2n", "clk", "vdd", "icmp")
 
@@ -331,6 +332,16 @@ def settling(time_, data, table):
 
 # supply coupling, through the psrr split
 
+def same_bits(quiet, step):
+    """both runs of the supply pair took the same dac bits in every clock that
+    both ran, since the pair's difference is read as the supply's alone"""
+    count = min(len(quiet["d1"]), len(step["d1"]))
+    for name in ("d1", "d2"):
+        differ = np.flatnonzero(quiet[name][:count] != step[name][:count])
+        if len(differ):
+            raise CharacterisationError(f"the supply step run's bit {name} differs from the quiet run's at clock {differ[0]}")
+
+
 def supply_terms(time_quiet, quiet, time_step, step, folder):
     """k_int and k_dir from the two runs, resampled to the psrr bench's half-period grid"""
     end = min(time_quiet[-1], time_step[-1])
@@ -396,6 +407,31 @@ def clock_start(time_, data, vdd):
     if not abs(drift) <= BIAS_SETTLED:
         raise CharacterisationError(f"the comparator's bias is {drift * 1e3:.2f} mV from its level when the clock starts")
     return supply, drift
+
+
+# a dead bias holds its diode about 0.18 V below the started level; once
+# started it may overshoot (65 mV at cold when the integrators' clock starts)
+BIAS_STARTED = 50e-3
+
+
+def integrator_start(time_, data, vdd, table, skip=WARM_UP):
+    """supply at the first clock edge, and the bias diode's distance from its
+    level in the last clock at that edge and at the end of the last clock left
+    out of the fits; the clocks must start in range with the bias out of its
+    dead state"""
+    rising = np.flatnonzero((data["clk"][1:] > vdd / 2) & (data["clk"][:-1] <= vdd / 2))
+    if len(rising) == 0:
+        raise CharacterisationError("the integrator run has no clock edge")
+    edge = time_[rising[0] + 1]
+    supply = float(sample(time_, data["vdd"], edge))
+    if supply < min(SUPPLY_LOW, vdd) - 1e-3:
+        raise CharacterisationError(f"the integrators' clock starts at {supply:.3f} V")
+    final = sample(time_, data["icmp"], table["end2"][-1])
+    at_edge = float(sample(time_, data["icmp"], edge) - final)
+    at_fit = float(sample(time_, data["icmp"], table["end2"][skip - 1]) - final)
+    if not at_edge >= -BIAS_STARTED:
+        raise CharacterisationError(f"the integrators' bias is {-at_edge * 1e3:.1f} mV below its level when the clock starts")
+    return supply, at_edge, at_fit
 
 
 # noise
@@ -490,11 +526,43 @@ def run_deck(name, folder, seconds):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise CharacterisationError(f"ngspice stopped with code {result.returncode} on {name}.sp, see {log.name}")
+    check_log(name, text)
+    return text
+
+
+def check_log(name, text):
+    """an error, an abort, or a stop that the deck did not repeat fails the deck"""
+    stop = None
     for line in text.splitlines():
         lowered = line.lower()
-        if line.startswith("Error") or "aborted" in lowered or "timestep too small" in lowered:
+        if "simulation(s) aborted" in lowered and stop is not None:
+            continue  # ngspice's second line on the same stop
+        if line.startswith("Error") or "aborted" in lowered:
             raise CharacterisationError(f"{name}.sp: {line.strip()}")
-    return text
+        if "timestep too small" in lowered:
+            if stop is not None:
+                raise CharacterisationError(f"{name}.sp: {stop}")
+            stop = line.strip()
+        elif line.startswith("repeat:") and stop is not None:
+            # a deck may repeat a run that stopped short, once, at a tighter tolerance
+            stop = None
+    if stop is not None:
+        raise CharacterisationError(f"{name}.sp: {stop}")
+
+
+def repeats(text):
+    """the runs that a deck repeated after a stop, as it printed them"""
+    return [line[len("repeat:"):].strip() for line in text.splitlines() if line.startswith("repeat:")]
+
+
+def check_end(time_, text, name):
+    """the run in time_ reached the end time that the deck printed under name"""
+    match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
+    if not match:
+        raise CharacterisationError(f"the deck printed no {name}")
+    end = float(match[1])
+    if time_[-1] < end - 1e-9:
+        raise CharacterisationError(f"the run ends at {time_[-1] * 1e6:.3f} us, before {name} {end * 1e6:.3f} us")
 
 
 def characterise(folder, header, netlist, temperature, vdd):
@@ -503,11 +571,22 @@ def characterise(folder, header, netlist, temperature, vdd):
     seconds = {}
     notes = []
 
-    run_deck("integrators", folder, seconds)
+    pair = folder / "integrators_pair.txt"
+    pair.unlink(missing_ok=True)
+    integrator_log = run_deck("integrators", folder, seconds)
     time_quiet, quiet = read_columns(folder / "integrators_quiet.txt", INTEGRATOR_COLUMNS)
     time_step, step = read_columns(folder / "integrators_step.txt", INTEGRATOR_COLUMNS)
+    check_end(time_quiet, integrator_log, "quiet_end")
+    check_end(time_step, integrator_log, "step_end")
+    notes += [f"repeated: {line}" for line in repeats(integrator_log)]
+    # the supply step's quiet partner at the step run's own tolerance, where the deck ran one
+    time_pair, quiet_pair = time_quiet, quiet
+    if pair.is_file():
+        time_pair, quiet_pair = read_columns(pair, INTEGRATOR_COLUMNS)
+        check_end(time_pair, integrator_log, "step_end")
     ends1, ends2 = phase_ends(time_quiet, quiet["clk"], quiet["vdd"])
     table = clock_table(time_quiet, quiet, clocks(ends1, ends2))
+    start_supply, bias_at_edge, bias_at_fit = integrator_start(time_quiet, quiet, vdd, table)
     small1 = fit_first(table)
     small2 = fit_second(table)
     swing1, swing2 = swings(table, small1, small2)
@@ -517,7 +596,9 @@ def characterise(folder, header, netlist, temperature, vdd):
     second = fit_second(table, limit=min(SNDR_STATE_LIMIT, range1, range2))
     offset = offsets(small1, small2)
     settle = settling(time_quiet, quiet, table)
-    supply = supply_terms(time_quiet, quiet, time_step, step, folder)
+    same_bits(clock_table(time_pair, quiet_pair, clocks(*phase_ends(time_pair, quiet_pair["clk"], quiet_pair["vdd"]))),
+              clock_table(time_step, step, clocks(*phase_ends(time_step, step["clk"], step["vdd"]))))
+    supply = supply_terms(time_pair, quiet_pair, time_step, step, folder)
 
     noise_log = run_deck("noise", folder, seconds)
     if "Using SPARSE" not in noise_log or "KLU" in noise_log:
@@ -527,7 +608,8 @@ def characterise(folder, header, netlist, temperature, vdd):
     phase1 = spectrum_variance(*read_spectrum(folder / "noise_phase1.txt"), band=NOISE_BAND)
     noise_rms, in_band = noise_per_clock(phase1, phase2, first["gain"])
 
-    run_deck("comparator", folder, seconds)
+    comparator_log = run_deck("comparator", folder, seconds)
+    notes += [f"repeated: {line}" for line in repeats(comparator_log)]
     time_fine, fine = read_columns(folder / "comparator_fine.txt", COMPARATOR_COLUMNS)
     clock_supply, bias_drift = clock_start(time_fine, fine, vdd)
     trip, resolution = comparator_trip(time_fine, fine, vdd)
@@ -569,6 +651,8 @@ def characterise(folder, header, netlist, temperature, vdd):
         f"leak1 {small1['leak']:.5f}, inter2 {small2['gain']:.5f}, fb2 {small2['feedback']:.5f}, leak2 {small2['leak']:.5f}",
         f"swing where the per-clock gain is {SWING_DROP:.0%} below the small-signal fit: first integrator "
         f"{swing1[0]:+.3f} V and {swing1[1]:+.3f} V, second {swing2[0]:+.3f} V and {swing2[1]:+.3f} V",
+        f"integrator clocks start at {start_supply:.3f} V with the bias diode {bias_at_edge * 1e3:.1f} mV from its "
+        f"level in the last clock, {bias_at_fit * 1e3:.1f} mV at the end of the last clock left out of the fits",
         f"input-referred offset at code 32: {offset['input_offset_code32'] * 1e3:.4f} mV",
         f"opamp2 offset reaches the second integrator's increment multiplied by {offset['noise_gain2']:.4f}",
         f"held steps: {settle['step1']:.3f} V (opamp1), {settle['step2']:.3f} V (opamp2); slew is the steepest slope after turn-on times the rest of the phase",
@@ -582,15 +666,20 @@ def characterise(folder, header, netlist, temperature, vdd):
     return parameters, notes
 
 
-def run(folder):
-    """the parameters of this corner and sample, written to model.params in folder, and their lines"""
-    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD")
+def run(folder, header=None):
+    """the parameters of this corner and sample, written to model.params in folder, and their lines;
+    header, where given, stands for $SIGNOFF_HEADER"""
+    names = ("SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VDD") + (() if header else ("SIGNOFF_HEADER",))
     missing = [name for name in names if not os.environ.get(name)]
     if missing:
         raise CharacterisationError(f"{', '.join(missing)} not set")
+    header = Path(header or os.environ["SIGNOFF_HEADER"])
+    for path in (header, Path(os.environ["SIGNOFF_NETLIST"])):
+        if not path.is_file():
+            raise CharacterisationError(f"{path} is missing")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    parameters, notes = characterise(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+    parameters, notes = characterise(folder, header, os.environ["SIGNOFF_NETLIST"],
                                      float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"]))
     lines = [f"{name} = {parameters[name]:.6g}" for name in PARAMETERS]
     (folder / "model.params").write_text("\n".join(lines) + "\n")

@@ -33,6 +33,26 @@ class ModulatorError(Exception):
     pass
 
 
+def run_header(folder):
+    """the models, options, temperature and parameters that signoff put at the
+    top of this run's deck, as a header file for the characterisation decks.
+    signoff gives a deck's post a $SIGNOFF_HEADER that it writes only for
+    command benches, so the post reads the run's own deck up to its cells."""
+    deck = Path(folder) / "run.sp"
+    if not deck.is_file():
+        raise ModulatorError("run.sp was not written")
+    lines = deck.read_text().splitlines()
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".include cells.spice"]
+    if not ends:
+        raise ModulatorError("run.sp includes no cells.spice, so its header cannot be told from the bench")
+    header = lines[:ends[0]]
+    if not any(line.startswith(".lib") for line in header) or not any(line.startswith(".temp") for line in header):
+        raise ModulatorError("run.sp has no models or temperature before its cells")
+    path = Path(folder) / "run_header.spice"
+    path.write_text("\n".join(header) + "\n")
+    return path
+
+
 def read_log(path):
     values = {}
     for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)", Path(path).read_text()):
@@ -132,7 +152,7 @@ def main():
     settle, count = int(round(log["nsettle"])), int(round(log["ncount"]))
 
     # the characterisation decks in a folder of their own, at this run's corner and sample
-    params_path, _ = characterise.run(folder / "characterise")
+    params_path, _ = characterise.run(folder / "characterise", header=run_header(folder))
     params = read_params(params_path)
 
     time, y1, y2, bitstream = read_states(folder / "modulator_states.txt")

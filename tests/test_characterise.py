@@ -438,3 +438,72 @@ def test_comparator_decisions_back_low_on_a_rising_ramp_fail():
     data["q"][late], data["qb"][late] = 0.0, 1.2
     with pytest.raises(ch.CharacterisationError):
         ch.comparator_trip(time_, data, 1.2)
+
+
+STOP = 'doAnalyses: TRAN:  Timestep too small; time = 2.50554e-06, timestep = 2.5e-21: trouble with node "vdd"'
+
+
+def test_a_stop_that_the_deck_repeated_passes():
+    text = f"{STOP}\n\ntran simulation(s) aborted\nrepeat: quiet run stopped at 2.5e-06 s, repeated at reltol 1e-4\n"
+    ch.check_log("integrators", text)
+    assert ch.repeats(text) == ["quiet run stopped at 2.5e-06 s, repeated at reltol 1e-4"]
+
+
+def test_a_stop_without_a_repeat_fails():
+    with pytest.raises(ch.CharacterisationError, match="Timestep too small"):
+        ch.check_log("integrators", f"{STOP}\ntran simulation(s) aborted\n")
+
+
+def test_a_repeat_that_stops_again_fails():
+    text = f"{STOP}\nrepeat: quiet run stopped at 2.5e-06 s, repeated at reltol 1e-4\n{STOP}\n"
+    with pytest.raises(ch.CharacterisationError, match="Timestep too small"):
+        ch.check_log("integrators", text)
+
+
+def test_an_abort_or_error_without_a_stop_fails():
+    for line in ("tran simulation(s) aborted", "Error: unknown subckt: xop1"):
+        with pytest.raises(ch.CharacterisationError):
+            ch.check_log("integrators", f"{line}\nrepeat: quiet run\n")
+
+
+def test_a_run_short_of_its_printed_end_fails():
+    text = "quiet_end = 8.4e-06\n"
+    ch.check_end(np.array([0.0, 8.4e-6]), text, "quiet_end")
+    with pytest.raises(ch.CharacterisationError, match="before quiet_end"):
+        ch.check_end(np.array([0.0, 2.5e-6]), text, "quiet_end")
+    with pytest.raises(ch.CharacterisationError, match="printed no step_end"):
+        ch.check_end(np.array([0.0, 2.5e-6]), text, "step_end")
+
+
+def start_run(supply_at_edge, bias_at_edge):
+    """a run whose clock starts at 1 us, with the bias diode settling to 0.38 V"""
+    time_ = np.linspace(0, 4e-6, 4001)
+    clk = np.where((time_ > 1e-6) & (np.mod(time_ - 1e-6, ch.PERIOD) < ch.PERIOD / 2), 1.2, 0.0)
+    vdd = np.where(time_ < 1.05e-6, supply_at_edge, 1.2)
+    icmp = 0.38 + bias_at_edge * np.exp(-np.clip(time_ - 1e-6, 0, None) / 0.2e-6)
+    data = {"clk": clk, "vdd": vdd, "icmp": icmp}
+    ends = 1e-6 + ch.PERIOD * np.arange(1, 20)
+    return time_, data, {"end2": ends}
+
+
+def test_integrator_clock_starts_with_the_bias_started():
+    time_, data, table = start_run(1.2, 0.065)
+    supply, at_edge, at_fit = ch.integrator_start(time_, data, 1.2, table)
+    assert supply == pytest.approx(1.2)
+    assert at_edge == pytest.approx(0.065, abs=2e-3)
+    assert 0 < at_fit < at_edge
+
+
+def test_integrator_clock_with_a_dead_bias_or_a_low_supply_fails():
+    with pytest.raises(ch.CharacterisationError, match="below its level"):
+        ch.integrator_start(*start_run(1.2, -0.18)[:2], 1.2, start_run(1.2, -0.18)[2])
+    with pytest.raises(ch.CharacterisationError, match="clock starts at 1.000 V"):
+        ch.integrator_start(*start_run(1.0, 0.0)[:2], 1.2, start_run(1.0, 0.0)[2])
+
+
+def test_supply_pair_with_a_flipped_bit_fails():
+    quiet = {"d1": np.array([1.0, -1, -1, 1]), "d2": np.array([1.0, 1, -1, -1])}
+    ch.same_bits(quiet, {"d1": quiet["d1"][:3].copy(), "d2": quiet["d2"][:3].copy()})
+    step = {"d1": np.array([1.0, -1, 1, 1]), "d2": quiet["d2"].copy()}
+    with pytest.raises(ch.CharacterisationError, match="bit d1 differs from the quiet run's at clock 2"):
+        ch.same_bits(quiet, step)

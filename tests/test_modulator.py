@@ -121,3 +121,30 @@ def test_a_line_of_text_fails(tmp_path):
     (tmp_path / "text.txt").write_text("time y1 y2\n" * 200)
     with pytest.raises(modulator.ModulatorError):
         modulator.read_states(tmp_path / "text.txt")
+
+
+HEADER = """* run at tt, 1.2 V, 27 C
+.lib /kit/models/cornerMOSlv.lib mos_tt
+.option seed=1 method=gear reltol=1e-4
+.temp 27
+.param vdd=1.2
+.param xin=0.3
+"""
+
+
+def test_the_run_header_is_read_from_the_deck(tmp_path):
+    (tmp_path / "run.sp").write_text(HEADER + ".include cells.spice\nXdut a b kapmod\n.end\n")
+    header = modulator.run_header(tmp_path).read_text()
+    assert header == HEADER
+    assert "Xdut" not in header
+
+
+def test_a_deck_without_cells_or_models_fails(tmp_path):
+    with pytest.raises(modulator.ModulatorError, match="run.sp was not written"):
+        modulator.run_header(tmp_path)
+    (tmp_path / "run.sp").write_text(HEADER + "Xdut a b kapmod\n")
+    with pytest.raises(modulator.ModulatorError, match="no cells.spice"):
+        modulator.run_header(tmp_path)
+    (tmp_path / "run.sp").write_text("* run\n.temp 27\n.include cells.spice\n")
+    with pytest.raises(modulator.ModulatorError, match="no models"):
+        modulator.run_header(tmp_path)

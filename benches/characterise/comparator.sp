@@ -6,22 +6,35 @@ kapmod characterisation, comparator trip point with its own clocks
 .include ../../cells/fblogic.spice
 
 * the clock starts 1.2 us after the ramp has brought vdd to its level,
-* because the bias can take 0.95 us to start even from its zero-current state
+* because the bias can take 0.95 us to start even from its zero-current state.
+* Started at 0.22 us after the ramp, as the integrator deck is, the bias diode
+* was still 27 mV (tt) and 37 mV (slow) above its level at the first edge, and
+* the driver stopped the run; a 0.2 us ramp stopped at tt and slow with a
+* time step too small on node vdd.
 .param tck=122.0703125n
 .param tramp=1u
-.param tclk0={18*tck + 1n}
+.param nstart=18
+.param tclk0={nstart*tck + 1n}
 .param vfirst=-40m
 .param vstep=16m
 .csparam tgrid={tck/4}
 .csparam tck={tck}
 .csparam tclk0={tclk0}
+.csparam nstart={nstart}
 .csparam vdd={vdd}
 
 * trtol 15 cuts the time a clock by about a third. At tt, trtol 25 and 100
 * left the trip where trtol 7 has it, to 0.1 mV. At cold trtol 7 and 25 stop
 * in the supply ramp with a time step too small on node vdd, as trtol 100
 * does at tt in its clocks.
-.option trtol=15
+* In mismatch sample 1 at tt the first ramp stopped at 0.41 us, in the supply
+* ramp, with a time step too small on node vdd, where clockgen's cross-coupled
+* pair settles as vdd passes 0.45 V; 1 Tohm from every node to ground
+* (rshunt) ran it through, as did 100 pF on vdd or trtol 7, but at cold the
+* same stop came at 0.45 us with rshunt, with 100 pF, or with both. A ramp
+* that stops short is repeated at trtol 7 and then at reltol 3e-5, and each
+* repeat is printed.
+.option trtol=15 rshunt=1e12
 
 Vsupply vsrc 0 PWL(0 0 {tramp} {vdd})
 Rsupply vsrc vdd 0.5
@@ -81,6 +94,18 @@ while stage <= 3
     let stop = stop + tck/2
   end
   tran $&tgrid $&stop
+  let reached = time[length(time) - 1]
+  if reached < stop - 1n
+    echo "repeat: ramp $&stage stopped at $&reached s, repeated at trtol 7"
+    option trtol=7
+    tran $&tgrid $&stop
+    let reached = time[length(time) - 1]
+    if reached < stop - 1n
+      echo "repeat: ramp $&stage stopped at $&reached s at trtol 7, repeated at reltol 3e-5"
+      option reltol=3e-5
+      tran $&tgrid $&stop
+    end
+  end
   if stage = 3
     wrdata comparator_fine.txt v(q) v(qb) v(o2p) v(o2n) v(clk) v(vdd) v(icmp)
   end
@@ -88,7 +113,7 @@ while stage <= 3
   let first = -1
   let n = 0
   while n < count
-    let k = 4*(18 + n) + 3
+    let k = 4*(nstart + n) + 3
     if first < 0
       if v(q)[k] > vdd/2
         let first = n

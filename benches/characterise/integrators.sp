@@ -10,8 +10,17 @@ kapmod characterisation, both integrators with dac bits from fblogic and known i
 
 * reltol 1e-3 and trtol 25 cut the run to a third of the header's setting and
 * moved fb1 and fb2 by under 1e-4 at tt. A 4 ns maximum step stopped the supply
-* step run at tt with a time step too small on vdd, so it stays at 2 ns.
-.option reltol=1e-3 trtol=25
+* step run at tt with a time step too small on vdd. At 2 ns the quiet run
+* stopped the same way at cold, at 2.51 us, 2 ns after a clock edge, while the
+* step run passed that time; at 1.9 ns both ran through at cold in 174 s,
+* against 225 s at reltol 5e-4 and 462 s when both were repeated at 1e-4.
+* Such stops come at clock edges and in the supply ramp, at places that move
+* with any numerical change, so a run that stops short is repeated, and each
+* repeat is printed. The option command takes effect at the next tran; a
+* reset restores reltol 1e-3. rshunt puts 1 Tohm from every node to ground, which
+* gives the dynamic nodes of the clock and feedback logic a level while the
+* supply ramps (a 1 pA leak over a clock moves a 1 pF integrator by 0.1 uV).
+.option reltol=1e-3 trtol=25 rshunt=1e12
 
 .param tck=122.0703125n
 .param tramp=1u
@@ -23,11 +32,11 @@ kapmod characterisation, both integrators with dac bits from fblogic and known i
 .param td2=8n
 .param ttone={tclk0 + 4*tck}
 .param tstep_end={tclk0 + 14*tck}
-.param tend={tclk0 + (55 + 2)*tck + 40n}
+.param tend={tclk0 + (59 + 2)*tck + 40n}
 .param step_v=0.11
 .param step=0
 .param probe_v=2m
-.param tmax=2n
+.param tmax=1.9n
 .csparam tgrid={tck/4}
 .csparam tend={tend}
 .csparam tstep_end={tstep_end}
@@ -70,18 +79,18 @@ Vx xlevel 0 PWL(
 + {tclk0 + 20*tck + txin} 0.3 {tclk0 + 20*tck + txin + 1n} -0.5
 + {tclk0 + 22*tck + txin} -0.5 {tclk0 + 22*tck + txin + 1n} -0
 + {tclk0 + 23*tck + txin} -0 {tclk0 + 23*tck + txin + 1n} -0.5
-+ {tclk0 + 30*tck + txin} -0.5 {tclk0 + 30*tck + txin + 1n} 0.4
-+ {tclk0 + 31*tck + txin} 0.4 {tclk0 + 31*tck + txin + 1n} 0.1
-+ {tclk0 + 32*tck + txin} 0.1 {tclk0 + 32*tck + txin + 1n} 0.4
-+ {tclk0 + 33*tck + txin} 0.4 {tclk0 + 33*tck + txin + 1n} -0.1
-+ {tclk0 + 34*tck + txin} -0.1 {tclk0 + 34*tck + txin + 1n} -0.5
-+ {tclk0 + 35*tck + txin} -0.5 {tclk0 + 35*tck + txin + 1n} 0.5
-+ {tclk0 + 42*tck + txin} 0.5 {tclk0 + 42*tck + txin + 1n} {0.2 + 2*(vdd - 1.2)}
-+ {tclk0 + 43*tck + txin} {0.2 + 2*(vdd - 1.2)} {tclk0 + 43*tck + txin + 1n} -0.3
-+ {tclk0 + 48*tck + txin} -0.3 {tclk0 + 48*tck + txin + 1n} -0.5
-+ {tclk0 + 50*tck + txin} -0.5 {tclk0 + 50*tck + txin + 1n} -0.3
-+ {tclk0 + 51*tck + txin} -0.3 {tclk0 + 51*tck + txin + 1n} {0.2 - 2*(vdd - 1.2)}
-+ {tclk0 + 52*tck + txin} {0.2 - 2*(vdd - 1.2)} {tclk0 + 52*tck + txin + 1n} 0.3
++ {tclk0 + 32*tck + txin} -0.5 {tclk0 + 32*tck + txin + 1n} 0.4
++ {tclk0 + 33*tck + txin} 0.4 {tclk0 + 33*tck + txin + 1n} 0.1
++ {tclk0 + 34*tck + txin} 0.1 {tclk0 + 34*tck + txin + 1n} 0.4
++ {tclk0 + 35*tck + txin} 0.4 {tclk0 + 35*tck + txin + 1n} -0.1
++ {tclk0 + 36*tck + txin} -0.1 {tclk0 + 36*tck + txin + 1n} -0.5
++ {tclk0 + 37*tck + txin} -0.5 {tclk0 + 37*tck + txin + 1n} 0.5
++ {tclk0 + 44*tck + txin} 0.5 {tclk0 + 44*tck + txin + 1n} {0.2 + 2*(vdd - 1.2)}
++ {tclk0 + 45*tck + txin} {0.2 + 2*(vdd - 1.2)} {tclk0 + 45*tck + txin + 1n} -0.3
++ {tclk0 + 50*tck + txin} -0.3 {tclk0 + 50*tck + txin + 1n} -0.5
++ {tclk0 + 52*tck + txin} -0.5 {tclk0 + 52*tck + txin + 1n} -0.3
++ {tclk0 + 53*tck + txin} -0.3 {tclk0 + 53*tck + txin + 1n} {0.2 - 2*(vdd - 1.2)}
++ {tclk0 + 54*tck + txin} {0.2 - 2*(vdd - 1.2)} {tclk0 + 54*tck + txin + 1n} 0.3
 + )
 Binp inp_s 0 V = 0.25 + v(xlevel)/2
 Binn inn_s 0 V = 0.25 - v(xlevel)/2
@@ -103,9 +112,9 @@ Vdec decision 0 PWL(
 + {tclk0 + 18*tck + tck/4} 1 {tclk0 + 18*tck + tck/4 + 1n} 0
 + {tclk0 + 20*tck + tck/4} 0 {tclk0 + 20*tck + tck/4 + 1n} 1
 + {tclk0 + 22*tck + tck/4} 1 {tclk0 + 22*tck + tck/4 + 1n} 0
-+ {tclk0 + 34*tck + tck/4} 0 {tclk0 + 34*tck + tck/4 + 1n} 1
-+ {tclk0 + 42*tck + tck/4} 1 {tclk0 + 42*tck + tck/4 + 1n} 0
-+ {tclk0 + 47*tck + tck/4} 0 {tclk0 + 47*tck + tck/4 + 1n} 1
++ {tclk0 + 36*tck + tck/4} 0 {tclk0 + 36*tck + tck/4 + 1n} 1
++ {tclk0 + 44*tck + tck/4} 1 {tclk0 + 44*tck + tck/4 + 1n} 0
++ {tclk0 + 49*tck + tck/4} 0 {tclk0 + 49*tck + tck/4 + 1n} 1
 + )
 Bq q_s 0 V = v(p1b)*v(decision)
 Bqb qb_s 0 V = v(p1b)*(1 - v(decision))
@@ -145,17 +154,78 @@ Cbit bitstream 0 50f  ; decimator input
 
 .control
 set num_threads=1
+echo "quiet_end = $&tend"
+echo "step_end = $&tstep_end"
 save v(clk) v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(inp) v(inn) v(refp) v(refn)
-save v(f1p) v(f1n) v(f2p) v(f2n) v(trim4) v(opin1) v(a1p) v(opin2) v(a2p)
+save v(f1p) v(f1n) v(f2p) v(f2n) v(trim4) v(opin1) v(a1p) v(opin2) v(a2p) v(icmp)
 
-* quiet run over the whole schedule
+* quiet run over the whole schedule. A run that stops short is repeated at
+* reltol 5e-4 and then at the header's 1e-4. The supply terms come from the
+* difference of the step run and this one, so both run at one tolerance: the
+* step run starts at the quiet run's, and a repeat of the step run takes a
+* quiet partner over its 14 clocks with it.
+set tight = 0
 tran $&tgrid $&tend 0 $&tmax
-wrdata integrators_quiet.txt v(clk) v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(inp) v(inn) v(refp) v(refn) v(f1p) v(f1n) v(f2p) v(f2n) v(trim4) v(opin1) v(a1p) v(opin2) v(a2p)
+let reached = time[length(time) - 1]
+if reached < tend - 1n
+  echo "repeat: quiet run stopped at $&reached s, repeated at reltol 5e-4"
+  option reltol=5e-4
+  set tight = 1
+  tran $&tgrid $&tend 0 $&tmax
+  let reached = time[length(time) - 1]
+  if reached < tend - 1n
+    echo "repeat: quiet run stopped at $&reached s at reltol 5e-4, repeated at reltol 1e-4"
+    option reltol=1e-4
+    set tight = 2
+    tran $&tgrid $&tend 0 $&tmax
+  end
+end
+wrdata integrators_quiet.txt v(clk) v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(inp) v(inn) v(refp) v(refn) v(f1p) v(f1n) v(f2p) v(f2n) v(trim4) v(opin1) v(a1p) v(opin2) v(a2p) v(icmp)
 
-* the first 14 clocks again with the supply step
+* the first 14 clocks again with the supply step, at the quiet run's tolerance
 alterparam step=1
 reset
+if $tight = 1
+  option reltol=5e-4
+end
+if $tight = 2
+  option reltol=1e-4
+end
 tran $&tgrid $&tstep_end 0 $&tmax
-wrdata integrators_step.txt v(clk) v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(inp) v(inn) v(refp) v(refn) v(f1p) v(f1n) v(f2p) v(f2n) v(trim4) v(opin1) v(a1p) v(opin2) v(a2p)
+let reached = time[length(time) - 1]
+if reached < tstep_end - 1n
+  if $tight = 0
+    echo "repeat: supply step run stopped at $&reached s, repeated at reltol 5e-4 with a quiet partner"
+    option reltol=5e-4
+    set tight = 1
+  else
+    echo "repeat: supply step run stopped at $&reached s, repeated at reltol 1e-4 with a quiet partner"
+    option reltol=1e-4
+    set tight = 2
+  end
+  tran $&tgrid $&tstep_end 0 $&tmax
+  let reached = time[length(time) - 1]
+  if reached < tstep_end - 1n
+    if $tight = 1
+      echo "repeat: supply step run stopped at $&reached s at reltol 5e-4, repeated at reltol 1e-4 with a quiet partner"
+      option reltol=1e-4
+      set tight = 2
+      tran $&tgrid $&tstep_end 0 $&tmax
+    end
+  end
+  wrdata integrators_step.txt v(clk) v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(inp) v(inn) v(refp) v(refn) v(f1p) v(f1n) v(f2p) v(f2n) v(trim4) v(opin1) v(a1p) v(opin2) v(a2p) v(icmp)
+  alterparam step=0
+  reset
+  if $tight = 1
+    option reltol=5e-4
+  end
+  if $tight = 2
+    option reltol=1e-4
+  end
+  tran $&tgrid $&tstep_end 0 $&tmax
+  wrdata integrators_pair.txt v(clk) v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(inp) v(inn) v(refp) v(refn) v(f1p) v(f1n) v(f2p) v(f2n) v(trim4) v(opin1) v(a1p) v(opin2) v(a2p) v(icmp)
+else
+  wrdata integrators_step.txt v(clk) v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(inp) v(inn) v(refp) v(refn) v(f1p) v(f1n) v(f2p) v(f2n) v(trim4) v(opin1) v(a1p) v(opin2) v(a2p) v(icmp)
+end
 .endc
 .end
