@@ -250,19 +250,19 @@ Results
      - routed
    * - peak SNDR in 16 kHz (dB)
      - at least 80
-     - 84.0
-     - not run
-     - not run
-     - 83.9
-     - 4.0 at tt
-     - model, characterised blocks (pending)
+     - 84.09 at -2 dBFS
+     - 82.23 at -4 dBFS
+     - 84.49 at -3 dBFS
+     - 83.85 at -2 dBFS
+     - 2.23 at slow
+     - model, characterised blocks
    * - ripple spur, 10 mV of 1 kHz on VDD (dBFS)
      - at most -80 (stretch)
-     - -98.0
-     - not run
-     - not run
-     - -98.7
-     - 18.0 at tt
+     - -97.99
+     - -99.78
+     - -102.23
+     - -98.13
+     - 17.99 at tt
      - model, characterised blocks
    * - offset after calibration (mV)
      - at most 0.5, 20 samples
@@ -272,35 +272,41 @@ Results
      - not run
      - 
      - trim bench not built (pending)
-   * - model against transistors, fraction of ones
+   * - model against transistors, fraction of ones at +-0.3 of full scale
      - at most 0.02
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
-     - pending
+     - 0, 0
+     - 0.0039, 0.0039
+     - 0, 0.0039
+     - 0.0039, 0.0039
+     - 0.016
+     - model against extracted opamp1
 
-The transistor and logic figures come from the clean-clone CI run of
-revision 9e1b84a (``make test``), with opamp1 extracted from its drawn layout (capacitances only) and
-every other cell a schematic with estimated wire loads. The model figures
-come from ``make sndr CORNER=tt`` on the same revision, from
-``python -m kapmod.sndr_bench`` on the parameter file of a characterisation
-run at fast, and from the calibration testbench run on the parameters of the
-characterisation decks. The model
-rows are not yet judged in CI, because the characterisation stops at slow and
-cold and costs about 12 core-minutes a corner. They stand in
-``signoff/pending`` with their reasons.
+The transistor, logic and model figures come from the clean-clone CI run of
+revision 60bfd3b (``make test``), with opamp1 extracted from its drawn layout
+(capacitances only) and every other cell a schematic with estimated wire
+loads. The model rows run the characterisation decks at the same corner on
+the same netlists, then the real-number model: the sndr bench sweeps the
+input amplitude with the noise estimate on and takes its peak only over
+amplitudes at which neither integrator passes its measured swing, and the
+modulator bench's post compares the model's fraction of ones with the
+transistors' after checking both integrators' per-clock increments against
+the model's equations. The offset after calibration waits for the trim bench
+and stands in ``signoff/pending``.
 
 Offset and calibration
 ----------------------
 
-The offset before calibration is the input-referred offset at code 32,
-read by the characterisation decks from the drift of the switched first
-integrator with the input shorted. The residual is what the calibration
-logic leaves, in its testbench around the model with those parameters
-(noise on, seed 1). These are single runs, not the 80 of the
-offset_calibrated row, which waits for the trim bench.
+The offset before calibration is the input-referred offset at code 32, read
+by the characterisation decks from the drift of the switched first
+integrator with a zero differential input (both inputs at 0.25 V through
+200 ohm) and cal_short low, so it holds the op-amp and switch offsets but
+not those of the calibration short. The residual is what the calibration
+logic leaves in its testbench (``benches/calibration_tb.sv``) around the
+model with those parameters, noise on, seed 1. The parameters come from
+``make characterise`` at each corner and from ``signoff sim`` of the same
+bench in mismatch samples 1 and 2 at tt, on revision 60bfd3b. These are
+single runs, not the 80 of the offset_calibrated row, which waits for the
+trim bench.
 
 .. list-table::
    :header-rows: 1
@@ -310,21 +316,29 @@ offset_calibrated row, which waits for the trim bench.
      - Final code
      - Residual after (mV)
    * - tt, no mismatch
-     - 0.036
+     - 0.019
      - 32
-     - 0.036
+     - 0.019
+   * - slow, no mismatch
+     - 0.014
+     - 32
+     - 0.014
+   * - cold, no mismatch
+     - 0.031
+     - 32
+     - 0.031
    * - fast, no mismatch
-     - 0.044
+     - 0.002
      - 32
-     - 0.045
+     - 0.002
    * - tt, mismatch sample 1
-     - 4.18
+     - 4.22
      - 44
-     - 0.119
+     - 0.001
    * - tt, mismatch sample 2
-     - 3.28
+     - 3.33
      - 41
-     - 0.065
+     - 0.151
 
 Noise
 -----
@@ -335,19 +349,25 @@ first integrator in each phase. At tt it is 74 uV rms a clock from the
 sampling in phase 1 and 275 uV from opamp1 in phase 2, 285 uV a clock in
 all, or 17.8 uV rms in the 16 kHz band referred to the input (27 C). This is
 about twice the 9.5 uV of the noise budget, so the peak SNDR of the model
-lies near -2 dBFS rather than -6 dBFS.
+lies near -2 dBFS rather than -6 dBFS. At slow the first integrator's measured swing is
+0.78 V, so the peak is at -4 dBFS and reads 82.23 dB, 2.2 dB above the
+limit; that is the row's smallest margin.
 
 Plots
 -----
 
 .. figure:: spectrum.png
 
-   Output spectrum at the peak SNDR, model with the characterised blocks of tt.
+   Output spectrum at the peak SNDR, model with the characterised blocks of tt
+   (sndr bench of the CI run of revision 60bfd3b).
 
 .. figure:: sndr_sweep.png
 
-   SNDR against input amplitude, model with the characterised blocks of tt
-   (``make sndr CORNER=tt``).
+   SNDR against input amplitude at each corner, model with the characterised
+   blocks of that corner (sndr bench of the CI run of revision 60bfd3b). Every
+   amplitude is drawn; those above each corner's peak (from -3 dBFS at slow,
+   -2 dBFS at cold, -1 dBFS at tt and fast) pass a measured swing and are not
+   counted for the peak.
 
 .. figure:: settling.png
 

@@ -1474,84 +1474,98 @@ with five or six runs side by side on eight cores.
      - cold
      - fast
      - tt, sample 1
+     - tt, sample 2
    * - gain1, fb1
      - 0.49934, 0.49924
      - 0.49877, 0.49874
      - 0.49876, 0.49871
      - 0.49960, 0.49952
      - 0.49928, 0.49926
+     - 0.49927, 0.49940
    * - leak1
      - 0.99856
      - 0.99811
      - 0.99807
      - 0.99883
      - 0.99852
+     - 0.99851
    * - inter2, fb2
      - 0.49863, 0.49896
      - 0.49796, 0.49825
      - 0.49855, 0.49889
      - 0.49915, 0.49950
      - 0.49950, 0.49988
+     - 0.49866, 0.49889
    * - leak2
      - 0.99748
      - 0.99682
      - 0.99770
      - 0.99781
      - 0.99834
+     - 0.99769
    * - settle1, settle2 (1e-5)
      - -7.7, 0.3
      - 17.5, 0.6
      - -7.9, -1.3
      - 5.3, 0.5
      - -4.9, -1.8
+     - -5.3, 1.5
    * - slew1, slew2
      - 3.57, 1.89
      - 2.77, 2.62
      - 2.44, 2.16
      - 3.40, 0.47
      - 3.44, 1.91
+     - 3.27, 2.22
    * - range1 (V), positive and negative side
      - 0.945 (+0.945, -0.951)
      - 0.780 (+0.796, -0.780)
      - 0.873 (+0.882, -0.873)
      - 1.087 (+1.088, -1.087)
      - 0.946 (+0.947, -0.946)
+     - 0.953 (+0.953, -0.957)
    * - range2 (V), positive and negative side
      - 0.923 (+0.923, -0.933)
      - 0.789 (+0.789, -0.801)
      - 0.900 (+0.900, -0.914)
      - 0.865 (+0.865, -1.034)
      - 0.983 (+0.996, -0.983)
+     - 0.922 (+0.946, -0.922)
    * - offset1, offset2 (uV)
      - 9, 1
      - -7, -7
      - -15, -4
      - 1, 7
      - 2044, -1363
+     - 1602, 3596
    * - offset_comparator (mV)
      - -0.25
      - +0.25
      - -0.25
      - -0.25
      - -1.75
+     - +2.25
    * - trim_lsb (mV), noise_gain1
      - 0.353, 2.058
      - 0.361, 2.133
      - 0.349, 2.096
      - 0.358, 2.085
      - 0.352, 2.066
+     - 0.354, 2.081
    * - k_int, k_dir (1e-4 per volt)
      - 0.91, -3.09
      - 0.15, -3.11
      - -0.48, 2.83
      - 0.78, -2.31
      - -0.82, -9.93
+     - -0.20, -5.56
    * - noise_rms (uV a clock, estimate)
      - 285.4
      - 275.6
      - 240.8
      - 290.4
      - 291.4
+     - 289.4
    * - bias diode above its level at the first edge, and at the end of
        the last clock left out of the fits (mV)
      - 29.1, 2.3
@@ -1559,25 +1573,28 @@ with five or six runs side by side on eight cores.
      - 59.0, 5.4
      - 3.0, 0.2
      - 25.8, 2.1
+     - 31.6, 2.5
    * - run time: integrators, noise, comparator (s)
      - 141, 17, 40
      - 133, 18, 40
      - 146, 21, 50
      - 133, 18, 42
      - 120, 19, 40
+     - 582, 25, 44
    * - repeats
      - none
      - none
      - none
      - none
      - none
+     - quiet and step runs at 1e-4
 
 In sample 2 at tt the quiet run stopped at 8.06 us at reltol 1e-3 and at
-7.39 us at 5e-4, so both runs of the pair went to 1e-4; its parameters are
-given in the closing figures below. The runs cost 179 to 217 s, 3.0 to 3.6
-core-minutes, against the 3 asked; a run that repeats at 1e-4 costs about
-three times as much. k_int and k_dir moved by up to 1.5e-4 from the
-figures above the latch fix, within the null pair's floor for k_dir.
+7.39 us at 5e-4, both at clock edges, so both runs of the pair went to 1e-4
+and the run took 651 s (10.9 core-minutes). The other runs cost 179 to
+217 s, 3.0 to 3.6 core-minutes, against the 3 asked. k_int and k_dir at tt
+moved by up to 1.5e-4 from the figures before the latch fix, within the null
+pair's floor for k_dir.
 
 Half-delay latch of the feedback logic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1636,3 +1653,15 @@ parameter file of the tt run above), and with those of fast 83.9 dB at
 -2 dBFS and -98.7 dBFS. range1 and range2 are 0.9 V there (vdd - 0.3 V),
 not measured, and the sweep's highest amplitude is -2 dBFS, so the peak may
 lie higher.
+
+With the deck driven through ``fblogic`` (the notes above), the model's rows
+run in ``signoff run``. In the clean-clone CI run of revision 60bfd3b the
+modulator's post found both integrators' per-clock increments within 3 to
+11 % of what the check allows at every corner and input, and model_error
+read 0 or 1/256 in all eight runs. The sndr bench, on the measured swing and
+up to 0 dBFS, read peaks of 84.09 dB at -2 dBFS (tt), 82.23 dB at -4 dBFS
+(slow), 84.49 dB at -3 dBFS (cold) and 83.85 dB at -2 dBFS (fast). The
+amplitudes above each peak pass a measured swing and are not counted: at
+slow the first integrator passes its 0.78 V in 3 clocks at -3 dBFS, and
+elsewhere the second integrator passes its swing one step above the peak. Every corner keeps at least 2 dB of margin, so opamp1's phase-2
+noise was left as it is.

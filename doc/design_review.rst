@@ -330,9 +330,11 @@ copies, at tt unless a row names another corner.
      - The characterisation cost 12 core-minutes a corner against 3.
      - One 100 us pseudo-transient for the noise, three short ramps for the
        comparator and reltol 1e-3 in the integrator deck: 179 to 217 s a run
-       (3.0 to 3.6 core-minutes) with five or six runs side by side, so the
-       target is met at some corners and missed by up to 0.6 core-minutes at
-       others.
+       (3.0 to 3.6 core-minutes) at the four corners and in sample 1 at tt,
+       with five or six runs side by side, so the target is met at some
+       corners and missed by up to 0.6 core-minutes at others. Sample 2 at
+       tt took 651 s, because both runs of its supply pair stopped twice and
+       ran at reltol 1e-4.
      - pending (``model``), with the run times of the closing runs.
    * - M8
      - The modulator's tolerance cannot be loosened: reltol 3e-4 stopped in

@@ -55,9 +55,9 @@ capacitances only. Every bench that holds opamp1 (settling, stability, psrr
 and the modulator) simulates that extracted netlist, and the other cells are
 schematics with estimated wire loads. The transistor figures come from
 ngspice with the kit's corner models, in the clean-clone CI run named below.
-The rows marked model come from the real-number model with characterised
-block figures, in the runs named below the table, and were taken before the
-model counted the trim from code 32 as the circuit does. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C),
+The rows marked model come from the real-number model with the block
+figures that the characterisation decks measure at the same corner, in the
+same CI run. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, 85 C),
 cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
 
 | Row | Limit | tt | slow | cold | fast | Netlist | Bench |
@@ -82,23 +82,29 @@ cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
 | setup slack, slow and fast with 5 % derate (ns) | at least 0 | 45.6 | | | | routed | flow |
 | hold slack, slow and fast with 5 % derate (ns) | at least 0 | 0.121 | | | | routed | flow |
 | detailed-route violations | 0 | 0 | | | | routed | flow |
-| peak SNDR in 16 kHz (dB) | at least 80 | 84.0 | | | 83.9 | model | make sndr, pending |
-| ripple spur, 10 mV of 1 kHz (dBFS) | at most -80, stretch | -98.0 | | | -98.7 | model | make sndr |
+| peak SNDR in 16 kHz (dB) | at least 80 | 84.09 | 82.23 | 84.49 | 83.85 | model | sndr |
+| amplitude of the peak (dBFS) | | -2 | -4 | -3 | -2 | model | sndr |
+| ripple spur, 10 mV of 1 kHz (dBFS) | at most -80, stretch | -97.99 | -99.78 | -102.23 | -98.13 | model | sndr |
+| model against transistors, fraction of ones at +0.3 of full scale | at most 0.02 | 0 | 0.0039 | 0 | 0.0039 | model and extracted | modulator |
+| the same at -0.3 of full scale | at most 0.02 | 0 | 0.0039 | 0.0039 | 0.0039 | model and extracted | modulator |
 
-The figures are from the clean-clone CI run of revision 9e1b84a (`make
+The figures are from the clean-clone CI run of revision 60bfd3b (`make
 test`, which runs `signoff run` on `signoff/kapmod.toml` and
-`signoff/opamp1.toml`), except the last two rows. Those come from the
-real-number model with the parameters of the characterisation decks, at tt
-from `make sndr CORNER=tt` and at fast from the sndr script on a
-characterisation run at fast. The characterisation stops at slow and cold
-and costs about 12 core-minutes a corner, so the model's rows (offset after
-calibration, SNDR and the agreement with the transistors) are not yet in
-`signoff run` and stand in `signoff/pending`. The psrr bench steps the supply
-by 110 mV over eight clocks in place of the 10 kHz tone's first clocks, and
-its figures above about 65 dB stand within 10 dB of the null pair, so there
-they show a rejection above about 65 dB rather than an exact value (design
-notes). The datasheet (doc/datasheet.rst) gives the margins and the offset
-before and after calibration.
+`signoff/opamp1.toml`). The model's rows come from the same run: the sndr
+bench and the modulator bench's post each run the characterisation decks at
+their corner, on the schematic cells with the extracted opamp1, and then the
+model. The sndr bench takes its peak only over amplitudes at which neither
+integrator passes the swing that the characterisation measured, so at slow
+(swing 0.78 V) the peak lies at -4 dBFS. The modulator's post prints
+model_error only where both integrators' per-clock increments in the
+transistor run follow the model's equations within the measured block
+errors; they used 3 to 11 % of that allowance at every corner. The offset
+after calibration waits for the trim bench and stands in `signoff/pending`.
+The psrr bench steps the supply by 110 mV over eight clocks in place of the
+10 kHz tone's first clocks, and its figures above about 65 dB stand within
+10 dB of the null pair, so there they show a rejection above about 65 dB
+rather than an exact value (design notes). The datasheet (doc/datasheet.rst)
+gives the margins and the offset before and after calibration.
 
 The comparator's decision window and the sampling switches are judged at
 the crossings of the supply, temperature and process ranges
@@ -134,36 +140,36 @@ drawn op-amp's phase margin). `.ci/run` installs what it needs and calls it.
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI |
 | `make calibration` | the calibration logic's self-checking bench and reset test around the model |
 | `make flow` | the calibration logic through the kit's OpenROAD flow, with its slacks and route violations |
-| `make characterise CORNER=tt` | the model's parameters from the characterisation decks at one corner, outside CI |
-| `make sndr CORNER=tt` | the characterisation and the model's SNDR sweep and ripple spur at one corner, outside CI |
-| `make plots` | the datasheet's plots from the run folders of `make test` and `make sndr` |
+| `make characterise CORNER=tt` | the model's parameters from the characterisation decks at one corner |
+| `make sndr CORNER=tt` | the sndr bench of `signoff run` at one corner: characterisation, the model's SNDR sweep and ripple spur |
+| `make plots` | the datasheet's plots from the run folders of `make test` |
 
 ## Bench times
 
 Each bench runs one ngspice process on one core, and `signoff run` spreads
 the runs over the machine's cores. The times below are from the clean-clone
-CI run of revision 9e1b84a on eight cores, read from the start and end of each
-run folder.
+CI run of revision 60bfd3b on eight cores, read from the start and end of
+each run folder.
 
 | Bench | Runs in `signoff run` | Time a run | Core-minutes |
 |---|---|---|---|
-| modulator | 8 (four corners, +-0.3 of full scale) | 29 to 31 min, all eight side by side | 239 |
-| psrr | 25 (four corners, 20 mismatch samples at tt, the null pair at tt) | 4.6 to 6.7 min | 125 |
-| settling | 4 | 2.5 min | 10 |
-| stability | 4 | under 1 min | 2 |
+| modulator, with its post (characterisation, per-clock check, model) | 8 (four corners, +-0.3 of full scale) | 30.7 to 33.8 min, of which the post 3.9 to 4.9 | 259 |
+| psrr | 25 (four corners, 20 mismatch samples at tt, the null pair at tt) | 4.8 to 8.1 min | 133 |
+| sndr (characterisation and the model's sweep) | 4 | 4.4 to 4.9 min | 19 |
+| settling | 4 | 2.4 to 2.7 min | 10 |
+| stability | 4 | under 1 min | 3 |
 | startup | 8 (four corners, two ramps), and 8 more for the planted start-up fault | under 0.2 min | 1 |
-| calibration | 1, and 1 more for the planted logic fault | 1.7 min | 3 |
-| flow | 1 | 2.6 min | 3 |
+| calibration | 1, and 1 more for the planted logic fault | 1.8 min | 2 |
+| flow | 1 | 3.3 min | 3 |
 | loop, DRC, LVS and extraction of opamp1, with its planted fault | 4 | under 1 min in all | 1 |
 
-That is about 385 core-minutes. The modulator's eight runs fill the eight
-cores for their first 31 minutes, so the whole `.ci/run` took 55.5 minutes
-(378 CPU minutes), against an aim of 30 and a target of 45. A second
-clean-clone run of the revision after it, which changes only documents, took
-60.8 minutes (412 CPU minutes, psrr 151 core-minutes), so the whole time
-moves by about 5 minutes between runs. The modulator's
-own time is the open step (design notes). Outside CI, `make sndr` takes
-about 13 core-minutes a corner, 12 of them in the characterisation decks.
+That is about 430 core-minutes, under the 480 that leaves room on eight
+cores and above the aim of 240. The whole `.ci/run` took 60.7 minutes,
+against a target of 45. The characterisation inside each modulator post and
+sndr run took 3.5 to 4.9 minutes with eight runs side by side (integrator
+deck 146 to 207 s), against 3 asked; at cold its comparator deck repeated
+two of its three ramps after stops in the supply ramp. The modulator's own
+time is the open step (design notes).
 
 ## Layout of the repository
 
