@@ -1,7 +1,8 @@
 """Datasheet plots from the run folders of a whole signoff run (make plots).
 
-Reads build/signoff/kapmod/spec and writes the PNG files of doc/. Each plot names the bench and corner that made it, and whether it comes
-from the model or from transistors.
+Reads build/signoff/kapmod/spec and writes the PNG files of doc/. Each plot
+names the bench and corner that made it, and whether it comes from the model
+or from transistors.
 """
 
 import re

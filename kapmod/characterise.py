@@ -99,6 +99,11 @@ def clocks(ends1, ends2):
     return np.array(pairs)
 
 
+def run_table(time_, data):
+    """clock_table over every clock of a run"""
+    return clock_table(time_, data, clocks(*phase_ends(time_, data["clk"], data["vdd"])))
+
+
 def clock_table(time_, data, pairs):
     """per clock: inputs in phase 1, bits, probes and both integrator states"""
     vdd = data["vdd"]
@@ -391,16 +396,23 @@ SUPPLY_LOW = 1.08
 BIAS_SETTLED = 1e-3
 
 
-def clock_start(time_, data, vdd):
-    """supply and bias drift at the first clock edge, which must come once vdd
-    is in range and the bias has started"""
+def first_edge(time_, data, vdd, run):
+    """time of the first rising clock edge and the supply then, which must be
+    in range"""
     rising = np.flatnonzero((data["clk"][1:] > vdd / 2) & (data["clk"][:-1] <= vdd / 2))
     if len(rising) == 0:
-        raise CharacterisationError("the comparator run has no clock edge")
+        raise CharacterisationError(f"the {run} run has no clock edge")
     edge = time_[rising[0] + 1]
     supply = float(sample(time_, data["vdd"], edge))
     if supply < min(SUPPLY_LOW, vdd) - 1e-3:
-        raise CharacterisationError(f"the comparator's clock starts at {supply:.3f} V")
+        raise CharacterisationError(f"the {run} clock starts at {supply:.3f} V")
+    return edge, supply
+
+
+def clock_start(time_, data, vdd):
+    """supply and bias drift at the first clock edge, which must come once vdd
+    is in range and the bias has started"""
+    edge, supply = first_edge(time_, data, vdd, "comparator")
     ends1, ends2 = phase_ends(time_, data["clk"], np.full_like(time_, vdd))
     last = clocks(ends1, ends2)[-1, 1] - PERIOD / 4
     drift = float(sample(time_, data["icmp"], edge - PERIOD / 4) - sample(time_, data["icmp"], last))
@@ -419,13 +431,7 @@ def integrator_start(time_, data, vdd, table, skip=WARM_UP):
     level in the last clock at that edge and at the end of the last clock left
     out of the fits; the clocks must start in range with the bias out of its
     dead state"""
-    rising = np.flatnonzero((data["clk"][1:] > vdd / 2) & (data["clk"][:-1] <= vdd / 2))
-    if len(rising) == 0:
-        raise CharacterisationError("the integrator run has no clock edge")
-    edge = time_[rising[0] + 1]
-    supply = float(sample(time_, data["vdd"], edge))
-    if supply < min(SUPPLY_LOW, vdd) - 1e-3:
-        raise CharacterisationError(f"the integrators' clock starts at {supply:.3f} V")
+    edge, supply = first_edge(time_, data, vdd, "integrator")
     final = sample(time_, data["icmp"], table["end2"][-1])
     at_edge = float(sample(time_, data["icmp"], edge) - final)
     at_fit = float(sample(time_, data["icmp"], table["end2"][skip - 1]) - final)
@@ -544,7 +550,7 @@ def check_log(name, text):
                 raise CharacterisationError(f"{name}.sp: {stop}")
             stop = line.strip()
         elif line.startswith("repeat:") and stop is not None:
-            # a deck may repeat a run that stopped short, once, at a tighter tolerance
+            # a deck may repeat a run that stopped short at a tighter tolerance
             stop = None
     if stop is not None:
         raise CharacterisationError(f"{name}.sp: {stop}")
@@ -579,13 +585,13 @@ def characterise(folder, header, netlist, temperature, vdd):
     check_end(time_quiet, integrator_log, "quiet_end")
     check_end(time_step, integrator_log, "step_end")
     notes += [f"repeated: {line}" for line in repeats(integrator_log)]
+    table = run_table(time_quiet, quiet)
     # the supply step's quiet partner at the step run's own tolerance, where the deck ran one
-    time_pair, quiet_pair = time_quiet, quiet
+    time_pair, quiet_pair, pair_table = time_quiet, quiet, table
     if pair.is_file():
         time_pair, quiet_pair = read_columns(pair, INTEGRATOR_COLUMNS)
         check_end(time_pair, integrator_log, "step_end")
-    ends1, ends2 = phase_ends(time_quiet, quiet["clk"], quiet["vdd"])
-    table = clock_table(time_quiet, quiet, clocks(ends1, ends2))
+        pair_table = run_table(time_pair, quiet_pair)
     start_supply, bias_at_edge, bias_at_fit = integrator_start(time_quiet, quiet, vdd, table)
     small1 = fit_first(table)
     small2 = fit_second(table)
@@ -596,8 +602,7 @@ def characterise(folder, header, netlist, temperature, vdd):
     second = fit_second(table, limit=min(SNDR_STATE_LIMIT, range1, range2))
     offset = offsets(small1, small2)
     settle = settling(time_quiet, quiet, table)
-    same_bits(clock_table(time_pair, quiet_pair, clocks(*phase_ends(time_pair, quiet_pair["clk"], quiet_pair["vdd"]))),
-              clock_table(time_step, step, clocks(*phase_ends(time_step, step["clk"], step["vdd"]))))
+    same_bits(pair_table, run_table(time_step, step))
     supply = supply_terms(time_pair, quiet_pair, time_step, step, folder)
 
     noise_log = run_deck("noise", folder, seconds)
