@@ -1625,6 +1625,285 @@ both runs of the supply pair clock by clock, and it fails where they differ.
 On the run folder of the faulty latch it reads "the supply step run's bit d1
 differs from the quiet run's at clock 6".
 
+Cost of the characterisation, start-up common mode and the supply pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Where the time goes. The integrator deck's quiet run at tt, run by hand with
+``rusage all`` at 37dfd03, spent 116.2 s of its 127.6 s of analysis loading
+the device equations (46,702 iterations over 9,084 accepted and 1,618
+rejected time points). A clock takes about 140 time points: about 70 within
+5 ns after its two edges, where the switched op-amps turn on and off, and
+most of the rest at the 1.9 ns maximum step. The same run took 90.4 s with
+five runs side by side, so the machine's load moves a run's time by a third.
+In that run abstol 1e-10 took 84.9 s, vntol 1e-5 89.1 s and chgtol 1e-15
+133.6 s, and method=trap stopped at 1.41 us with a time step too small on
+node vdd; none of them is taken.
+
+Noise deck. Its two operating points come from a pseudo-transient of 100 us.
+A 1 us step instead of 100 ns gave the same noise in both phases to 1e-8 of
+the figure at all four corners, in 6.5 s instead of 17.5 s at tt.
+
+Comparator deck. It now starts from the operating point at full VDD, with
+the clock one period later, instead of a 1 us supply ramp and 2.2 us of
+waiting for the bias. That also removes the stops in the supply ramp at cold
+(0.43 to 0.45 us). The trip reads as before at all four corners. With four
+runs side by side the deck took 34 to 36 s, against 40 to 50 s from the ramp
+in earlier runs. The two coarse ramps at reltol 1e-3 took it to 21 to 22 s,
+but at fast they bracketed the trip wrongly and the fine ramp found none,
+even with the second ramp started one step below the first's bracket, so all
+three ramps keep the header's tolerance.
+
+Integrator deck from the operating point. Started the same way, the deck
+gave the parameters of the ramped start at tt and fast, but offset2 170 uV
+against -7 uV at slow, and at cold offset1 288 uV, trim_lsb 0.418 mV and
+k_dir -7.1e-3 per volt, against -15 uV, 0.349 mV and 2.8e-4 from the ramp. From the operating point opamp1's
+output common mode sits at 1.09 V, at the rail, and comes back to 541 mV
+only by clock 13. The integrator deck keeps its ramp.
+
+Start-up of opamp1's common mode. Even from the ramp, opamp1's output common
+mode (at the end of phase 2) and its summing node are still settling in the
+clocks that the fits use at cold and slow (``make characterise`` at each
+corner, 37dfd03):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - output common mode at clocks 0, 4, 8, 12 (mV)
+     - summing node at clocks 0, 4, 8, 12 (mV)
+   * - tt
+     - 431, 608, 612, 612
+     - 206, 25, -3, -7
+   * - slow
+     - 331, 514, 559, 563
+     - 128, 41, 4, -5
+   * - cold
+     - 299, 360, 489, 532
+     - 110, 26, 23, 2
+   * - fast
+     - 576, 670, 670, 670
+     - 306, 21, -4, -7
+
+The trim step (clock 7) and the two probes (clocks 9 and 11) fall inside
+that settling at cold. A copy of the deck with its schedule eight clocks
+later (fits from clock 12), run in mismatch samples 1 and 2 at cold, moved
+trim_lsb from 0.3454 to 0.3496 mV and from 0.3403 to 0.3564 mV, noise_gain1
+from 2.084 to 2.104 and from 2.052 to 2.107, and offset2 by 4 % and 2 %; the
+gains and leaks moved by under 1.2e-4. That schedule was not kept: under the
+forced bits the integrators drift with their offset for eight more clocks,
+and in all four mismatch samples (tt and cold, 1 and 2) a staircase then
+ended without reaching its rail. The fits therefore still start at clock 4,
+and the settling stays a pending item (``characterisation_warm_up``). The
+way out is a schedule that resets each integrator at its rail before its
+staircase, or a faster common-mode start in opamp1, with the common-mode
+loop work that is still open for opamp1.
+
+Staircases in mismatch. In mismatch samples 1 and 2 at cold the swing
+measurement failed at 37dfd03: in sample 1 the first step after a jump of
+0.5 V read 1.4 % low (and 2.9 % low on the other side) while the next steps
+read full gain, and in sample 2 the second integrator's downward staircase
+took steps of only 0.07 V, because the first integrator, held at -0.7 V, had
+drifted 50 mV with its offset by clock 19, and ended at -0.873 V without
+losing 1 % of gain. The first integrator is now held three clocks longer, and
+a swing is read where the gain falls below 99 % for good. At fast the second
+integrator's upward staircase jumps from 0.865 V to its rail at 1.277 V
+without a step in between; a clock at the rail counts as a step beyond the
+swing when it sags by less than 2 mV, and the log names such a swing as a
+lower bound.
+
+The supply pair from a snapshot. The quiet run and the supply-step run now
+share every clock before the step. The run pauses a quarter period before
+the step and saves a snapshot (``snsave``), and both runs load it
+(``snload``), alter the step source's last level (to zero for the quiet run)
+and run on. A run loaded from a snapshot restarts its time steps, so the
+quiet run has to be loaded too: in a first version the quiet run simply ran
+on, and at fast a step of 1 uV then parted the runs by 85 uV at opamp1's
+output and 0.5 mV at opamp2's from the snapshot on, a floor of 54.9 dB
+against a figure of 50.5 dB. A gate that a B-source multiplied with the step
+did the same with no step at all, because it changed the circuit's matrix.
+With both runs loaded and the level altered, the same 1 uV null pair reads
+k_int 2.8e-9 and k_dir 1.1e-9 per volt at tt (157 dB) and 6.7e-8 and 8.7e-8
+at fast (132 dB), against figures of 60.4 and 56.8 dB from the 110 mV step
+in the same runs. The old pair of two runs from zero had a floor of 73.8 dB
+at tt against a figure of 58.9 dB. A null pair of this kind cannot show the
+error of the time steps themselves, which both runs share: with a maximum
+step of 1.8 ns instead of 1.9 ns the same figure at tt reads 56.8 dB instead
+of 60.4 dB (k_int 1.31e-4 against 0.97e-4, k_dir -6.9e-4 against -3.7e-4
+per volt). The supply terms are therefore known to about a factor of two;
+they enter only the ripple spur, which the sndr bench reads about 18 dB
+inside its stretch row. ngspice-45 crashed loading a snapshot of
+any circuit with ``rshunt`` set (an inverter with rshunt=1e12 was enough),
+so the deck has no rshunt. A run that stops short repeats the whole pair at
+reltol 5e-4, then 1e-4; a copy of the deck that failed its first step run on
+purpose repeated the pair at 5e-4 and the driver accepted the result.
+
+The parameters below come from the characterisation driver run by hand at
+each corner and from ``signoff sim`` of the same bench in mismatch samples 1
+and 2 at tt and cold, all at this revision with the schematic cells and the
+extracted opamp1, ten runs side by side on eight cores. The run times are
+wall seconds of single-threaded ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - cold
+     - fast
+     - tt, sample 1
+     - tt, sample 2
+     - cold, sample 1
+     - cold, sample 2
+   * - gain1, fb1
+     - 0.49933, 0.49924
+     - 0.49891, 0.49877
+     - 0.49891, 0.49876
+     - 0.49945, 0.49935
+     - 0.49929, 0.49926
+     - 0.49927, 0.49940
+     - 0.49885, 0.49879
+     - 0.49878, 0.49893
+   * - leak1
+     - 0.99856
+     - 0.99815
+     - 0.99815
+     - 0.99864
+     - 0.99852
+     - 0.99851
+     - 0.99810
+     - 0.99810
+   * - inter2, fb2
+     - 0.49863, 0.49896
+     - 0.49843, 0.49869
+     - 0.49843, 0.49871
+     - 0.49873, 0.49904
+     - 0.49952, 0.49987
+     - 0.49868, 0.49888
+     - 0.49953, 0.49968
+     - 0.49857, 0.49874
+   * - leak2
+     - 0.99750
+     - 0.99736
+     - 0.99737
+     - 0.99720
+     - 0.99830
+     - 0.99762
+     - 0.99822
+     - 0.99770
+   * - settle1, settle2 (1e-5)
+     - -7.7, 0.3
+     - -5.5, -1.2
+     - -5.4, -1.2
+     - 4.1, 1.0
+     - -4.9, -1.8
+     - -5.1, 1.5
+     - 11.0, 8.6
+     - -3.7, 1.2
+   * - slew1, slew2
+     - 3.57, 1.89
+     - 2.66, 2.29
+     - 2.66, 2.28
+     - 3.66, 0.50
+     - 3.44, 1.91
+     - 3.24, 2.22
+     - 2.45, 1.99
+     - 2.45, 2.05
+   * - range1 (V), positive and negative side
+     - 0.945 (+0.945, -0.950)
+     - 0.840 (+0.840, -0.849)
+     - 0.839 (+0.839, -0.849)
+     - 1.037 (+1.037, -1.042)
+     - 0.944 (+0.947, -0.944)
+     - 0.950 (+0.950, -0.955)
+     - 0.832 (+0.832, -0.834)
+     - 0.839 (+0.839, -0.848)
+   * - range2 (V), positive and negative side
+     - 0.922 (+0.922, -0.932)
+     - 0.856 (+0.859, -0.856)
+     - 0.857 (+0.860, -0.857)
+     - 0.866 (+0.866, -0.956)
+     - 0.983 (+1.003, -0.983)
+     - 0.920 (+0.950, -0.920)
+     - 0.933 (+0.948, -0.933)
+     - 0.858 (+0.874, -0.858)
+   * - offset1, offset2 (uV)
+     - 6, -2
+     - -5, 6
+     - 10, 3
+     - 1, 5
+     - 2043, -1364
+     - 1598, 3602
+     - 2057, -1286
+     - 1623, 3561
+   * - offset_comparator (mV)
+     - -0.25
+     - +0.25
+     - -0.25
+     - -0.25
+     - -1.75
+     - +2.25
+     - -0.25
+     - +2.25
+   * - trim_lsb (mV), noise_gain1
+     - 0.353, 2.059
+     - 0.358, 2.125
+     - 0.362, 2.143
+     - 0.359, 2.093
+     - 0.351, 2.064
+     - 0.352, 2.080
+     - 0.356, 2.125
+     - 0.350, 2.115
+   * - k_int, k_dir (1e-4 per volt)
+     - 0.97, -3.75
+     - 0.44, -2.61
+     - 0.62, -3.58
+     - 1.57, -7.61
+     - -0.70, -10.38
+     - -0.13, -5.85
+     - -0.48, -4.03
+     - -1.56, -15.40
+   * - noise_rms (uV a clock, estimate)
+     - 285.4
+     - 275.5
+     - 240.7
+     - 290.5
+     - 291.4
+     - 289.4
+     - 247.2
+     - 243.7
+   * - run time: integrators, noise, comparator (s)
+     - 215, 8, 45
+     - 211, 9, 45
+     - 232, 8, 42
+     - 208, 10, 49
+     - 209, 8, 45
+     - 640, 6, 33
+     - 201, 8, 50
+     - 217, 7, 45
+   * - repeats
+     - none
+     - none
+     - none
+     - none
+     - none
+     - quiet run stopped at 2.50503E-06 s; the pair again from the start at reltol 0.0005; quiet run stopped at 8.1201E-06 s; the pair again from the start at reltol 0.0001
+     - none
+     - none
+
+A run costs 4.2 to 4.8 core-minutes this way, and 11.3 in sample 2 at tt,
+whose pair stopped at 2.51 us at reltol 1e-3 and at 8.12 us at 5e-4; the
+3 core-minutes asked are not met (pending ``model``). Against 37dfd03 the
+noise and comparator decks are cheaper and the integrator deck runs one
+copy of the clocks before the step instead of two, but its quiet run has
+three clocks more, and with ten runs side by side each run is slower. The
+transistor count is the lever that is left: the extracted opamp1 holds 154
+of the deck's 420 or so transistors, one for each drawn finger.
+
+The supply split reads 60.4, 58.6, 57.8 and 56.8 dB at tt, slow, cold and
+fast, and 57.0, 55.7, 59.9 and 50.2 dB in the samples. At fast the second
+integrator's positive swing, 0.866 V, is the lower bound of the note above.
+
 Model against the running loop
 ------------------------------
 

@@ -274,8 +274,10 @@ copies, at tt unless a row names another corner.
        the first edge (the bias starts within the ramp and overshoots: 3 to
        59 mV above its level at the first edge, 0.2 to 5.4 mV at the end of
        the fourth clock, the last one left out of the fits). The comparator
-       deck starts at 2.2 us, where its bias is within 1 mV; at 1.22 us it
-       was 27 to 37 mV off and its driver stopped the run.
+       deck starts from the operating point at full VDD with its clock one
+       period later, its bias diode within 0.01 mV of its level at the first
+       edge; from a 1 us ramp it had to wait 2.2 us. opamp1's common mode
+       still settles through clock 12 at cold and slow (M14).
      - ``make characterise`` at tt, slow, cold and fast and
        ``signoff sim`` of it in mismatch samples 1 and 2 at tt; the
        modulator's post and the sndr bench in ``signoff run`` at every
@@ -353,11 +355,12 @@ copies, at tt unless a row names another corner.
        ran, but its supply pair then mixed two tolerances, and a null pair
        of that kind (quiet at 1e-3 against quiet at 1e-4, tt) reads k_dir
        1.2e-3, larger than the figure itself.
-     - A 1.9 ns maximum step, 1 Tohm from every node to ground, and a run
-       that stops short repeated at reltol 5e-4 and then 1e-4; the supply
-       step run starts at the quiet run's tolerance and a repeat of it takes
-       a quiet partner with it. The same null pair at one tolerance (1.9
-       against 2 ns) reads k_int 1.3e-5 and k_dir 1.4e-4 at tt.
+     - A 1.9 ns maximum step, and a pair that stops short repeated whole at
+       reltol 5e-4 and then 1e-4, so its two runs always share a tolerance
+       (M16 for the pair itself). The null pair of two runs from zero at one
+       tolerance (1.9 against 2 ns) read k_int 1.3e-5 and k_dir 1.4e-4 at
+       tt. 1 Tohm from every node to ground is gone, because ngspice-45
+       crashed loading a snapshot of a circuit with it.
      - ``tests/test_characterise.py`` (a stop that was repeated passes, a
        repeat that stops again fails, a run short of its printed end fails);
        the null pair is in the design notes.
@@ -376,9 +379,12 @@ copies, at tt unless a row names another corner.
      - The comparator deck stopped in the supply ramp (0.41 us in mismatch
        sample 1 at tt, 0.45 us at cold) with a time step too small on node
        vdd, where clockgen's cross-coupled pair settles.
-     - A ramp that stops short is repeated at trtol 7 and then at reltol
-       3e-5, and the repeats are printed in the characterisation log.
-     - ``make characterise CORNER=cold`` and sample 1 at tt.
+     - The deck starts from the operating point at full VDD, so it has no
+       supply ramp. A ramp that still stops short is repeated at trtol 7 and
+       then at reltol 3e-5, and the repeats are printed in the
+       characterisation log.
+     - The characterisation at every corner and in mismatch samples 1 and 2
+       at tt and cold (design notes).
    * - M13
      - signoff gives a deck bench's post the variable SIGNOFF_HEADER but
        writes that header only for command benches, so the modulator's post
@@ -387,3 +393,42 @@ copies, at tt unless a row names another corner.
        top of the run's own deck, before its cells.
      - ``tests/test_modulator.py``; pending (``modulator_post_header``,
        a tool row).
+   * - M14
+     - At cold and slow opamp1's output common mode and summing node settle
+       from the supply ramp through clock 12 (at cold the common mode rose
+       from 299 to 532 mV), while the trim step and the probes fall at clocks
+       7 to 11. Fits started eight clocks later moved trim_lsb by up to
+       4.7 % and noise_gain1 by up to 2.7 % in mismatch samples at cold.
+     - Not fixed: the later schedule let the integrators drift further with
+       their offset under the forced bits, and no staircase of four mismatch
+       samples reached its rail. A schedule that resets each integrator at
+       its rail, or a faster common-mode start in opamp1, is needed.
+     - Pending (``characterisation_warm_up``); the numbers are in the
+       design notes.
+   * - M15
+     - In mismatch samples 1 and 2 at cold the swing measurement failed: the
+       first step after a 0.5 V jump read 1.4 % low although the next ones
+       read full gain, and the second integrator's downward staircase, its
+       steps shrunk to 0.07 V by the first integrator's drift, ended at
+       -0.873 V. At fast a clipped clock that rose by a hair had made the
+       second integrator's positive swing read 0.851 V.
+     - The first integrator is held three clocks longer; a swing is read
+       where the gain falls below 99 % for good; a clock at the rail counts
+       as a step beyond the swing when it sags by less than 2 mV, and the log
+       names a swing read across a jump to the rail as a lower bound.
+     - ``tests/test_characterise.py`` (a low step that recovers, a drop
+       that does not hold); the characterisation in samples 1 and 2 at tt
+       and cold.
+   * - M16
+     - The supply pair's two runs from zero differ in their time steps, so
+       their difference carries numerical noise: a null pair read 73.8 dB
+       at tt against a figure of 58.9 dB, and at fast any change of the
+       circuit parted the runs by up to 0.5 mV.
+     - Both runs load one snapshot taken a quarter period before the step
+       and alter only the step source's level, so they are the same to the
+       last digit until the step.
+     - A 1 uV null pair reads 157 dB at tt and 132 dB at fast against
+       60.4 and 56.8 dB; a maximum step of 1.8 ns instead of 1.9 ns moves
+       the tt figure to 56.8 dB, so the terms are known to about a factor
+       of two (design notes); ``tests/test_characterise.py`` (the join at
+       the snapshot).

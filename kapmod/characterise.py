@@ -1,6 +1,7 @@
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -20,7 +21,8 @@ OSR = 256
 # trim bit 4 steps the code from 32 to 48 in the integrator deck
 TRIM_STEP_CODES = 16
 
-# clocks after the first one that the common-mode loops need before a fit
+# clocks after the first one that the common-mode loops need before a fit; at
+# cold and slow opamp1's output common mode settles only by clock 12
 WARM_UP = 4
 
 # largest state of the small-signal fits, and of the fits over the range that
@@ -237,43 +239,65 @@ def predicted(columns, fit):
 
 # swing, where the per-clock gain falls below the small-signal fit
 
-def side_swing(levels, ratios, drop=SWING_DROP):
-    """level at which the ratio first falls below 1 - drop, interpolated
-    between the staircase's steps in order of magnitude"""
+def side_bracket(levels, ratios, drop=SWING_DROP):
+    """the two steps, in order of magnitude, between which the ratio falls
+    below 1 - drop for good, and the share of the way between them where it
+    crosses. The drop has to hold to the staircase's last step: in mismatch
+    samples at cold the first step after a jump of 0.5 V read 1.4 % and 2.9 %
+    low while the next steps read full gain"""
     order = np.argsort(np.abs(levels))
     levels, ratios = np.asarray(levels)[order], np.asarray(ratios)[order]
-    below = np.flatnonzero(ratios < 1 - drop)
-    if not len(below):
+    low = ratios < 1 - drop
+    if not len(low) or not low[-1]:
         raise CharacterisationError(f"the staircase to {levels[-1] if len(levels) else 0:.3f} V never drops {drop:.0%} in gain")
-    first = below[0]
+    first = len(low) - int(np.argmin(low[::-1])) if not low.all() else 0
     if first == 0:
         raise CharacterisationError(f"the staircase starts at {levels[0]:.3f} V, already {drop:.0%} down in gain")
     share = (ratios[first - 1] - (1 - drop)) / (ratios[first - 1] - ratios[first])
-    return levels[first - 1] + share * (levels[first] - levels[first - 1])
+    return levels[first - 1], levels[first], share
 
 
-def swing(state, columns, target, fit, keep):
+def side_swing(levels, ratios, drop=SWING_DROP):
+    """level at which the staircase's gain falls below 1 - drop for good,
+    interpolated between its steps"""
+    inner, outer, share = side_bracket(levels, ratios, drop)
+    return inner + share * (outer - inner)
+
+
+# a clock held at the rail counts as a staircase step beyond the swing when
+# its level is within this of the clock before (at fast opamp2's positive
+# staircase jumps from 0.865 V to its rail at 1.277 V, which then sags by 1 mV)
+RAIL_SAG = 2e-3
+
+
+def swing(state, columns, target, fit, keep, brackets=None):
     """(positive, negative) swing of one integrator from its outward
-    staircase steps, read against its small-signal fit"""
+    staircase steps, read against its small-signal fit; the two levels that
+    bracket each side are appended to brackets where it is given"""
     expected = predicted(columns, fit)
     previous = np.concatenate(([math.nan], state[:-1]))
     with np.errstate(invalid="ignore"):
         step = keep & (np.abs(expected) >= STAIR_SMALLEST) & (np.abs(expected) <= STAIR_LARGEST)
-        step &= (np.sign(expected) == np.sign(state)) & (np.abs(state) > np.abs(previous))
+        step &= (np.sign(expected) == np.sign(state)) & (np.abs(state) > np.abs(previous) - RAIL_SAG)
     sides = []
     for sign in (1, -1):
         rows = np.flatnonzero(step & (np.sign(state) == sign))
         if len(rows) < 3:
             raise CharacterisationError(f"{len(rows)} staircase steps on the {'positive' if sign > 0 else 'negative'} side")
-        sides.append(side_swing(state[rows], target[rows] / expected[rows]))
+        inner, outer, share = side_bracket(state[rows], target[rows] / expected[rows])
+        sides.append(inner + share * (outer - inner))
+        if brackets is not None:
+            brackets.append((inner, outer))
     return tuple(sides)
 
 
-def swings(table, first, second, skip=WARM_UP):
+def swings(table, first, second, skip=WARM_UP, brackets=None):
+    """swing of both integrators; brackets, where given, collects the steps
+    that bracket each of the four sides"""
     columns, target = first_columns(table)
-    swing1 = swing(table["y1"], columns, target, first, steady(table, skip, "trim", "probe1"))
+    swing1 = swing(table["y1"], columns, target, first, steady(table, skip, "trim", "probe1"), brackets)
     columns, target = second_columns(table)
-    swing2 = swing(table["y2"], columns, target, second, steady(table, skip, None, "probe2"))
+    swing2 = swing(table["y2"], columns, target, second, steady(table, skip, None, "probe2"), brackets)
     return swing1, swing2
 
 
@@ -541,8 +565,8 @@ def check_log(name, text):
     stop = None
     for line in text.splitlines():
         lowered = line.lower()
-        if "simulation(s) aborted" in lowered and stop is not None:
-            continue  # ngspice's second line on the same stop
+        if ("simulation(s) aborted" in lowered or "simulation aborted" in lowered) and stop is not None:
+            continue  # ngspice's second line on the same stop, the latter after a resume
         if line.startswith("Error") or "aborted" in lowered:
             raise CharacterisationError(f"{name}.sp: {line.strip()}")
         if "timestep too small" in lowered:
@@ -561,6 +585,30 @@ def repeats(text):
     return [line[len("repeat:"):].strip() for line in text.splitlines() if line.startswith("repeat:")]
 
 
+# the deck prints the snapshot's time to six digits, and takes it a quarter
+# period before the step, where the time step is 1.9 ns
+SNAPSHOT_MATCH = 1e-10
+
+
+def from_snapshot(time_quiet, quiet, time_after, after, text):
+    """a whole run: the points of the run before the snapshot that the deck
+    printed (time_quiet, quiet), then those of a run loaded from it"""
+    match = re.search(r"(?m)^snapshot\s*=\s*(\S+)", text)
+    if not match:
+        raise CharacterisationError("the deck printed no snapshot time")
+    snapshot = float(match[1])
+    nearest = int(np.argmin(np.abs(time_quiet - snapshot)))
+    if abs(time_quiet[nearest] - snapshot) > SNAPSHOT_MATCH:
+        raise CharacterisationError(f"the quiet run has no point at the snapshot, {snapshot * 1e6:.4f} us")
+    snapshot = time_quiet[nearest]
+    if not len(time_after) or time_after[0] < snapshot - SNAPSHOT_MATCH:
+        raise CharacterisationError("the supply step run starts before the snapshot")
+    keep = time_quiet <= snapshot
+    later = time_after > snapshot
+    joined = {name: np.concatenate((quiet[name][keep], after[name][later])) for name in quiet}
+    return np.concatenate((time_quiet[keep], time_after[later])), joined
+
+
 def check_end(time_, text, name):
     """the run in time_ reached the end time that the deck printed under name"""
     match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
@@ -577,33 +625,33 @@ def characterise(folder, header, netlist, temperature, vdd):
     seconds = {}
     notes = []
 
-    pair = folder / "integrators_pair.txt"
-    pair.unlink(missing_ok=True)
+    # the deck loads the circuit again from a snapshot, so both loads read it
+    # and its tolerance from the run folder
+    shutil.copyfile(DECKS / "integrators.cir", folder / "integrators.cir")
+    (folder / "tolerance.sp").write_text("* the supply pair's first run keeps the circuit's reltol\n")
+    for name in ("integrators_prefix.txt", "integrators_quiet.txt", "integrators_step.txt"):
+        (folder / name).unlink(missing_ok=True)
     integrator_log = run_deck("integrators", folder, seconds)
-    time_quiet, quiet = read_columns(folder / "integrators_quiet.txt", INTEGRATOR_COLUMNS)
-    time_step, step = read_columns(folder / "integrators_step.txt", INTEGRATOR_COLUMNS)
+    time_prefix, prefix = read_columns(folder / "integrators_prefix.txt", INTEGRATOR_COLUMNS)
+    time_quiet, quiet = from_snapshot(time_prefix, prefix, *read_columns(folder / "integrators_quiet.txt", INTEGRATOR_COLUMNS), integrator_log)
+    time_step, step = from_snapshot(time_prefix, prefix, *read_columns(folder / "integrators_step.txt", INTEGRATOR_COLUMNS), integrator_log)
     check_end(time_quiet, integrator_log, "quiet_end")
     check_end(time_step, integrator_log, "step_end")
     notes += [f"repeated: {line}" for line in repeats(integrator_log)]
     table = run_table(time_quiet, quiet)
-    # the supply step's quiet partner at the step run's own tolerance, where the deck ran one
-    time_pair, quiet_pair, pair_table = time_quiet, quiet, table
-    if pair.is_file():
-        time_pair, quiet_pair = read_columns(pair, INTEGRATOR_COLUMNS)
-        check_end(time_pair, integrator_log, "step_end")
-        pair_table = run_table(time_pair, quiet_pair)
     start_supply, bias_at_edge, bias_at_fit = integrator_start(time_quiet, quiet, vdd, table)
     small1 = fit_first(table)
     small2 = fit_second(table)
-    swing1, swing2 = swings(table, small1, small2)
+    brackets = []
+    swing1, swing2 = swings(table, small1, small2, brackets=brackets)
     range1 = min(abs(value) for value in swing1)
     range2 = min(abs(value) for value in swing2)
     first = fit_first(table, limit=min(SNDR_STATE_LIMIT, range1))
     second = fit_second(table, limit=min(SNDR_STATE_LIMIT, range1, range2))
     offset = offsets(small1, small2)
     settle = settling(time_quiet, quiet, table)
-    same_bits(pair_table, run_table(time_step, step))
-    supply = supply_terms(time_pair, quiet_pair, time_step, step, folder)
+    same_bits(table, run_table(time_step, step))
+    supply = supply_terms(time_quiet, quiet, time_step, step, folder)
 
     noise_log = run_deck("noise", folder, seconds)
     if "Using SPARSE" not in noise_log or "KLU" in noise_log:
@@ -656,6 +704,8 @@ def characterise(folder, header, netlist, temperature, vdd):
         f"leak1 {small1['leak']:.5f}, inter2 {small2['gain']:.5f}, fb2 {small2['feedback']:.5f}, leak2 {small2['leak']:.5f}",
         f"swing where the per-clock gain is {SWING_DROP:.0%} below the small-signal fit: first integrator "
         f"{swing1[0]:+.3f} V and {swing1[1]:+.3f} V, second {swing2[0]:+.3f} V and {swing2[1]:+.3f} V",
+        *[f"a swing read between a step at {inner:+.3f} V and the rail at {outer:+.3f} V, where the staircase "
+          f"jumped, so a lower bound" for inner, outer in brackets if abs(outer - inner) > 2 * STAIR_LARGEST],
         f"integrator clocks start at {start_supply:.3f} V with the bias diode {bias_at_edge * 1e3:.1f} mV from its "
         f"level in the last clock, {bias_at_fit * 1e3:.1f} mV at the end of the last clock left out of the fits",
         f"input-referred offset at code 32: {offset['input_offset_code32'] * 1e3:.4f} mV",

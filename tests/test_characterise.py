@@ -9,15 +9,16 @@ PERIOD = ch.PERIOD
 
 
 def synthetic_run(gain1=0.5, fb1=0.48, leak1=0.999, drift1=20e-6, trim_step=-2.8e-3, probe_gain1=1.05,
-                  inter2=0.52, fb2=0.5, leak2=0.998, drift2=-5e-6, probe_gain2=1.3, count=30):
-    """clock table of two ideal integrators with the terms of the fits"""
+                  inter2=0.52, fb2=0.5, leak2=0.998, drift2=-5e-6, probe_gain2=1.3, count=ch.WARM_UP + 26):
+    """clock table of two ideal integrators with the terms of the fits, their
+    steps after the clocks that the fits leave out"""
     rng = np.random.default_rng(7)
     x = rng.choice([-0.4, -0.2, 0.0, 0.1, 0.3], size=count)
     d1 = np.ones(count)
     d2 = np.ones(count)
-    trim = (np.arange(count) >= 8).astype(float)
-    probe1 = np.where(np.arange(count) >= 12, 2e-3, 0.0)
-    probe2 = np.where(np.arange(count) >= 16, 2e-3, 0.0)
+    trim = (np.arange(count) >= ch.WARM_UP + 4).astype(float)
+    probe1 = np.where(np.arange(count) >= ch.WARM_UP + 8, 2e-3, 0.0)
+    probe2 = np.where(np.arange(count) >= ch.WARM_UP + 12, 2e-3, 0.0)
     vref = np.full(count, 0.4995)
     y1 = np.zeros(count)
     y2 = np.zeros(count)
@@ -79,15 +80,15 @@ def test_state_terms_left_out_when_the_run_never_steps_them():
 
 def test_held_clocks_and_large_states_are_not_fitted():
     table = synthetic_run()
-    table["long2"][20] = True
-    table["y1"][20] += 0.3
+    table["long2"][ch.WARM_UP + 16] = True
+    table["y1"][ch.WARM_UP + 16] += 0.3
     first = ch.fit_first(table)
     assert first["gain"] == pytest.approx(0.5, abs=1e-9)
 
 
 def test_too_few_clocks_fail():
     with pytest.raises(ch.CharacterisationError):
-        ch.fit_first(synthetic_run(count=8))
+        ch.fit_first(synthetic_run(count=ch.WARM_UP + 4))
 
 
 def square_clock(periods, hold_high=None, hold_low=None, step=0.05e-9):
@@ -188,8 +189,8 @@ def test_noise_per_clock_and_in_band():
 def staircase_run(knee_positive=0.8, knee_negative=-0.9, slope=0.1, gain1=0.5, fb1=0.5, leak1=0.999):
     """first integrator of the fit's form whose increment shrinks by slope per
     volt beyond each knee, with the warm-up, a fit stretch and two staircases"""
-    x = [0.0] * 4 + [0.4, -0.2, -0.4, 0.3, 0.1, -0.3, 0.2, 0.0]
-    d1 = [1, -1, -1, 1] + [-1, 1, 1, -1, 1, -1, 1, 1]
+    x = [0.0] * ch.WARM_UP + [0.4, -0.2, -0.4, 0.3, 0.1, -0.3, 0.2, 0.0]
+    d1 = [1, -1, -1, 1] * (ch.WARM_UP // 4) + [-1, 1, 1, -1, 1, -1, 1, 1]
     x += [0.4] + [-0.3] * 9 + [-0.4] * 4 + [0.3] * 8
     d1 += [-1] + [-1] * 9 + [1] * 4 + [1] * 8
     count = len(x)
@@ -237,6 +238,18 @@ def test_side_swing_interpolates_in_order_of_magnitude():
     levels = [-0.9, -0.6, -0.8, -0.7]
     ratios = [0.98, 1.0, 0.995, 0.999]
     assert ch.side_swing(levels, ratios) == pytest.approx(-0.8 - 0.1 / 3, abs=1e-9)
+
+
+def test_side_swing_skips_a_low_step_that_recovers():
+    # read from cold mismatch sample 1: the first step after a jump reads low
+    levels = [-0.361, -0.438, -0.513, -0.587, -0.659, -0.730, -0.799, -0.866, -0.933, -0.996]
+    ratios = [0.986, 0.998, 0.998, 0.998, 0.998, 0.997, 0.995, 0.992, 1.005, 0.972]
+    assert ch.side_swing(levels, ratios) == pytest.approx(-0.933 - 0.063 * 0.015 / 0.033, abs=1e-9)
+
+
+def test_side_swing_needs_the_drop_at_the_last_step():
+    with pytest.raises(ch.CharacterisationError):
+        ch.side_swing([0.6, 0.7, 0.8, 0.9], [1.0, 0.98, 0.999, 0.995])
 
 
 def test_staircase_that_never_drops_fails():
@@ -507,3 +520,39 @@ def test_supply_pair_with_a_flipped_bit_fails():
     step = {"d1": np.array([1.0, -1, 1, 1]), "d2": quiet["d2"].copy()}
     with pytest.raises(ch.CharacterisationError, match="bit d1 differs from the quiet run's at clock 2"):
         ch.same_bits(quiet, step)
+
+
+def snapshot_runs():
+    time_quiet = np.arange(0, 10e-6, 2e-9)
+    quiet = {"vdd": np.full_like(time_quiet, 1.2)}
+    time_after = np.arange(4e-6 + 1.5e-9, 6e-6, 2e-9)
+    after = {"vdd": np.full_like(time_after, 1.3)}
+    return time_quiet, quiet, time_after, after
+
+
+def test_supply_step_run_joined_at_the_snapshot():
+    time_quiet, quiet, time_after, after = snapshot_runs()
+    time_, step = ch.from_snapshot(time_quiet, quiet, time_after, after, "snapshot = 4.00000E-06\n")
+    assert np.all(np.diff(time_) > 0)
+    cut = time_quiet[np.argmin(np.abs(time_quiet - 4e-6))]
+    assert step["vdd"][time_ <= cut] == pytest.approx(1.2)
+    assert step["vdd"][time_ > cut] == pytest.approx(1.3)
+    assert time_[-1] == pytest.approx(time_after[-1])
+
+
+def test_supply_step_run_without_its_snapshot_fails():
+    time_quiet, quiet, time_after, after = snapshot_runs()
+    with pytest.raises(ch.CharacterisationError, match="no snapshot time"):
+        ch.from_snapshot(time_quiet, quiet, time_after, after, "")
+    with pytest.raises(ch.CharacterisationError, match="no point at the snapshot"):
+        ch.from_snapshot(time_quiet, quiet, time_after, after, "snapshot = 4.00100E-06\n")
+    with pytest.raises(ch.CharacterisationError, match="starts before the snapshot"):
+        ch.from_snapshot(time_quiet, quiet, time_after - 1e-6, after, "snapshot = 4.00000E-06\n")
+
+
+def test_a_stop_in_a_resumed_run_that_the_deck_repeated_passes():
+    # after a snapshot and resume ngspice ends a stopped run with "simulation aborted"
+    text = f"{STOP}\n\nsimulation aborted\nrepeat: quiet run stopped at 8e-06 s\n"
+    ch.check_log("integrators", text)
+    with pytest.raises(ch.CharacterisationError):
+        ch.check_log("integrators", f"{STOP}\n\nsimulation aborted\n")

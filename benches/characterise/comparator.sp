@@ -5,15 +5,14 @@ kapmod characterisation, comparator trip point with its own clocks
 .include ../../cells/comparator.spice
 .include ../../cells/fblogic.spice
 
-* the clock starts 1.2 us after the ramp has brought vdd to its level,
-* because the bias can take 0.95 us to start even from its zero-current state.
-* Started at 0.22 us after the ramp, as the integrator deck is, the bias diode
-* was still 27 mV (tt) and 37 mV (slow) above its level at the first edge, and
-* the driver stopped the run; a 0.2 us ramp stopped at tt and slow with a
-* time step too small on node vdd.
+* vdd is at its level from the operating point on, and the clock starts one
+* period later. Started from a 1 us supply ramp, the deck had to wait 1.2 us
+* for the bias, and at cold its ramps stopped with a time step too small on
+* node vdd at 0.43 to 0.45 us, where clockgen's cross-coupled pair settles as
+* vdd passes 0.45 V. From the operating point the trip at all four corners
+* was that of the ramped start.
 .param tck=122.0703125n
-.param tramp=1u
-.param nstart=18
+.param nstart=1
 .param tclk0={nstart*tck + 1n}
 .param vfirst=-40m
 .param vstep=16m
@@ -24,19 +23,14 @@ kapmod characterisation, comparator trip point with its own clocks
 .csparam vdd={vdd}
 
 * trtol 15 cuts the time a clock by about a third. At tt, trtol 25 and 100
-* left the trip where trtol 7 has it, to 0.1 mV. At cold trtol 7 and 25 stop
-* in the supply ramp with a time step too small on node vdd, as trtol 100
-* does at tt in its clocks.
-* In mismatch sample 1 at tt the first ramp stopped at 0.41 us, in the supply
-* ramp, with a time step too small on node vdd, where clockgen's cross-coupled
-* pair settles as vdd passes 0.45 V; 1 Tohm from every node to ground
-* (rshunt) ran it through, as did 100 pF on vdd or trtol 7, but at cold the
-* same stop came at 0.45 us with rshunt, with 100 pF, or with both. A ramp
-* that stops short is repeated at trtol 7 and then at reltol 3e-5, and each
-* repeat is printed.
+* left the trip where trtol 7 has it, to 0.1 mV, but trtol 100 stopped in its
+* clocks. At reltol 1e-3 the coarse ramps found no trip for the fine one at
+* fast, even when the second ramp started one step below the first's bracket,
+* so all three run at the header's tolerance. A ramp that stops short is
+* repeated at trtol 7, and then at reltol 3e-5, and each repeat is printed.
 .option trtol=15 rshunt=1e12
 
-Vsupply vsrc 0 PWL(0 0 {tramp} {vdd})
+Vsupply vsrc 0 {vdd}
 Rsupply vsrc vdd 0.5
 Vclk clk_s 0 PULSE(0 {vdd} {tclk0} 0.5n 0.5n {tck/2 - 0.5n} {tck})
 Rclk clk_s clk 100
