@@ -1707,41 +1707,41 @@ drifted 50 mV with its offset by clock 19, and ended at -0.873 V without
 losing 1 % of gain. The first integrator is now held three clocks longer, and
 a swing is read where the gain falls below 99 % for good. At fast the second
 integrator's upward staircase jumps from 0.865 V to its rail at 1.277 V
-without a step in between; a clock at the rail counts as a step beyond the
-swing when it sags by less than 2 mV, and the log names such a swing as a
-lower bound.
+without a step in between; there a clipped clock that rose by a hair had been
+read as the step beyond the swing (0.851 V in the table below). A clock at
+the rail now counts as such a step when it sags by less than 2 mV, and the
+log names a swing read across a jump to the rail as a lower bound.
 
-The supply pair from a snapshot. The quiet run and the supply-step run now
-share every clock before the step. The run pauses a quarter period before
-the step and saves a snapshot (``snsave``), and both runs load it
-(``snload``), alter the step source's last level (to zero for the quiet run)
-and run on. A run loaded from a snapshot restarts its time steps, so the
-quiet run has to be loaded too: in a first version the quiet run simply ran
-on, and at fast a step of 1 uV then parted the runs by 85 uV at opamp1's
-output and 0.5 mV at opamp2's from the snapshot on, a floor of 54.9 dB
-against a figure of 50.5 dB. A gate that a B-source multiplied with the step
-did the same with no step at all, because it changed the circuit's matrix.
-With both runs loaded and the level altered, the same 1 uV null pair reads
-k_int 2.8e-9 and k_dir 1.1e-9 per volt at tt (157 dB) and 6.7e-8 and 8.7e-8
-at fast (132 dB), against figures of 60.4 and 56.8 dB from the 110 mV step
-in the same runs. The old pair of two runs from zero had a floor of 73.8 dB
-at tt against a figure of 58.9 dB. A null pair of this kind cannot show the
-error of the time steps themselves, which both runs share: with a maximum
-step of 1.8 ns instead of 1.9 ns the same figure at tt reads 56.8 dB instead
-of 60.4 dB (k_int 1.31e-4 against 0.97e-4, k_dir -6.9e-4 against -3.7e-4
-per volt). The supply terms are therefore known to about a factor of two;
-they enter only the ripple spur, which the sndr bench reads about 18 dB
-inside its stretch row. ngspice-45 crashed loading a snapshot of
-any circuit with ``rshunt`` set (an inverter with rshunt=1e12 was enough),
-so the deck has no rshunt. A run that stops short repeats the whole pair at
-reltol 5e-4, then 1e-4; a copy of the deck that failed its first step run on
-purpose repeated the pair at 5e-4 and the driver accepted the result.
+The supply pair from a snapshot, tried and withdrawn. The quiet run and the
+supply-step run share every clock before the step, so a version of the deck
+paused a quarter period before the step, saved a snapshot (``snsave``), and
+let both runs load it (``snload``), alter the step source's last level (to
+zero for the quiet run) and run on. With both runs loaded that way, a 1 uV
+null pair read k_int 2.8e-9 and k_dir 1.1e-9 per volt at tt (157 dB) and
+6.7e-8 and 8.7e-8 at fast (132 dB), against 60.4 and 56.8 dB from the 110 mV
+step; with the quiet run simply running on, the runs parted from the
+snapshot on at fast (floor 54.9 dB against 50.5 dB), and a B-source gate on
+the step did the same with no step at all. A null pair of this kind does not
+show the error of the time steps that both runs share: a maximum step of
+1.8 ns instead of 1.9 ns moved the tt figure from 60.4 to 56.8 dB. ngspice-45
+also crashed loading a snapshot of any circuit with ``rshunt`` set. The runs
+by hand of that version, whose parameters the clean-clone CI run of a1e44b3
+repeated digit for digit, then showed that a circuit loaded by ``snload`` no
+longer runs at the header's temperature: the comparator bias diode
+stepped at the snapshot from 360.6 to 380.1 mV at slow and from 385.1 to
+370.1 mV at cold, both runs ended at 367.4 mV, and the slow and cold
+parameters agreed to four digits (gain1 0.49891 at both), while at tt the
+diode ran on without a step. An inverter with ``.temp 85`` or
+``.options temp=85`` stepped in the same way. The deck is back to two runs
+from zero, and no parameter of the snapshot version is used.
 
 The parameters below come from the characterisation driver run by hand at
 each corner and from ``signoff sim`` of the same bench in mismatch samples 1
-and 2 at tt and cold, all at this revision with the schematic cells and the
-extracted opamp1, ten runs side by side on eight cores. The run times are
-wall seconds of single-threaded ngspice.
+and 2 at tt and cold, on the integrator deck of this revision (two runs from
+zero, the first integrator held three clocks longer) before the 2 mV rail
+rule, with the schematic cells and the extracted opamp1, eight runs side by
+side on eight cores. The run times are wall seconds of single-threaded
+ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -1757,85 +1757,85 @@ wall seconds of single-threaded ngspice.
      - cold, sample 2
    * - gain1, fb1
      - 0.49933, 0.49924
-     - 0.49891, 0.49877
-     - 0.49891, 0.49876
-     - 0.49945, 0.49935
+     - 0.49877, 0.49874
+     - 0.49876, 0.49871
+     - 0.49960, 0.49952
      - 0.49929, 0.49926
-     - 0.49927, 0.49940
-     - 0.49885, 0.49879
-     - 0.49878, 0.49893
+     - 0.49927, 0.49941
+     - 0.49867, 0.49867
+     - 0.49843, 0.49870
    * - leak1
      - 0.99856
-     - 0.99815
-     - 0.99815
-     - 0.99864
+     - 0.99811
+     - 0.99807
+     - 0.99883
      - 0.99852
-     - 0.99851
-     - 0.99810
-     - 0.99810
+     - 0.99853
+     - 0.99801
+     - 0.99801
    * - inter2, fb2
      - 0.49863, 0.49896
-     - 0.49843, 0.49869
-     - 0.49843, 0.49871
-     - 0.49873, 0.49904
+     - 0.49796, 0.49825
+     - 0.49854, 0.49890
+     - 0.49916, 0.49950
      - 0.49952, 0.49987
-     - 0.49868, 0.49888
-     - 0.49953, 0.49968
-     - 0.49857, 0.49874
+     - 0.49869, 0.49886
+     - 0.49993, 0.50079
+     - 0.49883, 0.49890
    * - leak2
-     - 0.99750
-     - 0.99736
-     - 0.99737
-     - 0.99720
+     - 0.99749
+     - 0.99681
+     - 0.99771
+     - 0.99780
      - 0.99830
-     - 0.99762
-     - 0.99822
-     - 0.99770
+     - 0.99761
+     - 0.99862
+     - 0.99789
    * - settle1, settle2 (1e-5)
      - -7.7, 0.3
-     - -5.5, -1.2
-     - -5.4, -1.2
-     - 4.1, 1.0
+     - 17.5, 0.6
+     - -7.9, -1.3
+     - 5.3, 0.5
      - -4.9, -1.8
-     - -5.1, 1.5
-     - 11.0, 8.6
-     - -3.7, 1.2
+     - 3.7, 1.6
+     - -3.1, -19.4
+     - 22.1, 0.2
    * - slew1, slew2
      - 3.57, 1.89
-     - 2.66, 2.29
-     - 2.66, 2.28
-     - 3.66, 0.50
+     - 2.77, 2.62
+     - 2.44, 2.16
+     - 3.40, 0.47
      - 3.44, 1.91
-     - 3.24, 2.22
-     - 2.45, 1.99
-     - 2.45, 2.05
+     - 3.36, 2.18
+     - 2.17, 1.78
+     - 2.10, 1.78
    * - range1 (V), positive and negative side
      - 0.945 (+0.945, -0.950)
-     - 0.840 (+0.840, -0.849)
-     - 0.839 (+0.839, -0.849)
-     - 1.037 (+1.037, -1.042)
+     - 0.780 (+0.797, -0.780)
+     - 0.874 (+0.881, -0.874)
+     - 1.087 (+1.088, -1.087)
      - 0.944 (+0.947, -0.944)
-     - 0.950 (+0.950, -0.955)
-     - 0.832 (+0.832, -0.834)
-     - 0.839 (+0.839, -0.848)
+     - 0.956 (+0.956, -0.956)
+     - 0.868 (+0.868, -0.870)
+     - 0.864 (+0.872, -0.864)
    * - range2 (V), positive and negative side
-     - 0.922 (+0.922, -0.932)
-     - 0.856 (+0.859, -0.856)
-     - 0.857 (+0.860, -0.857)
-     - 0.866 (+0.866, -0.956)
-     - 0.983 (+1.003, -0.983)
-     - 0.920 (+0.950, -0.920)
-     - 0.933 (+0.948, -0.933)
-     - 0.858 (+0.874, -0.858)
+     - 0.923 (+0.923, -0.933)
+     - 0.791 (+0.791, -0.801)
+     - 0.897 (+0.897, -0.914)
+     - 0.851 (+0.851, -1.034)
+     - 0.983 (+1.004, -0.983)
+     - 0.927 (+0.953, -0.927)
+     - 0.912 (+0.912, -0.948)
+     - 0.902 (+0.937, -0.902)
    * - offset1, offset2 (uV)
-     - 6, -2
-     - -5, 6
-     - 10, 3
-     - 1, 5
-     - 2043, -1364
-     - 1598, 3602
-     - 2057, -1286
-     - 1623, 3561
+     - 10, 1
+     - -7, -7
+     - -15, -3
+     - 1, 7
+     - 2044, -1363
+     - 1620, 3584
+     - 2173, -1404
+     - 1874, 3700
    * - offset_comparator (mV)
      - -0.25
      - +0.25
@@ -1846,63 +1846,60 @@ wall seconds of single-threaded ngspice.
      - -0.25
      - +2.25
    * - trim_lsb (mV), noise_gain1
-     - 0.353, 2.059
-     - 0.358, 2.125
-     - 0.362, 2.143
-     - 0.359, 2.093
-     - 0.351, 2.064
-     - 0.352, 2.080
-     - 0.356, 2.125
-     - 0.350, 2.115
+     - 0.354, 2.060
+     - 0.361, 2.134
+     - 0.349, 2.097
+     - 0.358, 2.085
+     - 0.352, 2.065
+     - 0.354, 2.060
+     - 0.345, 2.082
+     - 0.340, 2.052
    * - k_int, k_dir (1e-4 per volt)
-     - 0.97, -3.75
-     - 0.44, -2.61
-     - 0.62, -3.58
-     - 1.57, -7.61
-     - -0.70, -10.38
-     - -0.13, -5.85
-     - -0.48, -4.03
-     - -1.56, -15.40
+     - 0.91, -3.09
+     - 0.15, -3.11
+     - -0.48, 2.83
+     - 0.78, -2.31
+     - -0.82, -9.93
+     - -0.58, 1.22
+     - 1.15, -5.22
+     - -5.07, -27.33
    * - noise_rms (uV a clock, estimate)
      - 285.4
-     - 275.5
-     - 240.7
-     - 290.5
+     - 275.6
+     - 240.8
+     - 290.4
      - 291.4
      - 289.4
-     - 247.2
-     - 243.7
+     - 247.3
+     - 243.8
    * - run time: integrators, noise, comparator (s)
-     - 215, 8, 45
-     - 211, 9, 45
-     - 232, 8, 42
-     - 208, 10, 49
-     - 209, 8, 45
-     - 640, 6, 33
-     - 201, 8, 50
-     - 217, 7, 45
+     - 246, 10, 51
+     - 255, 7, 45
+     - 264, 9, 48
+     - 256, 9, 48
+     - 241, 8, 46
+     - 253, 8, 48
+     - 260, 9, 46
+     - 358, 8, 49
    * - repeats
      - none
      - none
      - none
      - none
      - none
-     - quiet run stopped at 2.50503E-06 s; the pair again from the start at reltol 0.0005; quiet run stopped at 8.1201E-06 s; the pair again from the start at reltol 0.0001
      - none
      - none
+     - quiet run stopped at 1.77373E-06 s, repeated at reltol 5e-4
 
-A run costs 4.2 to 4.8 core-minutes this way, and 11.3 in sample 2 at tt,
-whose pair stopped at 2.51 us at reltol 1e-3 and at 8.12 us at 5e-4; the
-3 core-minutes asked are not met (pending ``model``). Against 37dfd03 the
-noise and comparator decks are cheaper and the integrator deck runs one
-copy of the clocks before the step instead of two, but its quiet run has
-three clocks more, and with ten runs side by side each run is slower. The
-transistor count is the lever that is left: the extracted opamp1 holds 154
-of the deck's 420 or so transistors, one for each drawn finger.
-
-The supply split reads 60.4, 58.6, 57.8 and 56.8 dB at tt, slow, cold and
-fast, and 57.0, 55.7, 59.9 and 50.2 dB in the samples. At fast the second
-integrator's positive swing, 0.866 V, is the lower bound of the note above.
+A run costs 4.9 to 5.4 core-minutes this way with eight runs side by side,
+and 6.9 in sample 2 at cold, whose quiet run stopped at 1.77 us and was
+repeated at reltol 5e-4; the 3 core-minutes asked are not met (pending
+``model``). The transistor count is the lever that is left: the extracted
+opamp1 holds 154 of the deck's 420 or so transistors, one for each drawn
+finger. The supply split reads 60.6, 61.4, 60.3 and 64.4 dB at tt, slow,
+cold and fast, and 57.2, 55.9, 58.7 and 45.5 dB in the samples; these are
+differences of two runs from zero, whose floor was read at tt only (the null
+pair of "Characterisation at every corner").
 
 Model against the running loop
 ------------------------------

@@ -355,12 +355,11 @@ copies, at tt unless a row names another corner.
        ran, but its supply pair then mixed two tolerances, and a null pair
        of that kind (quiet at 1e-3 against quiet at 1e-4, tt) reads k_dir
        1.2e-3, larger than the figure itself.
-     - A 1.9 ns maximum step, and a pair that stops short repeated whole at
-       reltol 5e-4 and then 1e-4, so its two runs always share a tolerance
-       (M16 for the pair itself). The null pair of two runs from zero at one
-       tolerance (1.9 against 2 ns) read k_int 1.3e-5 and k_dir 1.4e-4 at
-       tt. 1 Tohm from every node to ground is gone, because ngspice-45
-       crashed loading a snapshot of a circuit with it.
+     - A 1.9 ns maximum step, 1 Tohm from every node to ground, and a run
+       that stops short repeated at reltol 5e-4 and then 1e-4; the supply
+       step run starts at the quiet run's tolerance and a repeat of it takes
+       a quiet partner with it. The same null pair at one tolerance (1.9
+       against 2 ns) reads k_int 1.3e-5 and k_dir 1.4e-4 at tt.
      - ``tests/test_characterise.py`` (a stop that was repeated passes, a
        repeat that stops again fails, a run short of its printed end fails);
        the null pair is in the design notes.
@@ -422,13 +421,10 @@ copies, at tt unless a row names another corner.
    * - M16
      - The supply pair's two runs from zero differ in their time steps, so
        their difference carries numerical noise: a null pair read 73.8 dB
-       at tt against a figure of 58.9 dB, and at fast any change of the
-       circuit parted the runs by up to 0.5 mV.
-     - Both runs load one snapshot taken a quarter period before the step
-       and alter only the step source's level, so they are the same to the
-       last digit until the step.
-     - A 1 uV null pair reads 157 dB at tt and 132 dB at fast against
-       60.4 and 56.8 dB; a maximum step of 1.8 ns instead of 1.9 ns moves
-       the tt figure to 56.8 dB, so the terms are known to about a factor
-       of two (design notes); ``tests/test_characterise.py`` (the join at
-       the snapshot).
+       at tt against a figure of 58.9 dB.
+     - Tried: both runs loaded from one snapshot taken before the step (a
+       1 uV null pair then read 157 dB at tt), withdrawn because a circuit
+       loaded by ngspice-45's snload runs at another temperature, which the
+       runs of a1e44b3 at slow and cold showed. Not fixed; the supply terms
+       enter only the ripple spur, a stretch row.
+     - Design notes; the ripple spur in ``signoff run``.

@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -565,8 +564,8 @@ def check_log(name, text):
     stop = None
     for line in text.splitlines():
         lowered = line.lower()
-        if ("simulation(s) aborted" in lowered or "simulation aborted" in lowered) and stop is not None:
-            continue  # ngspice's second line on the same stop, the latter after a resume
+        if "simulation(s) aborted" in lowered and stop is not None:
+            continue  # ngspice's second line on the same stop
         if line.startswith("Error") or "aborted" in lowered:
             raise CharacterisationError(f"{name}.sp: {line.strip()}")
         if "timestep too small" in lowered:
@@ -585,30 +584,6 @@ def repeats(text):
     return [line[len("repeat:"):].strip() for line in text.splitlines() if line.startswith("repeat:")]
 
 
-# the deck prints the snapshot's time to six digits, and takes it a quarter
-# period before the step, where the time step is 1.9 ns
-SNAPSHOT_MATCH = 1e-10
-
-
-def from_snapshot(time_quiet, quiet, time_after, after, text):
-    """a whole run: the points of the run before the snapshot that the deck
-    printed (time_quiet, quiet), then those of a run loaded from it"""
-    match = re.search(r"(?m)^snapshot\s*=\s*(\S+)", text)
-    if not match:
-        raise CharacterisationError("the deck printed no snapshot time")
-    snapshot = float(match[1])
-    nearest = int(np.argmin(np.abs(time_quiet - snapshot)))
-    if abs(time_quiet[nearest] - snapshot) > SNAPSHOT_MATCH:
-        raise CharacterisationError(f"the quiet run has no point at the snapshot, {snapshot * 1e6:.4f} us")
-    snapshot = time_quiet[nearest]
-    if not len(time_after) or time_after[0] < snapshot - SNAPSHOT_MATCH:
-        raise CharacterisationError("the supply step run starts before the snapshot")
-    keep = time_quiet <= snapshot
-    later = time_after > snapshot
-    joined = {name: np.concatenate((quiet[name][keep], after[name][later])) for name in quiet}
-    return np.concatenate((time_quiet[keep], time_after[later])), joined
-
-
 def check_end(time_, text, name):
     """the run in time_ reached the end time that the deck printed under name"""
     match = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
@@ -625,20 +600,21 @@ def characterise(folder, header, netlist, temperature, vdd):
     seconds = {}
     notes = []
 
-    # the deck loads the circuit again from a snapshot, so both loads read it
-    # and its tolerance from the run folder
-    shutil.copyfile(DECKS / "integrators.cir", folder / "integrators.cir")
-    (folder / "tolerance.sp").write_text("* the supply pair's first run keeps the circuit's reltol\n")
-    for name in ("integrators_prefix.txt", "integrators_quiet.txt", "integrators_step.txt"):
-        (folder / name).unlink(missing_ok=True)
+    pair = folder / "integrators_pair.txt"
+    pair.unlink(missing_ok=True)
     integrator_log = run_deck("integrators", folder, seconds)
-    time_prefix, prefix = read_columns(folder / "integrators_prefix.txt", INTEGRATOR_COLUMNS)
-    time_quiet, quiet = from_snapshot(time_prefix, prefix, *read_columns(folder / "integrators_quiet.txt", INTEGRATOR_COLUMNS), integrator_log)
-    time_step, step = from_snapshot(time_prefix, prefix, *read_columns(folder / "integrators_step.txt", INTEGRATOR_COLUMNS), integrator_log)
+    time_quiet, quiet = read_columns(folder / "integrators_quiet.txt", INTEGRATOR_COLUMNS)
+    time_step, step = read_columns(folder / "integrators_step.txt", INTEGRATOR_COLUMNS)
     check_end(time_quiet, integrator_log, "quiet_end")
     check_end(time_step, integrator_log, "step_end")
     notes += [f"repeated: {line}" for line in repeats(integrator_log)]
     table = run_table(time_quiet, quiet)
+    # the supply step's quiet partner at the step run's own tolerance, where the deck ran one
+    time_pair, quiet_pair, pair_table = time_quiet, quiet, table
+    if pair.is_file():
+        time_pair, quiet_pair = read_columns(pair, INTEGRATOR_COLUMNS)
+        check_end(time_pair, integrator_log, "step_end")
+        pair_table = run_table(time_pair, quiet_pair)
     start_supply, bias_at_edge, bias_at_fit = integrator_start(time_quiet, quiet, vdd, table)
     small1 = fit_first(table)
     small2 = fit_second(table)
@@ -650,8 +626,8 @@ def characterise(folder, header, netlist, temperature, vdd):
     second = fit_second(table, limit=min(SNDR_STATE_LIMIT, range1, range2))
     offset = offsets(small1, small2)
     settle = settling(time_quiet, quiet, table)
-    same_bits(table, run_table(time_step, step))
-    supply = supply_terms(time_quiet, quiet, time_step, step, folder)
+    same_bits(pair_table, run_table(time_step, step))
+    supply = supply_terms(time_pair, quiet_pair, time_step, step, folder)
 
     noise_log = run_deck("noise", folder, seconds)
     if "Using SPARSE" not in noise_log or "KLU" in noise_log:

@@ -521,38 +521,3 @@ def test_supply_pair_with_a_flipped_bit_fails():
     with pytest.raises(ch.CharacterisationError, match="bit d1 differs from the quiet run's at clock 2"):
         ch.same_bits(quiet, step)
 
-
-def snapshot_runs():
-    time_quiet = np.arange(0, 10e-6, 2e-9)
-    quiet = {"vdd": np.full_like(time_quiet, 1.2)}
-    time_after = np.arange(4e-6 + 1.5e-9, 6e-6, 2e-9)
-    after = {"vdd": np.full_like(time_after, 1.3)}
-    return time_quiet, quiet, time_after, after
-
-
-def test_supply_step_run_joined_at_the_snapshot():
-    time_quiet, quiet, time_after, after = snapshot_runs()
-    time_, step = ch.from_snapshot(time_quiet, quiet, time_after, after, "snapshot = 4.00000E-06\n")
-    assert np.all(np.diff(time_) > 0)
-    cut = time_quiet[np.argmin(np.abs(time_quiet - 4e-6))]
-    assert step["vdd"][time_ <= cut] == pytest.approx(1.2)
-    assert step["vdd"][time_ > cut] == pytest.approx(1.3)
-    assert time_[-1] == pytest.approx(time_after[-1])
-
-
-def test_supply_step_run_without_its_snapshot_fails():
-    time_quiet, quiet, time_after, after = snapshot_runs()
-    with pytest.raises(ch.CharacterisationError, match="no snapshot time"):
-        ch.from_snapshot(time_quiet, quiet, time_after, after, "")
-    with pytest.raises(ch.CharacterisationError, match="no point at the snapshot"):
-        ch.from_snapshot(time_quiet, quiet, time_after, after, "snapshot = 4.00100E-06\n")
-    with pytest.raises(ch.CharacterisationError, match="starts before the snapshot"):
-        ch.from_snapshot(time_quiet, quiet, time_after - 1e-6, after, "snapshot = 4.00000E-06\n")
-
-
-def test_a_stop_in_a_resumed_run_that_the_deck_repeated_passes():
-    # after a snapshot and resume ngspice ends a stopped run with "simulation aborted"
-    text = f"{STOP}\n\nsimulation aborted\nrepeat: quiet run stopped at 8e-06 s\n"
-    ch.check_log("integrators", text)
-    with pytest.raises(ch.CharacterisationError):
-        ch.check_log("integrators", f"{STOP}\n\nsimulation aborted\n")
