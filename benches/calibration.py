@@ -10,28 +10,41 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "calibration.sv", ROOT / "model" / "kapmod.sv"]
 PARAMS = ROOT / "model" / "nominal_params.txt"
+COLD_SAMPLE2 = ROOT / "tests" / "cases" / "calibration_cold_sample2_dc_terms.txt"
 NOMINAL_LSB = 0.35e-3
 NOISE_RMS = 152e-6
 
 
-def cases():
-    """(name, lsb scale, offset in LSB, noise rms, seed) for every case."""
+def cases(base):
+    """(name, parameters, seed) for every case."""
     result = []
+
+    def offset_case(name, scale, offset, noise, seed):
+        params = dict(base)
+        lsb = scale * NOMINAL_LSB
+        params["trim_lsb"] = f"{lsb:.9e}"
+        params["offset1"] = f"{offset * lsb / float(base['noise_gain1']):.9e}"
+        params["noise_rms"] = f"{noise:g}"
+        result.append((name, params, seed))
+
     for scale in (0.85, 1.0, 1.15):
         for whole in (0, 15, 31):
             for fraction in (0.05, 0.45, 0.55, 0.95):
                 for sign in (1, -1):
                     offset = sign * (whole + fraction)
-                    result.append((f"lsb{scale}_{offset:+.2f}", scale, offset, 0.0, 0))
+                    offset_case(f"lsb{scale}_{offset:+.2f}", scale, offset, 0.0, 0)
 
     # beyond the trim range
     for scale, offset in ((1.0, 33), (1.0, -33), (0.85, 40), (0.85, -40), (1.15, 36), (1.15, -36),
                           (1.0, 85), (1.0, -85)):
-        result.append((f"lsb{scale}_{offset:+.2f}_beyond", scale, float(offset), 0.0, 0))
+        offset_case(f"lsb{scale}_{offset:+.2f}_beyond", scale, float(offset), 0.0, 0)
 
     # thermal noise with fixed seeds
     for seed, offset in enumerate((0.05, -0.95, 15.45, -31.55, 31.95), start=1):
-        result.append((f"lsb1.0_{offset:+.2f}_noise", 1.0, offset, NOISE_RMS, seed))
+        offset_case(f"lsb1.0_{offset:+.2f}_noise", 1.0, offset, NOISE_RMS, seed)
+
+    # leaks, opamp2 and comparator offsets of mismatch sample 2 at cold, without noise
+    result.append(("cold_sample2_dc_terms", read_params(COLD_SAMPLE2), 0))
     return result
 
 
@@ -68,7 +81,7 @@ def main():
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             sys.exit(f"missing tool: {tool}")
-    for source in SOURCES + [PARAMS]:
+    for source in SOURCES + [PARAMS, COLD_SAMPLE2]:
         if not source.is_file():
             sys.exit(f"missing file: {source.relative_to(ROOT)}")
 
@@ -82,12 +95,7 @@ def main():
     # offset cases
     misses = []
     largest_after, worst_case = 0.0, None
-    for name, scale, offset, noise, seed in cases():
-        params = dict(base)
-        lsb = scale * NOMINAL_LSB
-        params["trim_lsb"] = f"{lsb:.9e}"
-        params["offset1"] = f"{offset * lsb / float(base['noise_gain1']):.9e}"
-        params["noise_rms"] = f"{noise:g}"
+    for name, params, seed in cases(base):
         path = work / f"{name}.params"
         write_params(path, params)
 
@@ -95,6 +103,7 @@ def main():
         match = result_line(output, rf"^result {re.escape(name)} .* offset_after_mv (\S+) .* errors (\d+)$", name)
         print(match.group(0))
         # code 32 adds nothing, so the trim reaches -32 to +31 LSB
+        offset = float(params["offset1"]) * float(params["noise_gain1"]) / float(params["trim_lsb"])
         if -32.5 <= offset <= 31.5 and float(match.group(1)) > largest_after:
             largest_after, worst_case = float(match.group(1)), name
         if int(match.group(2)):

@@ -4,7 +4,8 @@ module calibration_tb;
 
   localparam real PERIOD = 1.0e3 / 8.192;
   localparam int CALIBRATION_CLOCKS = 7 * (64 + 8192);
-  localparam int HOLD_CLOCKS = 256;
+  localparam int SETTLE_CLOCKS = 1024;
+  localparam int COUNT_CLOCKS = 65536;
   localparam real COUNTING_ERROR = 0.18e-3;
 
   logic       clk = 1'b0;
@@ -13,9 +14,9 @@ module calibration_tb;
   logic [5:0] trim;
   logic       cal_short, done, saturated;
 
-  real    offset1, noise_gain1, trim_lsb;
-  real    offset, ideal, residual;
-  integer nearest, code, clocks, errors;
+  real    offset1, noise_gain1, trim_lsb, vref, gain1, fb1;
+  real    offset, ideal, residual, formula;
+  integer nearest, code, clocks, ones, moved, errors;
   string  name;
 
   kapmod_model model (
@@ -40,15 +41,14 @@ module calibration_tb;
     errors++;
   endtask
 
-  // offset and step of the case, from the parameter file
+  // parameters of the case
   task automatic read_params;
     string path, key;
     integer file, fields;
     reg [8*200-1:0] line;
     real value;
-    offset1 = 1.0e9;
-    noise_gain1 = 1.0e9;
-    trim_lsb = 1.0e9;
+    bit [5:0] given;
+    given = '0;
     if (!$value$plusargs("params=%s", path)) $fatal(1, "missing plusarg params");
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "cannot open %s", path);
@@ -56,14 +56,21 @@ module calibration_tb;
       if ($fgets(line, file) == 0) break;
       fields = $sscanf(line, "%s = %f", key, value);
       if (fields == 2) begin
-        if (key == "offset1") offset1 = value;
-        if (key == "noise_gain1") noise_gain1 = value;
-        if (key == "trim_lsb") trim_lsb = value;
+        if (key == "offset1") begin offset1 = value; given[0] = 1'b1; end
+        if (key == "noise_gain1") begin noise_gain1 = value; given[1] = 1'b1; end
+        if (key == "trim_lsb") begin trim_lsb = value; given[2] = 1'b1; end
+        if (key == "vref") begin vref = value; given[3] = 1'b1; end
+        if (key == "gain1") begin gain1 = value; given[4] = 1'b1; end
+        if (key == "fb1") begin fb1 = value; given[5] = 1'b1; end
       end
     end
     $fclose(file);
-    if (offset1 == 1.0e9 || noise_gain1 == 1.0e9 || trim_lsb == 1.0e9)
-      $fatal(1, "offset1, noise_gain1 or trim_lsb missing from %s", path);
+    if (!given[0]) $fatal(1, "offset1 missing from %s", path);
+    if (!given[1]) $fatal(1, "noise_gain1 missing from %s", path);
+    if (!given[2]) $fatal(1, "trim_lsb missing from %s", path);
+    if (!given[3]) $fatal(1, "vref missing from %s", path);
+    if (!given[4]) $fatal(1, "gain1 missing from %s", path);
+    if (!given[5]) $fatal(1, "fb1 missing from %s", path);
   endtask
 
   initial begin
@@ -92,14 +99,22 @@ module calibration_tb;
     if (clocks < CALIBRATION_CLOCKS || clocks > CALIBRATION_CLOCKS + 3)
       fail($sformatf("done after %0d clocks", clocks));
 
-    // code held with the input released
+    // code held with the input released, then the bitstream counted
     code = trim;
-    repeat (HOLD_CLOCKS) begin
+    ones = 0;
+    moved = 0;
+    for (int clock = 0; clock < SETTLE_CLOCKS + COUNT_CLOCKS; clock++) begin
       @(posedge clk);
-      if (trim !== code[5:0] || cal_short !== 1'b0 || done !== 1'b1) fail("outputs moved after done");
+      if (trim !== code[5:0] || cal_short !== 1'b0 || done !== 1'b1) moved++;
+      if (clock >= SETTLE_CLOCKS && bitstream) ones++;
     end
+    if (moved) fail($sformatf("outputs moved after done on %0d clocks", moved));
 
-    residual = offset - (code - 32.0) * trim_lsb;
+    // read the residual from the bitstream, because offset2 and the comparator offset
+    // reach the input through leak1 and leak2 and the formula leaves them out
+    residual = fb1 * vref * (2.0 * ones / COUNT_CLOCKS - 1.0) / gain1;
+    formula = offset - (code - 32.0) * trim_lsb;
+
     if (ideal >= -0.5 && ideal <= 63.5) begin
       if (residual > trim_lsb / 2 + COUNTING_ERROR || residual < -(trim_lsb / 2 + COUNTING_ERROR))
         fail($sformatf("residual %.4f mV", residual * 1e3));
@@ -111,8 +126,9 @@ module calibration_tb;
     if (saturated !== (code == 0 || code == 63))
       fail($sformatf("saturated %b with code %0d", saturated, code));
 
-    $display("result %s offset_before_mv %.4f code %0d nearest %0d offset_after_mv %.4f saturated %b errors %0d",
-             name, magnitude(offset) * 1e3, code, nearest, magnitude(residual) * 1e3, saturated, errors);
+    $display("result %s offset_before_mv %.4f code %0d nearest %0d offset_after_mv %.4f formula_after_mv %.4f saturated %b errors %0d",
+             name, magnitude(offset) * 1e3, code, nearest, magnitude(residual) * 1e3, magnitude(formula) * 1e3,
+             saturated, errors);
     $finish;
   end
 

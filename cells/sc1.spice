@@ -1,13 +1,18 @@
 .subckt sc1 inp inn refp refn cal_short f1p f1n p1 p2 p1d p1db p2d sp sn ainp ainn aoutp aoutn vdd vss
 
-* calibration gating
+* sampling gates. While cal_short is high the n halves sample inp instead of
+* inn, so the differential input is zero and every half still swings between
+* the input and its own reference, carrying the charge of its mismatch as in
+* operation.
 XMcal1 calb cal_short vdd vdd sg13_lv_pmos w=1u l=0.13u  ; inverter, drives two gates
 XMcal2 calb cal_short vss vss sg13_lv_nmos w=0.5u l=0.13u
-XMs1a ns1 p1db vdd vdd sg13_lv_pmos w=8u l=0.13u  ; sample = p1d and not cal, four 10u switch gates
+XMsp1 sps p1db vdd vdd sg13_lv_pmos w=4u l=0.13u  ; p sample = p1d, sized as the nor pull-up in series
+XMsp2 sps p1db vss vss sg13_lv_nmos w=2u l=0.13u
+XMs1a ns1 p1db vdd vdd sg13_lv_pmos w=8u l=0.13u  ; n sample from inn = p1d and not cal, two 10u gates
 XMs1b s1 cal_short ns1 vdd sg13_lv_pmos w=8u l=0.13u
 XMs1c s1 p1db vss vss sg13_lv_nmos w=2u l=0.13u
 XMs1d s1 cal_short vss vss sg13_lv_nmos w=2u l=0.13u
-XMs0a ns0 p1db vdd vdd sg13_lv_pmos w=4u l=0.13u  ; short = p1d and cal, four 10u switch gates, slow is fine
+XMs0a ns0 p1db vdd vdd sg13_lv_pmos w=4u l=0.13u  ; n sample from inp = p1d and cal, two 10u gates, slow is fine
 XMs0b s0 calb ns0 vdd sg13_lv_pmos w=4u l=0.13u
 XMs0c s0 p1db vss vss sg13_lv_nmos w=1u l=0.13u
 XMs0d s0 calb vss vss sg13_lv_nmos w=1u l=0.13u
@@ -19,20 +24,18 @@ XCs1na sn csan cap_cmim w=31.62u l=31.62u
 XCs1nb sn csbn cap_cmim w=31.62u l=31.62u
 
 * input switches, long channel so they conduct at 0.55 V on a 1.08 V gate at -20 C
-XMi1 csap s1 inp vss sg13_lv_nmos w=10u l=0.5u  ; about 1 kohm at 0.55 V cold, tau 1.5 ns
-XMi2 csbp s1 inp vss sg13_lv_nmos w=10u l=0.5u
+XMi1 csap sps inp vss sg13_lv_nmos w=10u l=0.5u  ; about 1 kohm at 0.55 V cold, tau 1.5 ns
+XMi2 csbp sps inp vss sg13_lv_nmos w=10u l=0.5u
 XMi3 csan s1 inn vss sg13_lv_nmos w=10u l=0.5u
 XMi4 csbn s1 inn vss sg13_lv_nmos w=10u l=0.5u
+XMc3 csan s0 inp vss sg13_lv_nmos w=10u l=0.5u  ; calibration, as xmi3 so the n halves see the same switch
+XMc4 csbn s0 inp vss sg13_lv_nmos w=10u l=0.5u
 
-* phase 2 and calibration returns of the input halves
+* phase 2 returns of the input halves
 XMr1 csap p2d refp vss sg13_lv_nmos w=10u l=0.5u  ; in series with the integrating loop, keep r well under 1/gm
-XMr2 csap s0 refp vss sg13_lv_nmos w=4u l=0.5u  ; calibration only
 XMr3 csbp p2d refn vss sg13_lv_nmos w=10u l=0.5u
-XMr4 csbp s0 refn vss sg13_lv_nmos w=4u l=0.5u
 XMr5 csan p2d refp vss sg13_lv_nmos w=10u l=0.5u
-XMr6 csan s0 refp vss sg13_lv_nmos w=4u l=0.5u
 XMr7 csbn p2d refn vss sg13_lv_nmos w=10u l=0.5u
-XMr8 csbn s0 refn vss sg13_lv_nmos w=4u l=0.5u
 
 * feedback capacitors
 XCf1pa sp cfap cap_cmim w=31.62u l=31.62u  ; cfb1 half, 1.5 pF

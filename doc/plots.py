@@ -20,6 +20,7 @@ from kapmod import sndr  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "signoff" / "kapmod" / "spec"
 CORNERS = ["tt", "slow", "cold", "fast"]
+SAMPLES = 20
 CLOCK_HZ = 8.192e6
 BAND_HZ = 16e3
 
@@ -102,8 +103,34 @@ def settling():
     fig.savefig(ROOT / "doc" / "settling.png")
 
 
+def offset():
+    fig, axes = plt.subplots(1, 2, figsize=(7, 3.6), dpi=100, sharey=False)
+    for number, corner in enumerate(CORNERS):
+        before, after = [], []
+        for sample in range(1, SAMPLES + 1):
+            path = folder("trim", f"{corner}_sample_{sample}")
+            before.append(log_value(path, "offset_before_mv"))
+            after.append(log_value(path, "offset_after_mv"))
+        shift = (number - 1.5) * 0.15
+        samples = np.arange(1, SAMPLES + 1) + shift
+        axes[0].plot(samples, before, "o", markersize=3, label=corner)
+        axes[1].plot(samples, after, "o", markersize=3, label=corner)
+    axes[1].axhline(0.5, color="k", linestyle="--", linewidth=0.8)
+    for side, title in zip(axes, ("before calibration, code 32", "after calibration")):
+        side.grid(True, alpha=0.3)
+        side.set_xlabel("mismatch sample")
+        side.set_title(title, fontsize=9)
+        side.set_xticks(range(1, SAMPLES + 1, 3))
+    axes[0].set_ylabel("input-referred offset (mV)")
+    axes[1].set_ylim(0, 0.55)
+    axes[1].legend(fontsize=8, ncol=2)
+    fig.suptitle("trim bench: first integrator in transistors, extracted opamp1, search on the model", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc" / "offset.png")
+
+
 def main():
-    for plot in (sndr_sweep, spectrum, settling):
+    for plot in (sndr_sweep, spectrum, settling, offset):
         plot()
         print(f"wrote the {plot.__name__} plot")
 
