@@ -52,7 +52,9 @@ layout-png: layout
 pytest: venv
 	$(VENV)/bin/python -m pytest -q tests
 
+# the pending list first, so that signoff's verdict stays the last line
 signoff: venv layout
+	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # each block's shortest bench once at the crossings of the ranges, outside CI

@@ -37,7 +37,8 @@ Pins
      - trim code k adds -(k - 32) LSB to the input, LSB 0.36 mV
    * - cal_short
      - digital in
-     - high shorts the input for calibration
+     - high for calibration: both sides sample inp, so the differential
+       input is zero and every sampling half swings as in operation
    * - bitstream
      - digital out
      - 1 for positive, valid from the phase 2 edge after each decision
@@ -106,35 +107,35 @@ Results
      - transistors, extracted opamp1
    * - fraction of ones, -0.3 of full scale
      - 0.33 to 0.37
+     - 0.348
      - 0.352
      - 0.352
-     - 0.352
-     - 0.352
+     - 0.348
      - 0.018
      - transistors, extracted opamp1
    * - total power (mW)
      - at most 0.8 at tt
-     - 0.596
+     - 0.597
      - 0.524
      - 0.362
      - 0.701
-     - 0.204 at tt
+     - 0.203 at tt
      - transistors, extracted opamp1
    * - summing-node common mode at the end of phase 2 (mV)
      - 
-     - -5.6 / -4.0
-     - -4.6 / -4.6
-     - -3.9 / -4.0
-     - -4.4 / -4.4
+     - -4.4 / -4.3
+     - -3.9 / -3.6
+     - -4.0 / -4.0
+     - -4.5 / -4.6
      - 
      - transistors, extracted opamp1
    * - first integrator settling to 0.1 % (ns)
      - at most 55
-     - 34.9
-     - 33.9
-     - 37.2
-     - 34.1
-     - 17.8 (cold)
+     - 35.2
+     - 34.5
+     - 38.4
+     - 34.2
+     - 16.6 (cold)
      - extracted opamp1
    * - opamp1 phase margin with its integrator load (deg)
      - at least 55
@@ -178,19 +179,19 @@ Results
      - schematic
    * - 10 kHz supply tone at opamp1's output, below VDD (dB)
      - at least 50
-     - 74.4
-     - 69.9
-     - 72.9
-     - 75.4
-     - 19.9 (slow)
+     - 77.9
+     - 67.8
+     - 71.8
+     - 72.3
+     - 17.8 (slow)
      - extracted opamp1
    * - the same, 20 mismatch samples at tt (dB)
      - at least 50
-     - 54.6 to 73.8
+     - 54.8 to 75.5
      - 
      - 
      - 
-     - 4.6 (sample 4)
+     - 4.8 (sample 4)
      - extracted opamp1
    * - bias start-up, 10 us and 1 ms ramps (us)
      - at most 5
@@ -208,6 +209,22 @@ Results
      - 0.79
      - 4.05 (slow)
      - schematic
+   * - offset before calibration, largest of 20 samples (mV)
+     - 
+     - 6.44
+     - 6.62
+     - 6.53
+     - 6.34
+     - 
+     - extracted opamp1
+   * - offset after calibration, largest of 20 samples (mV)
+     - at most 0.5
+     - 0.243
+     - 0.239
+     - 0.333
+     - 0.172
+     - 0.167 (cold, sample 9)
+     - extracted opamp1, code searched on the model
    * - calibration bench failures
      - 0
      - 0
@@ -250,39 +267,39 @@ Results
      - routed
    * - peak SNDR in 16 kHz (dB)
      - at least 80
-     - 84.09 at -2 dBFS
-     - 82.23 at -4 dBFS
-     - 84.49 at -3 dBFS
-     - 83.85 at -2 dBFS
-     - 2.23 at slow
+     - 82.88 at -3 dBFS
+     - 83.27 at -3 dBFS
+     - 85.48 at -2 dBFS
+     - 82.91 at -3 dBFS
+     - 2.88 at tt
+     - model, characterised blocks
+   * - peak SNDR in 16 kHz, stretch (dB)
+     - at least 90 (stretch)
+     - 82.88
+     - 83.27
+     - 85.48
+     - 82.91
+     - missed by 7.12 at tt
      - model, characterised blocks
    * - ripple spur, 10 mV of 1 kHz on VDD (dBFS)
      - at most -80 (stretch)
-     - -97.99
-     - -99.78
-     - -102.23
-     - -98.13
-     - 17.99 at tt
+     - -98.65
+     - -99.95
+     - -102.76
+     - -98.53
+     - 18.53 at fast
      - model, characterised blocks
-   * - offset after calibration (mV)
-     - at most 0.5, 20 samples
-     - not run
-     - not run
-     - not run
-     - not run
-     - 
-     - trim bench not built (pending)
    * - model against transistors, fraction of ones at +-0.3 of full scale
      - at most 0.02
+     - 0.0039, 0.0039
      - 0, 0
-     - 0.0039, 0.0039
-     - 0, 0.0039
-     - 0.0039, 0.0039
+     - 0.0039, 0
+     - 0, 0
      - 0.016
      - model against extracted opamp1
 
 The transistor, logic and model figures come from the clean-clone CI run of
-revision 60bfd3b (``make test``), with opamp1 extracted from its drawn layout
+revision d335ce8 (``make test``), with opamp1 extracted from its drawn layout
 (capacitances only) and every other cell a schematic with estimated wire
 loads. The model rows run the characterisation decks at the same corner on
 the same netlists, then the real-number model: the sndr bench sweeps the
@@ -290,55 +307,64 @@ input amplitude with the noise estimate on and takes its peak only over
 amplitudes at which neither integrator passes its measured swing, and the
 modulator bench's post compares the model's fraction of ones with the
 transistors' after checking both integrators' per-clock increments against
-the model's equations. The offset after calibration waits for the trim bench
-and stands in ``signoff/pending``.
+the model's equations. The offsets before and after calibration come from the
+trim bench, below.
 
 Offset and calibration
 ----------------------
 
-The offset before calibration is the input-referred offset at code 32, read
-by the characterisation decks from the drift of the switched first
-integrator with a zero differential input (both inputs at 0.25 V through
-200 ohm) and cal_short low, so it holds the op-amp and switch offsets but
-not those of the calibration short. The residual is what the calibration
-logic leaves in its testbench (``benches/calibration_tb.sv``) around the
-model with those parameters, noise on, seed 1. The parameters come from
-``make characterise`` at each corner and from ``signoff sim`` of the same
-bench in mismatch samples 1 and 2 at tt, on revision 60bfd3b. These are
-single runs, not the 80 of the offset_calibrated row, which waits for the
-trim bench.
+The trim bench measures the input-referred offset of the first integrator in
+transistors: bias, clockgen, sc1, trimdac and the extracted opamp1, loaded by
+sc2 and opamp2, with both inputs at 0.25 V through 200 ohm and the DAC bits
+1, 0, 0, 1 through fblogic. One transient reads the drift in operation at
+code 32 (the offset before calibration), in calibration at codes 32 and 40
+(the offset and the trim step that the search takes), and, after the
+calibration logic has searched on the real-number model with those two
+figures, in operation at the searched code (the offset after calibration).
+Each drift is fitted with the integrator's leak and a term even in its level,
+so it is the offset at zero output. The offset that opamp2 and the comparator
+leave at the input through leak1 and leak2 is budgeted, not simulated: about
+0.01 of opamp2's offset, 0.1 mV at three sigma.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Offset before (mV)
-     - Final code
-     - Residual after (mV)
-   * - tt, no mismatch
-     - 0.019
-     - 32
-     - 0.019
-   * - slow, no mismatch
-     - 0.014
-     - 32
-     - 0.014
-   * - cold, no mismatch
-     - 0.031
-     - 32
-     - 0.031
-   * - fast, no mismatch
-     - 0.002
-     - 32
-     - 0.002
-   * - tt, mismatch sample 1
-     - 4.22
-     - 44
-     - 0.001
-   * - tt, mismatch sample 2
-     - 3.33
-     - 41
-     - 0.151
+   * - Corner
+     - offset before, median and largest (mV)
+     - offset after, median and largest (mV)
+     - operation minus calibration, sigma and largest (uV)
+     - codes
+   * - tt
+     - 2.47, 6.44 (sample 16)
+     - 0.079, 0.243 (sample 9)
+     - 6.5, +17.6
+     - 22 to 50
+   * - slow
+     - 2.56, 6.62 (sample 16)
+     - 0.107, 0.239 (sample 18)
+     - 12.5, -51.0
+     - 21 to 51
+   * - cold
+     - 2.17, 6.53 (sample 16)
+     - 0.094, 0.333 (sample 9)
+     - 9.3, +26.8
+     - 21 to 50
+   * - fast
+     - 2.40, 6.34 (sample 16)
+     - 0.076, 0.172 (sample 9)
+     - 9.6, -33.7
+     - 21 to 50
+
+The figures are from the trim bench in the clean-clone CI run of revision
+d335ce8, 20 mismatch samples at each corner. No search saturated. The row's
+smallest margin is 0.167 mV, in sample 9 at cold, where the trim step read at
+code 40 (0.359 mV a code) differs from the step to the searched code 21
+(0.341 mV a code).
+
+The calibration bench (``benches/calibration_tb.sv``) runs the calibration
+logic around the model over offsets across and beyond the trim range, at trim
+steps of 0.85 to 1.15 of nominal and with thermal noise, and reads each
+residual from the model's own bitstream over 65,536 clocks after the search.
 
 Noise
 -----
@@ -346,12 +372,13 @@ Noise
 ngspice has no periodic noise analysis, and its devices are silent in a
 transient. The thermal noise is therefore an estimate from ``.noise`` of the
 first integrator in each phase. At tt it is 74 uV rms a clock from the
-sampling in phase 1 and 275 uV from opamp1 in phase 2, 285 uV a clock in
+sampling in phase 1 and 276 uV from opamp1 in phase 2, 285 uV a clock in
 all, or 17.8 uV rms in the 16 kHz band referred to the input (27 C). This is
 about twice the 9.5 uV of the noise budget, so the peak SNDR of the model
-lies near -2 dBFS rather than -6 dBFS. At slow the first integrator's measured swing is
-0.78 V, so the peak is at -4 dBFS and reads 82.23 dB, 2.2 dB above the
-limit; that is the row's smallest margin.
+lies at -3 to -2 dBFS rather than -6 dBFS. At tt the second integrator
+passes its measured swing on 2 of 2^17 clocks at -2 dBFS, so the peak is
+counted at -3 dBFS and reads 82.88 dB, 2.88 dB above the limit; that is the
+row's smallest margin.
 
 Plots
 -----
@@ -359,20 +386,26 @@ Plots
 .. figure:: spectrum.png
 
    Output spectrum at the peak SNDR, model with the characterised blocks of tt
-   (sndr bench of the CI run of revision 60bfd3b).
+   (sndr bench of the CI run of revision d335ce8).
 
 .. figure:: sndr_sweep.png
 
    SNDR against input amplitude at each corner, model with the characterised
-   blocks of that corner (sndr bench of the CI run of revision 60bfd3b). Every
-   amplitude is drawn; those above each corner's peak (from -3 dBFS at slow,
-   -2 dBFS at cold, -1 dBFS at tt and fast) pass a measured swing and are not
-   counted for the peak.
+   blocks of that corner (sndr bench of the CI run of revision d335ce8). Every
+   amplitude is drawn; those above each corner's peak (from -2 dBFS at tt,
+   slow and fast, -1 dBFS at cold) pass a measured swing and are not counted
+   for the peak.
 
 .. figure:: settling.png
 
    First integrator after a 300 mV differential step from op-amp turn-on,
    extracted opamp1, at the four corners.
+
+.. figure:: offset.png
+
+   Input-referred offset before and after calibration in the 20 mismatch
+   samples at each corner, first integrator in transistors with the extracted
+   opamp1, code searched on the model (trim bench of the CI run of revision d335ce8).
 
 .. figure:: opamp1_layout.png
 

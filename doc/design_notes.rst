@@ -1941,3 +1941,173 @@ amplitudes above each peak pass a measured swing and are not counted: at
 slow the first integrator passes its 0.78 V in 3 clocks at -3 dBFS, and
 elsewhere the second integrator passes its swing one step above the peak. Every corner keeps at least 2 dB of margin, so opamp1's phase-2
 noise was left as it is.
+
+Offset before and after calibration
+-----------------------------------
+
+The trim bench (``benches/trim.sp``, driven by ``kapmod/trim_bench.py``)
+runs bias, clockgen, sc1, trimdac and the extracted opamp1, loaded by sc2 and
+opamp2, with the decisions forced through ``fblogic`` as in the integrator
+deck, so that the DAC switches see p1d and p2d. The bits run 1, 0, 0, 1,
+both inputs sit at 0.25 V through 200 ohm and the clock starts at 1.22 us.
+One transient runs through these segments of four clocks each, after 21
+clocks in calibration at code 32:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clocks
+     - cal_short
+     - Code
+     - Use
+   * - 21 to 24
+     - low
+     - 32
+     - offset before calibration
+   * - 25 to 28
+     - high
+     - 32
+     - offset seen in calibration
+   * - 29 to 33
+     - high
+     - 40
+     - trim step
+   * - 34 to 37
+     - low
+     - searched
+     - offset after calibration
+
+The run stops early in phase 2 of clock 33. The deck then calls the search
+(``trim_search.sh``, written by the driver), which fits the clocks so far,
+runs ``rtl/calibration.sv`` around the model in Icarus with the offset and the
+trim step measured in calibration and the nominal values of every other
+parameter, and prints the code. The deck reads it by command substitution,
+sets the trim sources with ``alter`` and resumes. The searched code takes
+effect from clock 34, so the residual is read in transistors, in operation,
+at that code. A run that stops with a time step too small is repeated at
+reltol 5e-4 and then 1e-4; a resumed run that stops is run again from the
+start with the code already set, and the whole run is then fitted again.
+
+Each clock's increment of opamp1's differential output is fitted as
+
+  y1[n] - y1[n-1] = -fb1 vref d1[n] + (leak1 - 1) y1[n-1] + k y1[n-1]^2 + drift of the segment,
+
+and a segment's drift divided by fb1 is its input-referred offset (Cs1 and
+Cfb1 match to about 0.02 % in the characterisation, so fb1 stands for gain1).
+The bits take the state through three levels in every cycle, which separates
+the leak and the even term k from the drifts within the run.
+
+Calibration against operation. In the first cut cal_short held each half of
+Cs1 at its own reference in both phases, so Cs1 moved no charge while the
+offset was searched. In operation each half swings between the input and its
+reference, and a side carries the difference of its halves times
+(refp - refn)/2 every clock, which calibration never saw. sc1 now keeps the
+halves swinging in calibration: the p halves sample inp in both modes, and
+while cal_short is high the n halves sample inp through their own switches
+(XMc3, XMc4) in place of inn, so the differential input is zero. The trim
+bench was run in the 20 mismatch samples at tt with both versions of sc1
+(``signoff sim signoff/kapmod.toml trim --corner tt``, tree of revision
+d335ce8 and a copy with the earlier sc1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - sc1
+     - offset in operation minus offset in calibration, mean and sigma (uV)
+     - largest (uV)
+     - largest offset after calibration (mV)
+   * - halves held at their references
+     - -7, 85
+     - 222
+     - 0.300
+   * - halves swinging in both modes
+     - +2, 7
+     - 18
+     - 0.243
+
+The 85 uV spread of the earlier circuit is the one the cap_cmim mismatch of
+the 1,000 um² halves predicts (about 80 uV).
+
+Start-up of opamp1's common mode. At cold opamp1's output common mode starts
+near 0.29 V at clock 0 and in mismatch samples still moves by 2.2 to 5.3 mV
+a clock over clocks 12 to 16, so the first counted clock is 21. The driver
+fails a run whose common mode still moves by more than 2 mV a clock over the
+last cycle before it (0.93 mV at most in the 80 runs, cold sample 17).
+
+Even term. In mismatch samples at cold the increments from the two ends of
+the 0.5 V cycle read up to 0.3 mV a clock below those from its middle.
+Fitted without a level term, in an earlier schedule that counted from clock
+17, the residual was 145 uV rms a clock in cold sample 9, and half of the
+even term stood in every drift. With the term in the fit the residual is 1.2
+to 34 uV rms over the 80 runs, and k (0.25 V)^2 reads -290 to +196 uV at
+cold and slow and at most 50 uV in magnitude at tt and fast. The term is the same
+in calibration and operation, so it moves the searched code and not the
+residual's bound; it is part of the integrator's loss against level, which
+the model does not hold yet.
+
+Numerical floor. The bench was run at tt with a maximum step of 1.9 ns and,
+in a copy, 2 ns. Without mismatch the offsets moved by 0.1 to 1.7 uV and the
+trim step by 0.05 %. In mismatch samples 1 to 4 (offsets 0.7 to 4.3 mV) the
+offset in calibration moved by up to 17.8 uV, before and after by up to
+12.5 uV and the trim step by 0.6 uV a code; the codes were the same. A drift
+is therefore right to about 9 uV a clock.
+
+A slip the bench must catch. In a copy whose search took the offset with its
+sign swapped, the codes moved the wrong way and the row read 1.45 to 8.61 mV
+in samples 1 to 4 at tt against 0.003 to 0.100 mV.
+
+Offset2 and the comparator's offset. The trim bench holds opamp2 as the
+first integrator's load but not the loop, so the offset that opamp2 and the
+comparator leave at the input through leak1 and leak2 is budgeted and not
+simulated. At zero input the loop balances (1 - leak1) y1 with y1 averaging
+-(1.5 inter2 + fb2) offset2 / inter2, which is about 0.01 offset2 at the
+input: 37 uV with offset2 at 3.70 mV (cold sample 2 of the characterisation)
+and about 0.1 mV at three sigma of offset2. The comparator's share is under
+0.1 uV. The calibration of the real circuit counts the bitstream of the whole
+loop, so these terms are calibrated with the rest; in the bench they can move
+the code by one near a rounding boundary.
+
+Results. The 80 runs of the trim bench in the clean-clone CI run of revision
+d335ce8, which read the same to the last digit as runs of ``signoff sim
+signoff/kapmod.toml trim`` at each corner on that tree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - largest offset before (mV)
+     - largest offset after (mV)
+     - operation minus calibration, mean, sigma, largest (uV)
+     - codes
+   * - tt
+     - 6.44
+     - 0.243
+     - +2.0, 6.5, +17.6
+     - 22 to 50
+   * - slow
+     - 6.62
+     - 0.239
+     - -2.2, 12.5, -51.0
+     - 21 to 51
+   * - cold
+     - 6.53
+     - 0.333
+     - +2.8, 9.3, +26.8
+     - 21 to 50
+   * - fast
+     - 6.34
+     - 0.172
+     - +0.6, 9.6, -33.7
+     - 21 to 50
+
+No search saturated. The largest residual, 0.333 mV in cold sample 9, comes
+from the trim step: code 40 read 0.359 mV a code in calibration, while the
+step from code 32 to the searched code 21 moved the offset by 0.341 mV a
+code. That sample has the largest even term (-290 uV) and fit residual
+(29 uV) of the 80.
+
+Cost. In the clean-clone CI run of revision d335ce8, with eight runs side by
+side, a run's ngspice time was 65 to 266 s, 72 to 109 s on average at each
+corner. 14 of the 80 runs repeated a part after a stop with a time step too
+small on node vdd, which takes a run to about 2 to 4.5 minutes. The bench
+costs 116 core-minutes of the run, against about 80 planned.

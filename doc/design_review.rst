@@ -428,3 +428,59 @@ copies, at tt unless a row names another corner.
        runs of a1e44b3 at slow and cold showed. Not fixed; the supply terms
        enter only the ripple spur, a stretch row.
      - Design notes; the ripple spur in ``signoff run``.
+
+Review of the calibration against operation
+-------------------------------------------
+
+The cells, the model and the calibration bench were read as netlists and
+code, and copies of the model and the calibration bench were run, before the
+trim bench was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - C1
+     - With cal_short high each half of Cs1 returned to its own reference in
+       both phases, so Cs1 moved no charge in calibration. In operation a
+       side carries the difference of its two halves times
+       (refp - refn)/2 every clock, about 80 uV sigma at the input for the
+       0.032 % cap_cmim mismatch of a 1,000 um² half, which the search never
+       saw. With the earlier sc1 the trim bench read operation minus
+       calibration at 85 uV sigma and 222 uV at most over 20 samples at tt.
+     - While cal_short is high the n halves sample inp through their own
+       switches in place of inn, and the p halves sample inp as in
+       operation, so every half swings between the input and its reference
+       with zero differential input. The same bench then read 7 uV sigma and
+       18 uV at most.
+     - Trim bench, 20 samples at every corner, which prints the offset in
+       calibration and in operation; the 80 draws are in the design notes.
+   * - C2
+     - The calibration bench computed the residual as offset1 noise_gain1 -
+       (code - 32) trim_lsb from the same offset and step the search used.
+       It read at most 0.2214 mV for every offset inside the range at step
+       scales 0.85 to 1.15, so a wrong sign, a few percent of step error or
+       a biased constant still passed.
+     - ``offset_after_mv`` is read in transistors: after the calibration
+       logic and the model pick a code, sc1, opamp1 and trimdac run in
+       operation at that code in the same transient, and the row is the
+       magnitude of the offset that run shows.
+     - Trim bench in ``signoff run`` (row ``offset_calibrated``); a copy
+       whose search took the offset with its sign swapped read 1.45 to
+       8.61 mV in samples 1 to 4 at tt.
+   * - C3
+     - The calibration bench's residual left out the DC terms that offset2
+       and the comparator's offset put at the input through leak1 and
+       leak2. With the parameters of cold sample 2 the logic picks code 43,
+       the formula reads 0.1054 mV and the model's own bitstream about
+       0.14 mV.
+     - After the search the bench runs the model in operation at the code
+       for 1,024 clocks and counts the ones over 65,536 more. The residual
+       is fb1 vref (2 ones/N - 1)/gain1, and the formula is printed beside
+       it.
+     - Calibration bench, with the new case ``cold_sample2_dc_terms``
+       (code 43, 0.1374 mV from the bitstream, 0.1054 mV by the formula).

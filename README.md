@@ -29,7 +29,7 @@ integrator, 0.5 for the interstage and feedback gains into the second).
 | clockgen | non-overlapping phases p1, p2 and delayed p1d, p2d with complements |
 | bias | self-biased constant-gm reference with rppd and start-up, three 10 uA outputs |
 | opamp1, opamp2 | folded-cascode two-stage switched op-amps with switched-capacitor CMFB; opamp1 is drawn with a common-centroid input pair |
-| sc1 | first integrator network: 3 pF sampling, 3 pF DAC, 6 pF integrating capacitors, calibration short |
+| sc1 | first integrator network: 3 pF sampling, 3 pF DAC, 6 pF integrating capacitors, calibration input |
 | trimdac | 6-bit trim into the first integrator's summing nodes, 0.355 mV a code |
 | sc2 | second integrator network: 0.5 pF sampling and DAC, 0.25 pF common-mode removal, 1 pF integrating |
 | comparator | preamplifier and regenerative latch with return-to-zero outputs |
@@ -45,15 +45,15 @@ integrator, 0.5 for the interstage and feedback gains into the second).
 | refp, refn | analog in | 0.5 V and 0 V from the bench, full scale |
 | clk | digital in | 8.192 MHz, 50 % duty, phase 1 while high |
 | trim0 to trim5 | digital in | trim code k adds -(k - 32) LSB to the input, LSB 0.355 mV |
-| cal_short | digital in | high shorts the input for calibration |
+| cal_short | digital in | high for calibration: both sides sample inp, so the differential input is zero and every sampling half swings as in operation |
 | bitstream | digital out | 1 = positive, valid from the phase 2 edge after each decision |
 
 ## Results
 
 The first op-amp is drawn (`layout/opamp1.py`) and extracted with its
-capacitances only. Every bench that holds opamp1 (settling, stability, psrr
-and the modulator) simulates that extracted netlist, and the other cells are
-schematics with estimated wire loads. The transistor figures come from
+capacitances only. Every bench that holds opamp1 (settling, stability, psrr,
+trim, the modulator and the characterisation) simulates that extracted
+netlist, and the other cells are schematics with estimated wire loads. The transistor figures come from
 ngspice with the kit's corner models, in the clean-clone CI run named below.
 The rows marked model come from the real-number model with the block
 figures that the characterisation decks measure at the same corner, in the
@@ -62,49 +62,55 @@ cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
 
 | Row | Limit | tt | slow | cold | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| first integrator settling to 0.1 % (ns) | at most 55 | 34.9 | 33.9 | 37.2 | 34.1 | extracted | settling |
-| output common mode left at the end of phase 2 (mV) | | 4.3 | 11.5 | 9.4 | 1.4 | extracted | settling |
+| first integrator settling to 0.1 % (ns) | at most 55 | 35.2 | 34.5 | 38.4 | 34.2 | extracted | settling |
+| output common mode left at the end of phase 2 (mV) | | 4.3 | 11.1 | 8.5 | 1.5 | extracted | settling |
 | opamp1 phase margin (deg) | at least 55 | 68.5 | 73.8 | 73.0 | 63.9 | extracted | stability |
 | opamp1 CMFB phase margin (deg) | at least 55 | 104.2 | 104.9 | 105.2 | 103.7 | extracted | stability |
 | opamp2 phase margin (deg) | at least 55 | 71.9 | 76.9 | 75.3 | 68.4 | schematic | stability |
 | opamp2 CMFB phase margin (deg) | at least 55 | 105.6 | 106.3 | 105.1 | 105.4 | schematic | stability |
 | opamp1 alone, phase margin (deg) | at least 55 | 68.5 | 73.8 | 73.0 | 63.9 | extracted | loop |
-| supply tone at opamp1's output, below its level on VDD (dB) | at least 50 | 74.4 | 69.9 | 72.9 | 75.4 | extracted | psrr |
-| the same, 20 mismatch samples at tt (dB) | at least 50 | 54.6 to 73.8 | | | | extracted | psrr |
-| null pair of the same bench (dB) | at least 70 at tt | 78.9 | | | | extracted | psrr |
+| supply tone at opamp1's output, below its level on VDD (dB) | at least 50 | 77.9 | 67.8 | 71.8 | 72.3 | extracted | psrr |
+| the same, 20 mismatch samples at tt (dB) | at least 50 | 54.8 to 75.5 | | | | extracted | psrr |
+| null pair of the same bench (dB) | at least 70 at tt | 86.3 | | | | extracted | psrr |
 | fraction of ones at +0.3 of full scale | 0.63 to 0.67 | 0.648 | 0.648 | 0.648 | 0.648 | extracted | modulator |
-| fraction of ones at -0.3 of full scale | 0.33 to 0.37 | 0.352 | 0.352 | 0.352 | 0.352 | extracted | modulator |
-| total power at +0.3 of full scale (mW) | at most 0.8 at tt | 0.596 | 0.524 | 0.362 | 0.701 | extracted | modulator |
+| fraction of ones at -0.3 of full scale | 0.33 to 0.37 | 0.348 | 0.352 | 0.352 | 0.348 | extracted | modulator |
+| total power at +0.3 of full scale (mW) | at most 0.8 at tt | 0.597 | 0.524 | 0.362 | 0.701 | extracted | modulator |
 | bias start-up, 10 us and 1 ms ramps (us) | at most 5 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | startup |
 | bias start from the zero-current state (us) | at most 5 | 0.86 | 0.95 | 0.90 | 0.79 | schematic | startup |
+| offset before calibration, largest of 20 mismatch samples (mV) | | 6.44 | 6.62 | 6.53 | 6.34 | extracted | trim |
+| offset after calibration, largest of 20 mismatch samples (mV) | at most 0.5 | 0.243 | 0.239 | 0.333 | 0.172 | extracted, code searched on the model | trim |
 | calibration bench failures | 0 | 0 | | | | RTL and model | calibration |
 | unknown outputs after reset | 0 | 0 | | | | RTL | calibration |
 | setup slack, slow and fast with 5 % derate (ns) | at least 0 | 45.6 | | | | routed | flow |
 | hold slack, slow and fast with 5 % derate (ns) | at least 0 | 0.121 | | | | routed | flow |
 | detailed-route violations | 0 | 0 | | | | routed | flow |
-| peak SNDR in 16 kHz (dB) | at least 80 | 84.09 | 82.23 | 84.49 | 83.85 | model | sndr |
-| amplitude of the peak (dBFS) | | -2 | -4 | -3 | -2 | model | sndr |
-| ripple spur, 10 mV of 1 kHz (dBFS) | at most -80, stretch | -97.99 | -99.78 | -102.23 | -98.13 | model | sndr |
-| model against transistors, fraction of ones at +0.3 of full scale | at most 0.02 | 0 | 0.0039 | 0 | 0.0039 | model and extracted | modulator |
-| the same at -0.3 of full scale | at most 0.02 | 0 | 0.0039 | 0.0039 | 0.0039 | model and extracted | modulator |
+| peak SNDR in 16 kHz (dB) | at least 80 | 82.88 | 83.27 | 85.48 | 82.91 | model | sndr |
+| amplitude of the peak (dBFS) | | -3 | -3 | -2 | -3 | model | sndr |
+| peak SNDR, stretch (dB) | at least 90, stretch | 82.88 | 83.27 | 85.48 | 82.91 | model | sndr |
+| ripple spur, 10 mV of 1 kHz (dBFS) | at most -80, stretch | -98.65 | -99.95 | -102.76 | -98.53 | model | sndr |
+| model against transistors, fraction of ones at +0.3 of full scale | at most 0.02 | 0.0039 | 0 | 0.0039 | 0 | model and extracted | modulator |
+| the same at -0.3 of full scale | at most 0.02 | 0.0039 | 0 | 0 | 0 | model and extracted | modulator |
 
-The figures are from the clean-clone CI run of revision 60bfd3b (`make
+The figures are from the clean-clone CI run of revision d335ce8 (`make
 test`, which runs `signoff run` on `signoff/kapmod.toml` and
-`signoff/opamp1.toml`). The model's rows come from the same run: the sndr
-bench and the modulator bench's post each run the characterisation decks at
-their corner, on the schematic cells with the extracted opamp1, and then the
-model. The sndr bench takes its peak only over amplitudes at which neither
-integrator passes the swing that the characterisation measured, so at slow
-(swing 0.78 V) the peak lies at -4 dBFS. The modulator's post prints
-model_error only where both integrators' per-clock increments in the
-transistor run follow the model's equations within the measured block
-errors; they used 3 to 11 % of that allowance at every corner. The offset
-after calibration waits for the trim bench and stands in `signoff/pending`.
-The psrr bench steps the supply by 110 mV over eight clocks in place of the
-10 kHz tone's first clocks, and its figures above about 65 dB stand within
-10 dB of the null pair, so there they show a rejection above about 65 dB
-rather than an exact value (design notes). The datasheet (doc/datasheet.rst)
-gives the margins and the offset before and after calibration.
+`signoff/opamp1.toml`); both ended SIGNOFF PASS. The model's rows come from
+the same run: the sndr bench and the modulator bench's post each run the
+characterisation decks at their corner, on the schematic cells with the
+extracted opamp1, and then the model. The sndr bench takes its peak only
+over amplitudes at which neither integrator passes the swing that the
+characterisation measured. The modulator's post prints model_error only
+where both integrators' per-clock increments in the transistor run follow
+the model's equations within the measured block errors. The trim bench reads
+the offset of the first integrator in transistors, in operation, before
+calibration and at the code that the calibration logic searched on the model
+with the offset and trim step measured in calibration; it runs in the 20
+mismatch samples of every corner, and no search saturated. The psrr bench
+steps the supply by 110 mV over eight clocks in place of the 10 kHz tone's
+first clocks. Its null pair read 86.3 dB in this run, 8 to 19 dB above the
+figures at the four corners, so the higher figures show a rejection above
+about 70 dB rather than an exact value (design notes). The 90 dB stretch row is missed
+by 4.5 to 7.1 dB and is listed in `signoff/pending`. The datasheet
+(doc/datasheet.rst) gives the margins and the offsets of every sample.
 
 The comparator's decision window and the sampling switches are judged at
 the crossings of the supply, temperature and process ranges
@@ -126,7 +132,8 @@ make test
 ```
 
 It builds the Python environment, runs the measurement tests, draws
-opamp1's layout from its script and then runs `signoff run` on each
+opamp1's layout from its script, prints `signoff/pending` and then runs
+`signoff run` on each
 configuration in `signoff/`: `kapmod.toml` (kind models, every row of the
 specification) and `opamp1.toml` (kind analog, DRC, LVS, extraction and the
 drawn op-amp's phase margin). `.ci/run` installs what it needs and calls it.
@@ -148,27 +155,29 @@ drawn op-amp's phase margin). `.ci/run` installs what it needs and calls it.
 
 Each bench runs one ngspice process on one core, and `signoff run` spreads
 the runs over the machine's cores. The times below are from the clean-clone
-CI run of revision 60bfd3b on eight cores, read from the start and end of
+CI run of revision d335ce8 on eight cores, read from the start and end of
 each run folder.
 
 | Bench | Runs in `signoff run` | Time a run | Core-minutes |
 |---|---|---|---|
-| modulator, with its post (characterisation, per-clock check, model) | 8 (four corners, +-0.3 of full scale) | 30.7 to 33.8 min, of which the post 3.9 to 4.9 | 259 |
-| psrr | 25 (four corners, 20 mismatch samples at tt, the null pair at tt) | 4.8 to 8.1 min | 133 |
-| sndr (characterisation and the model's sweep) | 4 | 4.4 to 4.9 min | 19 |
-| settling | 4 | 2.4 to 2.7 min | 10 |
-| stability | 4 | under 1 min | 3 |
+| modulator, with its post (characterisation, per-clock check, model) | 8 (four corners, +-0.3 of full scale) | 27.1 to 30.5 min, of which the post 2.9 to 4.2 | 227 |
+| trim | 80 (20 mismatch samples at each of the four corners) | 1.1 to 4.5 min | 116 |
+| psrr | 25 (four corners, 20 mismatch samples at tt, the null pair at tt) | 3.9 to 6.6 min | 107 |
+| sndr (characterisation and the model's sweep) | 4 | 3.9 to 5.2 min | 17 |
+| settling | 4 | 1.9 to 2.0 min | 8 |
+| stability | 4 | 0.5 min | 2 |
 | startup | 8 (four corners, two ramps), and 8 more for the planted start-up fault | under 0.2 min | 1 |
-| calibration | 1, and 1 more for the planted logic fault | 1.8 min | 2 |
-| flow | 1 | 3.3 min | 3 |
+| calibration | 1, and 1 more for the planted logic fault | 3.0 min | 6 |
+| flow | 1 | 2.5 min | 3 |
 | loop, DRC, LVS and extraction of opamp1, with its planted fault | 4 | under 1 min in all | 1 |
 
-That is about 430 core-minutes, under the 480 that leaves room on eight
-cores and above the aim of 240. The whole `.ci/run` took 60.7 minutes,
-against a target of 45. The characterisation inside each modulator post and
-sndr run took 3.5 to 4.9 minutes with eight runs side by side (integrator
-deck 146 to 207 s), against 3 asked; at cold its comparator deck repeated
-two of its three ramps after stops in the supply ramp. The modulator's own
+That is about 490 core-minutes, above both the aim of 240 and the 480 that
+leave room on eight cores, and it stands in `signoff/pending` (`run_cost`).
+The whole `.ci/run` took 68.8 minutes. A trim run takes 1.1 to 1.5 minutes
+with eight side by side; 14 of the 80 repeated a part after a stop with a time
+step too small on node vdd, which takes a run to 2 to 4.5 minutes. The
+characterisation inside each modulator post and sndr run took 3.0 to 4.2
+minutes (integrator deck 133 to 211 s), against 3 asked. The modulator's own
 time is the open step (design notes).
 
 ## Layout of the repository
