@@ -560,11 +560,14 @@ def run_deck(name, folder, seconds):
 
 
 def check_log(name, text):
-    """an error, an abort, or a stop that the deck did not repeat fails the deck"""
+    """an error, an abort, or a stop that the deck did not repeat fails the deck.
+    ngspice ends a stopped run with 'tran simulation(s) aborted', and a run
+    that stops after a resume with 'simulation aborted'."""
     stop = None
     for line in text.splitlines():
         lowered = line.lower()
-        if "simulation(s) aborted" in lowered and stop is not None:
+        ended = "simulation(s) aborted" in lowered or lowered.strip() == "simulation aborted"
+        if ended and stop is not None:
             continue  # ngspice's second line on the same stop
         if line.startswith("Error") or "aborted" in lowered:
             raise CharacterisationError(f"{name}.sp: {line.strip()}")

@@ -220,30 +220,9 @@ def bench(folder):
     return analyse(folder, code_step)
 
 
-def check_log(text):
-    """an error, an abort, or a stop that the deck did not repeat fails the run.
-    ngspice ends a stopped run with 'tran simulation(s) aborted', and a
-    stopped resume with 'simulation aborted'."""
-    stop = None
-    for line in text.splitlines():
-        lowered = line.lower().strip()
-        if lowered in ("tran simulation(s) aborted", "simulation aborted") and stop is not None:
-            continue
-        if line.startswith("Error") or "aborted" in lowered:
-            raise BenchError(f"trim.sp: {line.strip()}")
-        if "timestep too small" in lowered:
-            if stop is not None:
-                raise BenchError(f"trim.sp: {stop}")
-            stop = line.strip()
-        elif line.startswith("repeat:") and stop is not None:
-            stop = None
-    if stop is not None:
-        raise BenchError(f"trim.sp: {stop}")
-
-
 def analyse(folder, code_step):
     text = (folder / "trim.log").read_text(errors="replace")
-    check_log(text)
+    characterise.check_log("trim", text)
     if not (folder / SEARCH_LOG).is_file():
         raise BenchError("the deck ran no search")
     status = (folder / SEARCH_LOG).read_text().strip()

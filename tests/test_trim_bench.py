@@ -209,11 +209,11 @@ def test_deck_sets_the_code_step_and_first_counted_clock():
 
 
 def test_a_repeated_stop_passes_the_log_check():
-    tb.check_log((CASES / "trim_log_stop_repeated.txt").read_text())
+    ch.check_log("trim", (CASES / "trim_log_stop_repeated.txt").read_text())
 
 
 def test_a_stop_without_its_repeat_fails_the_log_check():
-    with pytest.raises(tb.BenchError, match="Timestep too small"):
-        tb.check_log((CASES / "trim_log_stop_unrepeated.txt").read_text())
-    with pytest.raises(tb.BenchError, match="aborted"):
-        tb.check_log("simulation aborted\n")
+    with pytest.raises(ch.CharacterisationError, match="Timestep too small"):
+        ch.check_log("trim", (CASES / "trim_log_stop_unrepeated.txt").read_text())
+    with pytest.raises(ch.CharacterisationError, match="aborted"):
+        ch.check_log("trim", "simulation aborted\n")
