@@ -1,5 +1,4 @@
 import argparse
-import math
 import os
 import pathlib
 import re
@@ -10,7 +9,7 @@ import time
 
 import numpy as np
 
-from kapmod import characterise, psrr
+from kapmod import characterise
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "trim.sp"
