@@ -118,8 +118,8 @@ echo "trim_end = $&tend"
 save v(clk) v(o1p) v(o1n) v(vdd) v(refp) v(refn) v(f1p) v(f1n) v(cal_short)
 save v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(o2p) v(o2n)
 
-* up to the search. A run that stops short is repeated
-* at reltol 5e-4 and then at 1e-4.
+* up to the search. A run that stops short is repeated at reltol 5e-4 and
+* then at 1e-4.
 set tight = 0
 stop when time > $&tsearch
 tran $&tgrid $&tend 0 $&tmax

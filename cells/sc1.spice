@@ -28,7 +28,7 @@ XMi1 csap sps inp vss sg13_lv_nmos w=10u l=0.5u  ; about 1 kohm at 0.55 V cold, 
 XMi2 csbp sps inp vss sg13_lv_nmos w=10u l=0.5u
 XMi3 csan s1 inn vss sg13_lv_nmos w=10u l=0.5u
 XMi4 csbn s1 inn vss sg13_lv_nmos w=10u l=0.5u
-XMc3 csan s0 inp vss sg13_lv_nmos w=10u l=0.5u  ; calibration, as xmi3 so the n halves see the same switch
+XMc3 csan s0 inp vss sg13_lv_nmos w=10u l=0.5u  ; calibration, sized as xmi3
 XMc4 csbn s0 inp vss sg13_lv_nmos w=10u l=0.5u
 
 * phase 2 returns of the input halves

@@ -10,6 +10,8 @@ import time
 import numpy as np
 
 from kapmod import characterise
+from kapmod.modulator import read_params
+from kapmod.sndr_bench import BenchError, run
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "trim.sp"
@@ -30,10 +32,6 @@ CYCLE = 4
 
 SEARCH_LOG = "trim_search.log"
 SEARCH_RESULT = "trim_search.result"
-
-
-class BenchError(Exception):
-    pass
 
 
 def clock_table(time_, data):
@@ -126,26 +124,11 @@ def calibration_figures(fit, code_step):
     return offset, trim_lsb
 
 
-def read_params(path):
-    params = {}
-    for line in pathlib.Path(path).read_text().splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            params[match[1]] = match[2]
-    return params
-
-
-def run(command, folder):
-    result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError(f"{' '.join(map(str, command))} failed ({result.returncode}):\n{result.stdout}{result.stderr}")
-    return result.stdout
-
-
-def search(folder, code_step):
+def search(folder):
     """the calibration logic around the model, which takes the offset and the
     trim step measured in calibration and keeps its other parameters nominal"""
     folder = pathlib.Path(folder)
+    code_step = int(deck_parameter("code_step"))
     time_, data = characterise.read_columns(folder / "trim_search.txt", COLUMNS)
     table = clock_table(time_, data)
     calibrating = np.flatnonzero(table["calibration"])
@@ -156,10 +139,10 @@ def search(folder, code_step):
     offset, trim_lsb = calibration_figures(fit, code_step)
 
     params = read_params(NOMINAL)
-    params["offset1"] = f"{offset / float(params['noise_gain1']):.9e}"
-    params["trim_lsb"] = f"{trim_lsb:.9e}"
+    params["offset1"] = offset / params["noise_gain1"]
+    params["trim_lsb"] = trim_lsb
     path = folder / "search.params"
-    path.write_text("".join(f"{name} = {value}\n" for name, value in params.items()))
+    path.write_text("".join(f"{name} = {value:.9g}\n" for name, value in params.items()))
     output = run(["vvp", "-n", "search.vvp", f"+params={path}", "+case=trim", "+seed=1"], folder)
     match = re.search(r"^result trim .*\bcode (\d+)\b.*\boffset_after_mv (\S+)\b.*\bsaturated (\d)\b",
                       output, re.MULTILINE)
@@ -172,12 +155,12 @@ def search(folder, code_step):
     return code
 
 
-def search_main(folder, code_step):
+def search_main(folder):
     """prints the code alone, since the deck reads it by command substitution;
     a failure is written to the search log, and the bench fails on it"""
     folder = pathlib.Path(folder)
     try:
-        code = search(folder, code_step)
+        code = search(folder)
     except (BenchError, characterise.CharacterisationError, OSError, ValueError, KeyError) as error:
         (folder / SEARCH_LOG).write_text(f"search failed: {error}\n")
         print(32)
@@ -198,7 +181,6 @@ def bench(folder):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         if not os.environ.get(name) or not pathlib.Path(os.environ[name]).is_file():
             raise BenchError(f"{name} is not set or names no file")
-    code_step = int(deck_parameter("code_step"))
     if int(deck_parameter("warm")) != WARM_UP:
         raise BenchError(f"the deck's first counted clock is not {WARM_UP}")
     (folder / "corner.sp").write_text(f'.include "{os.environ["SIGNOFF_HEADER"]}"\n'
@@ -209,17 +191,17 @@ def bench(folder):
     python = shlex.quote(sys.executable)
     (folder / "trim_search.sh").write_text(
         f"cd {shlex.quote(str(folder))} && PYTHONPATH={shlex.quote(str(ROOT))} "
-        f"exec {python} -m kapmod.trim_bench --search . --code-step {code_step}\n")
+        f"exec {python} -m kapmod.trim_bench --search .\n")
 
     log = folder / "trim.log"
     with open(log, "w") as stream:
         result = subprocess.run(["ngspice", "-b", str(DECK)], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
     if result.returncode != 0:
         raise BenchError(f"ngspice stopped with code {result.returncode}, see {log.name}")
-    return analyse(folder, code_step)
+    return analyse(folder)
 
 
-def analyse(folder, code_step):
+def analyse(folder):
     text = (folder / "trim.log").read_text(errors="replace")
     characterise.check_log("trim", text)
     if not (folder / SEARCH_LOG).is_file():
@@ -235,6 +217,7 @@ def analyse(folder, code_step):
 
     time_, data = characterise.read_columns(folder / "trim_run.txt", COLUMNS)
     characterise.check_end(time_, text, "trim_end")
+    code_step = int(deck_parameter("code_step"))
     table = clock_table(time_, data)
     if np.any(table["code"][-CYCLE:] != code) or np.any(table["calibration"][-CYCLE:]):
         raise BenchError(f"the last clocks of the run are not at the searched code {code}")
@@ -253,12 +236,12 @@ def analyse(folder, code_step):
         "offset_before_signed_mv": before * 1e3,
         "offset_after_signed_mv": after * 1e3,
         "cal_to_operation_mv": (before - offset_cal) * 1e3,
-        "search_offset_mv": float(searched["search_offset_mv"]),
+        "search_offset_mv": searched["search_offset_mv"],
         "trim_code": code,
         "saturated": int(searched["saturated"]),
         "trim_lsb_mv": trim_lsb * 1e3,
-        "search_trim_lsb_mv": float(searched["search_trim_lsb_mv"]),
-        "model_after_mv": float(searched["model_after_mv"]),
+        "search_trim_lsb_mv": searched["search_trim_lsb_mv"],
+        "model_after_mv": searched["model_after_mv"],
         "feedback_gain": fit["gain"],
         "leak1": fit["leak"],
         "even_at_250mv_uv": fit["even"] * 0.25 ** 2 * 1e6,
@@ -274,10 +257,9 @@ def main():
     parser = argparse.ArgumentParser(description="offset before and after calibration, in transistors")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"), help="run folder, default $SIGNOFF_DIR")
     parser.add_argument("--search", metavar="FOLDER", help="run the search on the deck's data in FOLDER")
-    parser.add_argument("--code-step", type=int, default=8)
     arguments = parser.parse_args()
     if arguments.search:
-        return search_main(arguments.search, arguments.code_step)
+        return search_main(arguments.search)
     if not arguments.out:
         raise BenchError("no run folder: give --out or set SIGNOFF_DIR")
     folder = pathlib.Path(arguments.out).resolve()

@@ -182,7 +182,7 @@ def test_garbled_run_file_fails(tmp_path):
 
 
 def test_search_without_its_data_falls_back_to_code_32(tmp_path, capsys):
-    assert tb.search_main(tmp_path, 8) == 1
+    assert tb.search_main(tmp_path) == 1
     assert capsys.readouterr().out == "32\n"
     assert (tmp_path / tb.SEARCH_LOG).read_text().startswith("search failed")
 
@@ -190,15 +190,15 @@ def test_search_without_its_data_falls_back_to_code_32(tmp_path, capsys):
 def test_search_on_a_run_without_calibration_falls_back_to_code_32(tmp_path, capsys, monkeypatch):
     time_, data = waveforms(modes=[False] * len(CODES))
     monkeypatch.setattr(ch, "read_columns", lambda path, names: (time_, data))
-    assert tb.search_main(tmp_path, 8) == 1
+    assert tb.search_main(tmp_path) == 1
     assert capsys.readouterr().out == "32\n"
     assert (tmp_path / tb.SEARCH_LOG).read_text().startswith("search failed")
 
 
 def test_search_result_is_read():
     params = tb.read_params(CASES / "trim_search_result.txt")
-    assert params == {"search_offset_mv": "0.01001", "search_trim_lsb_mv": "0.35174",
-                      "code": "32", "saturated": "0"}
+    assert params == {"search_offset_mv": 0.01001, "search_trim_lsb_mv": 0.35174,
+                      "code": 32.0, "saturated": 0.0}
 
 
 def test_deck_sets_the_code_step_and_first_counted_clock():
