@@ -24,15 +24,14 @@ TRIM_STEP_CODES = 16
 # cold and slow opamp1's output common mode settles only by clock 12
 WARM_UP = 4
 
-# largest state of the small-signal fits, and of the fits over the range that
-# the sndr sweep reaches
+# largest state of the small-signal fits
 SMALL_SIGNAL_LIMIT = 0.55
-SNDR_STATE_LIMIT = 0.9
 
-# staircase increments read for the swing, and the gain drop that ends it
-STAIR_SMALLEST = 0.05
+# staircase increments read for the swing, and the loss a clock against the
+# small-signal fit that ends it (1 % of a 0.1 V step)
+STAIR_SMALLEST = 0.04
 STAIR_LARGEST = 0.15
-SWING_DROP = 0.01
+SWING_LOSS = 1e-3
 
 # outputs come back from vdd within this time of each op-amp's turn-on, so the
 # slope that sets slew1 and slew2 is read after it
@@ -40,8 +39,10 @@ TURN_ON = 12e-9
 
 PARAMETERS = (
     "vref", "gain1", "fb1", "leak1", "settle1", "slew1", "range1",
+    "loss1_pos", "loss1_neg", "carry1_pos", "carry1_neg", "loss1_power",
     "inter2", "fb2", "leak2", "settle2", "slew2", "range2",
-    "offset1", "noise_gain1", "offset2", "offset_comparator", "trim_lsb",
+    "loss2_pos", "loss2_neg", "carry2_pos", "carry2_neg", "loss2_power",
+    "offset1", "noise_gain1", "offset2", "offset2_gain", "offset_comparator", "trim_lsb",
     "k_int", "k_dir", "noise_rms",
 )
 
@@ -215,51 +216,120 @@ def fit_increments(columns, target, keep, optional):
     }
 
 
-def fit_first(table, skip=WARM_UP, limit=SMALL_SIGNAL_LIMIT):
+# loss against level: odd powers of the level at the end of the phase, over
+# the swing, which read as the loss a clock at the swing on either side. A
+# share of a clock's loss comes back in the next clock (the carry), as the
+# op-amp's error at the summing node is given back when the next charge
+# arrives. That share is a ratio of the integrator's capacitors, so it is one
+# number for both sides, between 0 and 1.
+LOSS_POWERS = tuple(range(3, 42, 2))
+CARRY_SHARES = tuple(np.round(np.linspace(0, 1, 21), 2))
+LOSS_TERMS = ("loss_positive", "loss_negative", "carry_positive", "carry_negative")
+
+
+def loss_shape(level, power, scale):
+    """(positive side, negative side) of the loss's shape, each 1 at the swing
+    scale and held there beyond it, as the model holds it"""
+    share = np.minimum(np.abs(level) / scale, 1.0) ** power
+    return np.where(level > 0, share, 0.0), np.where(level < 0, share, 0.0)
+
+
+def with_loss(columns, level, power, scale, carry):
+    """the fit's columns with the loss at the level the clock ends at, less
+    the carry share of the loss at the level it starts from. A loss takes from
+    the increment on the positive side and adds to it on the negative side."""
+    positive, negative = loss_shape(level, power, scale)
+    before = np.concatenate(([0.0], level[:-1]))
+    carried_positive, carried_negative = loss_shape(before, power, scale)
+    return {**columns, "loss_positive": carry * carried_positive - positive,
+            "loss_negative": negative - carry * carried_negative}
+
+
+def loss_fit(columns, target, keep, optional, level, scale, powers=LOSS_POWERS, shares=CARRY_SHARES):
+    """the fit with the loss power and carry share that leave the least
+    residual, and the least residual of every power tried"""
+    fits = {(power, share): fit_increments(with_loss(columns, level, power, scale, share), target, keep, optional)
+            for power in powers for share in shares}
+    power, share = min(fits, key=lambda key: fits[key]["residual"])
+    best = fits[(power, share)]
+    best["loss_positive"] = best["terms"]["loss_positive"]
+    best["loss_negative"] = best["terms"]["loss_negative"]
+    best["carry_positive"] = share * best["loss_positive"]
+    best["carry_negative"] = share * best["loss_negative"]
+    best["carry_share"] = share
+    best["loss_power"] = power
+    best["loss_scale"] = scale
+    best["residual_by_power"] = {key: min(fits[(key, value)]["residual"] for value in shares) for key in powers}
+    return best
+
+
+def loss_at(fit, level, held=False):
+    """the fitted loss of a clock that ends at a level, positive where it
+    shrinks the level, from far inside or (held) from the same level"""
+    if "loss_power" not in fit:
+        return 0.0
+    positive, negative = loss_shape(np.asarray(level, dtype=float), fit["loss_power"], fit["loss_scale"])
+    loss = fit["loss_positive"] * positive + fit["loss_negative"] * negative
+    if held:
+        loss = loss - fit["carry_positive"] * positive - fit["carry_negative"] * negative
+    return loss
+
+
+def fit_first(table, skip=WARM_UP, limit=SMALL_SIGNAL_LIMIT, loss_scale=None):
+    """small-signal terms within limit, or with the loss where loss_scale, the
+    swing, is given"""
     y1 = table["y1"]
     keep = steady(table, skip, "trim", "probe1")
     keep[1:] &= (np.abs(y1[1:]) < limit) & (np.abs(y1[:-1]) < limit)
     columns, target = first_columns(table)
-    return fit_increments(columns, target, keep, ("trim_step", "probe_gain"))
+    optional = ("trim_step", "probe_gain")
+    if loss_scale is None:
+        return fit_increments(columns, target, keep, optional)
+    return loss_fit(columns, target, keep, optional, y1, loss_scale)
 
 
-def fit_second(table, skip=WARM_UP, limit=SMALL_SIGNAL_LIMIT):
+def fit_second(table, skip=WARM_UP, limit=SMALL_SIGNAL_LIMIT, loss_scale=None, first_limit=None):
+    """as fit_first, with the first integrator's level within first_limit
+    (limit where it is not given)"""
     y1, y2 = table["y1"], table["y2"]
     keep = steady(table, skip, None, "probe2")
     keep[1:] &= (np.abs(y2[1:]) < limit) & (np.abs(y2[:-1]) < limit)
-    keep[1:] &= np.abs(y1[:-1]) < limit
+    keep[1:] &= np.abs(y1[:-1]) < (limit if first_limit is None else first_limit)
     columns, target = second_columns(table)
-    return fit_increments(columns, target, keep, ("probe_gain",))
+    if loss_scale is None:
+        return fit_increments(columns, target, keep, ("probe_gain",))
+    return loss_fit(columns, target, keep, ("probe_gain",), y2, loss_scale)
 
 
 def predicted(columns, fit):
     return sum(value * columns[name] for name, value in fit["terms"].items())
 
 
-# swing, where the per-clock gain falls below the small-signal fit
+# swing, where the per-clock loss against the small-signal fit passes SWING_LOSS
 
-def side_bracket(levels, ratios, drop=SWING_DROP):
-    """the two steps, in order of magnitude, between which the ratio falls
-    below 1 - drop for good, and the share of the way between them where it
-    crosses. The drop has to hold to the staircase's last step: in mismatch
+def side_bracket(levels, losses, limit=SWING_LOSS):
+    """the two steps, in order of magnitude, between which the loss rises
+    above limit for good, and the share of the way between them where it
+    crosses. The loss has to hold to the staircase's last step: in mismatch
     samples at cold the first step after a jump of 0.5 V read 1.4 % and 2.9 %
     low while the next steps read full gain"""
     order = np.argsort(np.abs(levels))
-    levels, ratios = np.asarray(levels)[order], np.asarray(ratios)[order]
-    low = ratios < 1 - drop
-    if not len(low) or not low[-1]:
-        raise CharacterisationError(f"the staircase to {levels[-1] if len(levels) else 0:.3f} V never drops {drop:.0%} in gain")
-    first = len(low) - int(np.argmin(low[::-1])) if not low.all() else 0
+    levels, losses = np.asarray(levels)[order], np.asarray(losses)[order]
+    high = losses > limit
+    if not len(high) or not high[-1]:
+        raise CharacterisationError(f"the staircase to {levels[-1] if len(levels) else 0:.3f} V never loses "
+                                    f"{limit * 1e3:.1f} mV a clock")
+    first = len(high) - int(np.argmin(high[::-1])) if not high.all() else 0
     if first == 0:
-        raise CharacterisationError(f"the staircase starts at {levels[0]:.3f} V, already {drop:.0%} down in gain")
-    share = (ratios[first - 1] - (1 - drop)) / (ratios[first - 1] - ratios[first])
+        raise CharacterisationError(f"the staircase starts at {levels[0]:.3f} V, already losing {limit * 1e3:.1f} mV a clock")
+    share = (limit - losses[first - 1]) / (losses[first] - losses[first - 1])
     return levels[first - 1], levels[first], share
 
 
-def side_swing(levels, ratios, drop=SWING_DROP):
-    """level at which the staircase's gain falls below 1 - drop for good,
+def side_swing(levels, losses, limit=SWING_LOSS):
+    """level at which the staircase's loss a clock passes limit for good,
     interpolated between its steps"""
-    inner, outer, share = side_bracket(levels, ratios, drop)
+    inner, outer, share = side_bracket(levels, losses, limit)
     return inner + share * (outer - inner)
 
 
@@ -283,7 +353,7 @@ def swing(state, columns, target, fit, keep, brackets=None):
         rows = np.flatnonzero(step & (np.sign(state) == sign))
         if len(rows) < 3:
             raise CharacterisationError(f"{len(rows)} staircase steps on the {'positive' if sign > 0 else 'negative'} side")
-        inner, outer, share = side_bracket(state[rows], target[rows] / expected[rows])
+        inner, outer, share = side_bracket(state[rows], sign * (expected[rows] - target[rows]))
         sides.append(inner + share * (outer - inner))
         if brackets is not None:
             brackets.append((inner, outer))
@@ -597,6 +667,19 @@ def check_end(time_, text, name):
         raise CharacterisationError(f"the run ends at {time_[-1] * 1e6:.3f} us, before {name} {end * 1e6:.3f} us")
 
 
+def loss_note(name, fit):
+    """the fitted loss at 0.5 V, 0.7 V and the swing on either side, arriving
+    and held, and how the residual ran over the powers tried"""
+    levels = [sign * level for sign in (1, -1) for level in (0.5, 0.7, fit["loss_scale"])]
+    at = ", ".join(f"{level:+.3f} V {loss_at(fit, level) * 1e3:.3f} mV ({loss_at(fit, level, held=True) * 1e3:.3f} held)"
+                   for level in levels)
+    powers = fit["residual_by_power"]
+    shown = sorted({min(powers), fit["loss_power"], max(powers)} | {fit["loss_power"] - 4, fit["loss_power"] + 4})
+    trend = ", ".join(f"{power} {powers[power] * 1e6:.1f}" for power in shown if power in powers)
+    return (f"{name} integrator loss: power {fit['loss_power']}, carry share {fit['carry_share']:.2f}, a clock at {at}; "
+            f"residual (uV) by power {trend}")
+
+
 def characterise(folder, header, netlist, temperature, vdd):
     folder = Path(folder)
     (folder / "corner.sp").write_text(f'.include "{header}"\n.include "{netlist}"\n')
@@ -625,8 +708,8 @@ def characterise(folder, header, netlist, temperature, vdd):
     swing1, swing2 = swings(table, small1, small2, brackets=brackets)
     range1 = min(abs(value) for value in swing1)
     range2 = min(abs(value) for value in swing2)
-    first = fit_first(table, limit=min(SNDR_STATE_LIMIT, range1))
-    second = fit_second(table, limit=min(SNDR_STATE_LIMIT, range1, range2))
+    first = fit_first(table, limit=range1, loss_scale=range1)
+    second = fit_second(table, limit=range2, loss_scale=range2, first_limit=range1)
     offset = offsets(small1, small2)
     settle = settling(time_quiet, quiet, table)
     same_bits(pair_table, run_table(time_step, step))
@@ -654,15 +737,26 @@ def characterise(folder, header, netlist, temperature, vdd):
         "settle1": settle["settle1"],
         "slew1": settle["slew1"],
         "range1": range1,
+        "loss1_pos": first["loss_positive"],
+        "loss1_neg": first["loss_negative"],
+        "carry1_pos": first["carry_positive"],
+        "carry1_neg": first["carry_negative"],
+        "loss1_power": first["loss_power"],
         "inter2": second["gain"],
         "fb2": second["feedback"],
         "leak2": second["leak"],
         "settle2": settle["settle2"],
         "slew2": settle["slew2"],
         "range2": range2,
+        "loss2_pos": second["loss_positive"],
+        "loss2_neg": second["loss_negative"],
+        "carry2_pos": second["carry_positive"],
+        "carry2_neg": second["carry_negative"],
+        "loss2_power": second["loss_power"],
         "offset1": offset["offset1"],
         "noise_gain1": offset["noise_gain1"],
         "offset2": offset["offset2"],
+        "offset2_gain": offset["noise_gain2"],
         "offset_comparator": -trip,
         "trim_lsb": offset["trim_lsb"],
         "k_int": supply["k_int"],
@@ -675,13 +769,14 @@ def characterise(folder, header, netlist, temperature, vdd):
 
     kelvin = temperature + 273.15
     notes += [
-        f"first integrator fit: {first['clocks']} clocks within {min(SNDR_STATE_LIMIT, range1):.3f} V, "
+        f"first integrator fit: {first['clocks']} clocks within {range1:.3f} V, "
         f"residual {first['residual'] * 1e6:.2f} uV",
-        f"second integrator fit: {second['clocks']} clocks within {min(SNDR_STATE_LIMIT, range1, range2):.3f} V, "
+        f"second integrator fit: {second['clocks']} clocks within {range2:.3f} V (first within {range1:.3f} V), "
         f"residual {second['residual'] * 1e6:.2f} uV",
+        *[loss_note(name, fit) for name, fit in (("first", first), ("second", second))],
         f"small-signal fits within {SMALL_SIGNAL_LIMIT} V: gain1 {small1['gain']:.5f}, fb1 {small1['feedback']:.5f}, "
         f"leak1 {small1['leak']:.5f}, inter2 {small2['gain']:.5f}, fb2 {small2['feedback']:.5f}, leak2 {small2['leak']:.5f}",
-        f"swing where the per-clock gain is {SWING_DROP:.0%} below the small-signal fit: first integrator "
+        f"swing where a staircase step loses {SWING_LOSS * 1e3:.1f} mV against the small-signal fit: first integrator "
         f"{swing1[0]:+.3f} V and {swing1[1]:+.3f} V, second {swing2[0]:+.3f} V and {swing2[1]:+.3f} V",
         *[f"a swing read between a step at {inner:+.3f} V and the rail at {outer:+.3f} V, where the staircase "
           f"jumped, so a lower bound" for inner, outer in brackets if abs(outer - inner) > 2 * STAIR_LARGEST],

@@ -102,25 +102,40 @@ def level(decision):
 
 
 def increment_errors(y1_end, y2_end, decision, params, x_volts, trim=32):
-    """measured minus predicted increments of both integrators, and what the block errors allow"""
+    """measured minus predicted increments of both integrators, and what the block errors allow.
+    The fitted gains hold the settling already, which enters the allowance only."""
     vref = params["vref"]
     x = x_volts + params["noise_gain1"] * params["offset1"] - (trim - 32) * params["trim_lsb"]
     held = level(decision[:-1])
 
     # second integrator in phase 1 of clock k: y1 of clock k-1, Cfb2 on d[k-1]
     ideal2 = (params["inter2"] * y1_end[:-1] - params["fb2"] * vref * held
-              + (1.5 * params["inter2"] + params["fb2"]) * params["offset2"])
-    predicted2 = (params["leak2"] - 1) * y2_end[:-1] + (1 - params["settle2"]) * ideal2
+              + params["offset2_gain"] * params["offset2"])
+    predicted2 = (params["leak2"] - 1) * y2_end[:-1] + ideal2 + loss_change(y2_end, params, "2")
     measured2 = np.diff(y2_end)
     allowed2 = 3 * (abs(params["settle2"] * ideal2) + abs((1 - params["leak2"]) * y2_end[:-1])) + FLOOR_V
 
     # first integrator in phase 2 of clock k: Cfb1 on d[k-1], the decision before the latest
     ideal1 = params["gain1"] * x - params["fb1"] * vref * held
-    predicted1 = (params["leak1"] - 1) * y1_end[:-1] + (1 - params["settle1"]) * ideal1
+    predicted1 = (params["leak1"] - 1) * y1_end[:-1] + ideal1 + loss_change(y1_end, params, "1")
     measured1 = np.diff(y1_end)
     allowed1 = 3 * (abs(params["settle1"] * ideal1) + abs((1 - params["leak1"]) * y1_end[:-1])) + FLOOR_V
 
     return measured1 - predicted1, allowed1, measured2 - predicted2, allowed2
+
+
+def signed_loss(level, positive, negative, power, scale):
+    """the model's loss at a level, held at its value at the range beyond it"""
+    share = np.minimum(np.abs(level) / scale, 1.0) ** power
+    return np.where(level > 0, positive * share, -negative * share)
+
+
+def loss_change(states, params, index):
+    """carry of the level each clock starts from less the loss at the level it ends at"""
+    power, scale = params[f"loss{index}_power"], params[f"range{index}"]
+    carry = signed_loss(states[:-1], params[f"carry{index}_pos"], params[f"carry{index}_neg"], power, scale)
+    loss = signed_loss(states[1:], params[f"loss{index}_pos"], params[f"loss{index}_neg"], power, scale)
+    return carry - loss
 
 
 def model_fraction(params_path, x_volts, settle, count, folder):

@@ -9,14 +9,16 @@ module kapmod_model (
   output reg         bitstream   // 1 = positive, changes on the falling clk edge after each decision
 );
 
-  localparam int COUNT = 21;
+  localparam int COUNT = 30;
 
   real values [COUNT];
   bit given [COUNT];
 
-  real vref, gain1, fb1, leak1, settle1, slew1, range1;
-  real inter2, fb2, leak2, settle2, slew2, range2;
-  real offset1, noise_gain1, offset2, offset_comparator, trim_lsb;
+  real vref, gain1, fb1, leak1, slew1, range1;
+  real loss1_pos, loss1_neg, carry1_pos, carry1_neg, loss1_power;
+  real inter2, fb2, leak2, slew2, range2;
+  real loss2_pos, loss2_neg, carry2_pos, carry2_neg, loss2_power;
+  real offset1, noise_gain1, offset2, offset2_gain, offset_comparator, trim_lsb;
   real k_int, k_dir, noise_rms;
 
   // integrator states, differential volts at the op-amp outputs
@@ -36,23 +38,32 @@ module kapmod_model (
       1: return "gain1";
       2: return "fb1";
       3: return "leak1";
-      4: return "settle1";
-      5: return "slew1";
-      6: return "range1";
-      7: return "inter2";
-      8: return "fb2";
-      9: return "leak2";
-      10: return "settle2";
-      11: return "slew2";
-      12: return "range2";
-      13: return "offset1";
-      14: return "noise_gain1";
-      15: return "offset2";
-      16: return "offset_comparator";
-      17: return "trim_lsb";
-      18: return "k_int";
-      19: return "k_dir";
-      20: return "noise_rms";
+      4: return "slew1";
+      5: return "range1";
+      6: return "loss1_pos";
+      7: return "loss1_neg";
+      8: return "carry1_pos";
+      9: return "carry1_neg";
+      10: return "loss1_power";
+      11: return "inter2";
+      12: return "fb2";
+      13: return "leak2";
+      14: return "slew2";
+      15: return "range2";
+      16: return "loss2_pos";
+      17: return "loss2_neg";
+      18: return "carry2_pos";
+      19: return "carry2_neg";
+      20: return "loss2_power";
+      21: return "offset1";
+      22: return "noise_gain1";
+      23: return "offset2";
+      24: return "offset2_gain";
+      25: return "offset_comparator";
+      26: return "trim_lsb";
+      27: return "k_int";
+      28: return "k_dir";
+      29: return "noise_rms";
       default: return "";
     endcase
   endfunction
@@ -73,12 +84,29 @@ module kapmod_model (
     return value;
   endfunction
 
-  // leaky accumulator with linear settling and slewing, before clipping at its range
+  // loss at a level, held at its value at the range beyond it; positive shrinks a positive level
+  function automatic real loss(input real level, input real positive, input real negative,
+                               input real power, input real range);
+    real share;
+    share = (level < 0 ? -level : level) / range;
+    if (share > 1.0) share = 1.0;
+    share = share ** power;
+    return level > 0 ? positive * share : -negative * share;
+  endfunction
+
+  // y[n] = y[n-1] + (leak - 1) y[n-1] + increment + coupled + carry(y[n-1]) - loss(y[n]),
+  // slew-limited and before clipping at its range. The loss is far below the
+  // level, so a few passes of y[n] through it settle the equation.
   function automatic real integrate(input real state, input real increment, input real coupled,
-                                    input real leak, input real settle, input real slew);
-    real change;
-    change = (leak - 1.0) * state + (1.0 - settle) * increment + coupled;
-    return state + clip(change, slew);
+                                    input real leak, input real slew, input real range, input real power,
+                                    input real loss_pos, input real loss_neg,
+                                    input real carry_pos, input real carry_neg);
+    real change, level;
+    change = (leak - 1.0) * state + increment + coupled + loss(state, carry_pos, carry_neg, power, range);
+    level = state + clip(change, slew);
+    repeat (4)
+      level = state + clip(change - loss(level, loss_pos, loss_neg, power, range), slew);
+    return level;
   endfunction
 
   task automatic read_parameters(input string path);
@@ -117,18 +145,27 @@ module kapmod_model (
     gain1 = value_of("gain1");
     fb1 = value_of("fb1");
     leak1 = value_of("leak1");
-    settle1 = value_of("settle1");
     slew1 = value_of("slew1");
     range1 = value_of("range1");
+    loss1_pos = value_of("loss1_pos");
+    loss1_neg = value_of("loss1_neg");
+    carry1_pos = value_of("carry1_pos");
+    carry1_neg = value_of("carry1_neg");
+    loss1_power = value_of("loss1_power");
     inter2 = value_of("inter2");
     fb2 = value_of("fb2");
     leak2 = value_of("leak2");
-    settle2 = value_of("settle2");
     slew2 = value_of("slew2");
     range2 = value_of("range2");
+    loss2_pos = value_of("loss2_pos");
+    loss2_neg = value_of("loss2_neg");
+    carry2_pos = value_of("carry2_pos");
+    carry2_neg = value_of("carry2_neg");
+    loss2_power = value_of("loss2_power");
     offset1 = value_of("offset1");
     noise_gain1 = value_of("noise_gain1");
     offset2 = value_of("offset2");
+    offset2_gain = value_of("offset2_gain");
     offset_comparator = value_of("offset_comparator");
     trim_lsb = value_of("trim_lsb");
     k_int = value_of("k_int");
@@ -161,9 +198,9 @@ module kapmod_model (
 
   // end of phase 1
   always @(negedge clk) begin
-    // opamp2's offset is integrated through Cs2, Cfb2 and C_CM2 = Cs2/2
-    y2_ideal = integrate(y2, inter2 * y1_seen - fb2 * vref * level(decision) + (1.5 * inter2 + fb2) * offset2, 0.0,
-                         leak2, settle2, slew2);
+    // opamp2's offset reaches the increment through offset2_gain, as measured
+    y2_ideal = integrate(y2, inter2 * y1_seen - fb2 * vref * level(decision) + offset2_gain * offset2, 0.0,
+                         leak2, slew2, range2, loss2_power, loss2_pos, loss2_neg, carry2_pos, carry2_neg);
     if (y2_ideal > range2 || y2_ideal < -range2) clips2++;
     y2 = clip(y2_ideal, range2);
     dac1 = decision;
@@ -181,7 +218,8 @@ module kapmod_model (
   // end of phase 2
   always @(posedge clk) begin
     if (sampled) begin
-      y1_ideal = integrate(y1, gain1 * x - fb1 * vref * level(dac1), k_int * supply, leak1, settle1, slew1);
+      y1_ideal = integrate(y1, gain1 * x - fb1 * vref * level(dac1), k_int * supply,
+                           leak1, slew1, range1, loss1_power, loss1_pos, loss1_neg, carry1_pos, carry1_neg);
       if (y1_ideal > range1 || y1_ideal < -range1) clips1++;
       y1 = clip(y1_ideal, range1);
     end

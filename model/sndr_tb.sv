@@ -16,11 +16,11 @@ module sndr_tb;
 
   always #(HALF_PERIOD) clk = ~clk;
 
-  integer clocks, settle, tone_cycles, ripple_cycles, file, clock, code, short;
+  integer clocks, settle, tone_cycles, ripple_cycles, file, states, clock, code, short;
   real dc, amplitude, ripple_amplitude;
   real y1_peak = 0, y2_peak = 0;
   integer clips1_before = 0, clips2_before = 0;
-  string bits_path;
+  string bits_path, states_path;
 
   // the phase is reduced to one period first, so long records keep their precision
   function automatic real tone(input integer index, input integer cycles, input real peak);
@@ -46,6 +46,11 @@ module sndr_tb;
 
     file = $fopen(bits_path, "w");
     if (file == 0) $fatal(1, "sndr_tb: cannot write %s", bits_path);
+    states = 0;
+    if ($value$plusargs("states=%s", states_path)) begin
+      states = $fopen(states_path, "w");
+      if (states == 0) $fatal(1, "sndr_tb: cannot write %s", states_path);
+    end
 
     drive(0);
     for (clock = 0; clock < settle + clocks; clock++) begin
@@ -59,6 +64,7 @@ module sndr_tb;
     end
 
     $fclose(file);
+    if (states != 0) $fclose(states);
     $display("y1_peak_v = %.6f", y1_peak);
     $display("y2_peak_v = %.6f", y2_peak);
     $display("clips1 = %0d", dut.clips1 - clips1_before);
@@ -66,8 +72,9 @@ module sndr_tb;
     $finish;
   end
 
-  // states are stable in phase 1
+  // states are stable in phase 1; y1 of the phase 2 before and y2 of this phase 1
   always @(negedge clk) if (clock >= settle) begin
+    #1 if (states != 0) $fwrite(states, "%.9e %.9e\n", dut.y1, dut.y2);
     if (dut.y1 > y1_peak) y1_peak = dut.y1;
     if (-dut.y1 > y1_peak) y1_peak = -dut.y1;
     if (dut.y2 > y2_peak) y2_peak = dut.y2;

@@ -188,7 +188,8 @@ def test_noise_per_clock_and_in_band():
 
 def staircase_run(knee_positive=0.8, knee_negative=-0.9, slope=0.1, gain1=0.5, fb1=0.5, leak1=0.999):
     """first integrator of the fit's form whose increment shrinks by slope per
-    volt beyond each knee, with the warm-up, a fit stretch and two staircases"""
+    volt beyond each knee, with the warm-up, a fit stretch and two staircases
+    of 0.1 V steps"""
     x = [0.0] * ch.WARM_UP + [0.4, -0.2, -0.4, 0.3, 0.1, -0.3, 0.2, 0.0]
     d1 = [1, -1, -1, 1] * (ch.WARM_UP // 4) + [-1, 1, 1, -1, 1, -1, 1, 1]
     x += [0.4] + [-0.3] * 9 + [-0.4] * 4 + [0.3] * 8
@@ -215,9 +216,9 @@ def first_swing(table):
     return ch.swing(table["y1"], columns, target, fit, ch.steady(table, ch.WARM_UP, "trim", "probe1"))
 
 
-def test_swing_where_the_gain_drops_one_percent():
-    # the gain falls 10 % a volt beyond the knee, so 1 % down is 0.1 V beyond
-    # it, read between staircase steps about 0.1 V apart
+def test_swing_where_the_loss_reaches_one_millivolt():
+    # a 0.1 V step loses 1 mV a clock 0.1 V beyond the knee, read between
+    # staircase steps about 0.1 V apart
     positive, negative = first_swing(staircase_run(0.8, -0.9))
     assert positive == pytest.approx(0.9, abs=0.01)
     assert negative == pytest.approx(-1.0, abs=0.01)
@@ -229,37 +230,38 @@ def test_swing_sides_in_both_orders():
     assert negative == pytest.approx(-0.8, abs=0.01)
 
 
-def test_swing_catches_a_gain_drop_twice_as_steep():
+def test_swing_catches_a_loss_twice_as_steep():
     positive, _ = first_swing(staircase_run(0.8, -0.9, slope=0.2))
     assert positive == pytest.approx(0.85, abs=0.01)
 
 
 def test_side_swing_interpolates_in_order_of_magnitude():
     levels = [-0.9, -0.6, -0.8, -0.7]
-    ratios = [0.98, 1.0, 0.995, 0.999]
-    assert ch.side_swing(levels, ratios) == pytest.approx(-0.8 - 0.1 / 3, abs=1e-9)
+    losses = [2e-3, 0.0, 0.5e-3, 0.1e-3]
+    assert ch.side_swing(levels, losses) == pytest.approx(-0.8 - 0.1 / 3, abs=1e-9)
 
 
-def test_side_swing_skips_a_low_step_that_recovers():
-    # read from cold mismatch sample 1: the first step after a jump reads low
+def test_side_swing_skips_a_high_step_that_recovers():
+    # losses of 0.07 V steps read from cold mismatch sample 1 at the former 1 %
+    # rule: the first step after a jump reads high
     levels = [-0.361, -0.438, -0.513, -0.587, -0.659, -0.730, -0.799, -0.866, -0.933, -0.996]
-    ratios = [0.986, 0.998, 0.998, 0.998, 0.998, 0.997, 0.995, 0.992, 1.005, 0.972]
-    assert ch.side_swing(levels, ratios) == pytest.approx(-0.933 - 0.063 * 0.015 / 0.033, abs=1e-9)
+    losses = [1.1e-3, 0.15e-3, 0.15e-3, 0.15e-3, 0.15e-3, 0.2e-3, 0.35e-3, 0.55e-3, -0.35e-3, 2.0e-3]
+    assert ch.side_swing(levels, losses) == pytest.approx(-0.933 - 0.063 * 1.35 / 2.35, abs=1e-9)
 
 
-def test_side_swing_needs_the_drop_at_the_last_step():
+def test_side_swing_needs_the_loss_at_the_last_step():
     with pytest.raises(ch.CharacterisationError):
-        ch.side_swing([0.6, 0.7, 0.8, 0.9], [1.0, 0.98, 0.999, 0.995])
+        ch.side_swing([0.6, 0.7, 0.8, 0.9], [0.0, 1.4e-3, 0.1e-3, 0.5e-3])
 
 
-def test_staircase_that_never_drops_fails():
+def test_staircase_that_never_loses_a_millivolt_fails():
     with pytest.raises(ch.CharacterisationError):
-        ch.side_swing([0.6, 0.7, 0.8], [1.0, 0.999, 0.995])
+        ch.side_swing([0.6, 0.7, 0.8], [0.0, 0.1e-3, 0.5e-3])
 
 
 def test_staircase_that_starts_beyond_the_swing_fails():
     with pytest.raises(ch.CharacterisationError):
-        ch.side_swing([0.6, 0.7, 0.8], [0.98, 0.97, 0.9])
+        ch.side_swing([0.6, 0.7, 0.8], [1.4e-3, 2e-3, 7e-3])
 
 
 def test_run_without_a_staircase_fails():
@@ -521,3 +523,95 @@ def test_supply_pair_with_a_flipped_bit_fails():
     with pytest.raises(ch.CharacterisationError, match="bit d1 differs from the quiet run's at clock 2"):
         ch.same_bits(quiet, step)
 
+
+
+# loss against level
+
+def loss_staircase_run(power=13, scale=0.85, loss=(1.2e-3, 0.9e-3), carry=(0.6e-3, 0.5e-3), noise=10e-6,
+                       gain1=0.5, fb1=0.5, leak1=0.9985, step=0.06):
+    """first integrator with a known loss at the level it ends at and a known
+    carry of the level it starts from, run like the integrator deck: random
+    small-signal clocks, a hold at 0.62 V on either side, and a staircase of
+    step a clock towards either rail that leaves its fifth level for a clock
+    and comes back. Each clock's input is the one that would
+    take a loss-free integrator to the planned level."""
+    rng = np.random.default_rng(11)
+    planned = [0.0] * ch.WARM_UP + list(rng.uniform(-0.45, 0.45, size=20))
+    planned += [-0.3] + [-0.62] * 6 + [0.0, 0.62] + [0.62] * 6 + [0.2]
+    rising = list(0.5 - step + step * np.arange(1, 12))
+    planned += rising[:5] + [rising[4] - 0.3] + rising[4:] + [0.5, 0.0, -0.5 + step]
+    planned += [-level for level in rising[:5] + [rising[4] - 0.3] + rising[4:]]
+    count = len(planned)
+    d1 = rng.choice([-1.0, 1.0], size=count)
+    vref = np.full(count, 0.5)
+
+    # the circuit's loss goes on rising beyond the swing
+    def signed(level, values):
+        share = (abs(level) / scale) ** power
+        return values[0] * share if level > 0 else -values[1] * share
+
+    x = np.zeros(count)
+    y1 = np.zeros(count)
+    for n in range(1, count):
+        x[n] = (planned[n] - leak1 * y1[n - 1] + fb1 * vref[n] * d1[n]) / gain1
+        change = gain1 * x[n] - fb1 * vref[n] * d1[n] + (leak1 - 1) * y1[n - 1] + signed(y1[n - 1], carry)
+        level = y1[n - 1] + change
+        for _ in range(6):
+            level = y1[n - 1] + change - signed(level, loss)
+        y1[n] = level + rng.normal(0, noise)
+    zeros = np.zeros(count)
+    return {
+        "x": x, "vref": vref, "d1": d1, "d2": d1, "trim": zeros, "probe1": zeros, "probe2": zeros,
+        "y1": y1, "y2": zeros, "long1": np.zeros(count, dtype=bool), "long2": np.zeros(count, dtype=bool),
+    }
+
+
+def loss_fit(table):
+    swing = first_swing(table)
+    scale = min(abs(value) for value in swing)
+    return ch.fit_first(table, limit=scale, loss_scale=scale), swing
+
+
+def test_staircase_reaches_both_rails_with_steps_near_the_swing():
+    table = loss_staircase_run()
+    y1 = table["y1"]
+    assert y1.max() > 1.0 and y1.min() < -1.0
+    outward = np.abs(y1[1:]) > np.abs(y1[:-1]) + 0.05
+    near = outward & (np.abs(y1[1:]) > 0.5) & (np.abs(y1[1:]) < 0.85)
+    assert np.sum(near & (y1[1:] > 0)) >= 5 and np.sum(near & (y1[1:] < 0)) >= 5
+
+
+def test_fit_recovers_a_known_loss_and_carry():
+    fit, _ = loss_fit(loss_staircase_run())
+    assert abs(fit["loss_power"] - 13) <= 2
+    for level in (0.7, 0.8, -0.7, -0.8):
+        truth = (1.2e-3 if level > 0 else 0.9e-3) * (abs(level) / 0.85) ** 13
+        held = truth - (0.6e-3 if level > 0 else 0.5e-3) * (abs(level) / 0.85) ** 13
+        assert ch.loss_at(fit, level) == pytest.approx(truth, abs=0.1 * truth + 20e-6)
+        assert ch.loss_at(fit, level, held=True) == pytest.approx(held, abs=0.1 * held + 20e-6)
+    assert fit["gain"] == pytest.approx(0.5, abs=2e-4)
+    assert fit["leak"] == pytest.approx(0.9985, abs=1e-4)
+    assert fit["residual"] < 20e-6
+
+
+def test_fit_of_a_cubic_loss_picks_a_low_power():
+    fit, _ = loss_fit(loss_staircase_run(power=3, loss=(0.8e-3, 0.8e-3), carry=(0.0, 0.0)))
+    assert fit["loss_power"] <= 5
+    assert fit["carry_positive"] == pytest.approx(0.0, abs=0.1e-3)
+
+
+def test_fit_without_a_loss_reads_none():
+    fit = ch.fit_first(loss_staircase_run(loss=(0.0, 0.0), carry=(0.0, 0.0)), limit=0.9, loss_scale=0.9)
+    for level in (0.5, 0.8, -0.8):
+        assert abs(ch.loss_at(fit, level)) < 50e-6
+
+
+def test_swing_of_a_known_loss_is_where_a_step_loses_a_millivolt():
+    table = loss_staircase_run()
+    _, swing = loss_fit(table)
+    # a step arriving from one step inside loses loss(y) - carry(y - step)
+    for side, (loss, carry) in ((1, (1.2e-3, 0.6e-3)), (-1, (0.9e-3, 0.5e-3))):
+        level = np.linspace(0.6, 1.0, 4001)
+        arriving = loss * (level / 0.85) ** 13 - carry * ((level - 0.06) / 0.85) ** 13
+        expected = level[np.argmax(arriving > 1e-3)]
+        assert abs(swing[0 if side > 0 else 1]) == pytest.approx(expected, abs=0.03)

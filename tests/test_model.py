@@ -162,3 +162,60 @@ def test_bench_fails_on_a_missing_parameter(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "k_dir missing" in result.stderr
+
+
+# loss against level
+
+def loss_of(level, positive, negative, power, scale):
+    share = np.minimum(np.abs(level) / scale, 1.0) ** power
+    return np.where(level > 0, positive * share, -negative * share)
+
+
+def test_a_known_loss_moves_the_sndr_as_its_input_referred_error_gives(binary, tmp_path):
+    # Through the loop's equation a clock that loses L(y1[n]) and gets back
+    # C(y1[n-1]) is a clock whose input was (C - L) / gain1 too high, so the
+    # loss adds the in-band power of that error, read on the run without it.
+    count, cycles, amplitude = 2 ** 17, 17, 0.25
+    loss = {"loss1_pos": 2.4e-3, "loss1_neg": 2.0e-3, "carry1_pos": 1.0e-3, "carry1_neg": 0.8e-3, "loss1_power": 7}
+    common = {"noise_rms": 100e-6, "range1": 0.69}
+    states = tmp_path / "states.txt"
+    levels, _ = simulate(binary, tmp_path, params(tmp_path, **common), count, seed=5, settle=16,
+                         amplitude=amplitude, tone_cycles=cycles, states=states)
+    tone = cycles * CLOCK_HZ / count
+    before = sndr.sndr(levels, CLOCK_HZ, BAND_HZ, tone)["sndr_db"]
+    y1 = np.loadtxt(states)[:, 0]
+    assert len(y1) == count
+    previous = np.concatenate(([y1[0]], y1[:-1]))
+    error = (loss_of(previous, 1.0e-3, 0.8e-3, 7, 0.69) - loss_of(y1, 2.4e-3, 2.0e-3, 7, 0.69)) / 0.5
+    # in full-scale units, the noise bins of the band as sndr() counts them
+    power = sndr.power_spectrum(error / 0.5)
+    last = sndr.band_bins(count, CLOCK_HZ, BAND_HZ)
+    bins = np.arange(1, last + 1)
+    noise_bins = bins[(bins > sndr.SPREAD) & (np.abs(bins - cycles) > sndr.SPREAD)]
+    added = float(np.mean(power[noise_bins])) * last
+    signal = 10 ** (sndr.sndr(levels, CLOCK_HZ, BAND_HZ, tone)["signal_dbfs"] / 10)
+    expected = 10 * math.log10(1 / (10 ** (-before / 10) + added / signal))
+    assert before - expected > 3, "the loss is too small to test against the noise"
+
+    lossy, _ = simulate(binary, tmp_path, params(tmp_path, **common, **loss), count, seed=5, settle=16,
+                        amplitude=amplitude, tone_cycles=cycles)
+    after = sndr.sndr(lossy, CLOCK_HZ, BAND_HZ, tone)["sndr_db"]
+    assert after == pytest.approx(expected, abs=0.5)
+
+
+def test_the_model_integrates_the_equation_that_the_modulator_post_checks(binary, tmp_path):
+    from kapmod import modulator
+    changes = {"loss1_pos": 2e-3, "loss1_neg": 1.5e-3, "carry1_pos": 1e-3, "carry1_neg": 0.5e-3, "loss1_power": 5,
+               "loss2_pos": 1e-3, "loss2_neg": 2e-3, "carry2_pos": 0.3e-3, "carry2_neg": 1e-3, "loss2_power": 9,
+               "offset2": 2e-3, "offset2_gain": 1.3, "leak1": 0.999, "leak2": 0.998}
+    path = params(tmp_path, **changes)
+    states = tmp_path / "states.txt"
+    levels, _ = simulate(binary, tmp_path, path, 4096, settle=16, dc=0.2, states=states)
+    data = np.loadtxt(states)
+    # line k holds y1 of the phase 2 before clock k and y2 of clock k
+    y1_end, y2_end, decision = data[1:, 0], data[:-1, 1], levels[:-1] > 0
+    full = {**modulator.read_params(path), "settle1": 0.0, "settle2": 0.0}
+    error1, _, error2, _ = modulator.increment_errors(y1_end, y2_end, decision, full, 0.2)
+    assert np.max(np.abs(error1[1:])) < 1e-7
+    assert np.max(np.abs(error2[1:])) < 1e-7
+    assert np.max(np.abs(y1_end)) > 0.4 and np.max(np.abs(y2_end)) > 0.3

@@ -7,7 +7,11 @@ PERIOD = 122.0703125e-9
 START = 1.5e-6
 VDD = 1.2
 PARAMS = {"vref": 0.5, "gain1": 0.5, "fb1": 0.5, "leak1": 1.0, "settle1": 1e-4, "inter2": 0.5, "fb2": 0.5,
-          "leak2": 1.0, "settle2": 1e-4, "offset1": 0.0, "noise_gain1": 2.0, "offset2": 0.0, "trim_lsb": 0.35e-3}
+          "leak2": 1.0, "settle2": 1e-4, "offset1": 0.0, "noise_gain1": 2.0, "offset2": 0.0, "offset2_gain": 1.25,
+          "trim_lsb": 0.35e-3, "range1": 0.69, "range2": 0.55}
+for index in "12":
+    PARAMS.update({f"loss{index}_pos": 0.0, f"loss{index}_neg": 0.0, f"carry{index}_pos": 0.0,
+                   f"carry{index}_neg": 0.0, f"loss{index}_power": 3})
 
 # offset2 of tt, mismatch sample 2, from the characterisation decks
 OFFSET2 = 3.56e-3

@@ -36,7 +36,7 @@ kapmod characterisation, both integrators with dac bits from fblogic and known i
 .param td2=8n
 .param ttone={tclk0 + 4*tck}
 .param tstep_end={tclk0 + 14*tck}
-.param tend={tclk0 + (62 + 2)*tck + 40n}
+.param tend={tclk0 + (70 + 2)*tck + 40n}
 .param step_v=0.11
 .param step=0
 .param probe_v=2m
@@ -70,34 +70,43 @@ Rclk clk_s clk 100
 * differential input of each clock, changed in the phase 2 before. Clocks 0
 * to 13 repeat the bits 1, 0, 0, 1 of the psrr bench with no input, and the
 * supply step run covers those alone. Clock 14 takes the held steps. From
-* clock 19 each integrator in turn runs a staircase of about 0.1 V a clock
-* towards either rail, the second with the first held at -0.7 V and +0.7 V and
-* the first with the second clipped. The first integrator's staircases start
-* vdd - 1.2 V further out, because its swing follows vdd. The first is held
-* at -0.7 V for twelve clocks: with the forced bits it drifts by its offset,
-* 50 mV by clock 19 in mismatch sample 1 at cold, and the second's steps
-* shrink with it, to 0.07 V in sample 2, which took nine clocks to -0.87 V.
+* clock 21 each integrator in turn runs a staircase of nine outward steps of
+* about stair a clock from 0.5 V - stair, so that five or more fall between
+* 0.5 V and the swing and the last ones lie beyond it. The second runs
+* towards -1 V with the first held at -(0.5 V + 2 stair), and towards +1 V
+* with the first held 30 mV higher than the mirror level, because at cold it
+* sags by 2 mV a clock there. The first then runs towards +1 V and -1 V with
+* the second clipped, and after its fifth step leaves its level by 0.3 V for
+* a clock and comes back, which shows how much of the loss the next clock
+* gives back. Both swings follow vdd, and so does stair. The clocks
+* between the staircases take both integrators to their next start with no
+* clipping on the way, so each level is a straight function of stair.
+.param stair={0.06 + (vdd - 1.08)/8}
 Vx xlevel 0 PWL(
 + 0 0
 + {tclk0 + 14*tck + txin} 0 {tclk0 + 14*tck + txin + 1n} 0.4
 + {tclk0 + 17*tck + txin} 0.4 {tclk0 + 17*tck + txin + 1n} -0.4
-+ {tclk0 + 18*tck + txin} -0.4 {tclk0 + 18*tck + txin + 1n} -0.2
-+ {tclk0 + 19*tck + txin} -0.2 {tclk0 + 19*tck + txin + 1n} 0.3
-+ {tclk0 + 20*tck + txin} 0.3 {tclk0 + 20*tck + txin + 1n} -0.5
-+ {tclk0 + 22*tck + txin} -0.5 {tclk0 + 22*tck + txin + 1n} -0
-+ {tclk0 + 23*tck + txin} -0 {tclk0 + 23*tck + txin + 1n} -0.5
-+ {tclk0 + 35*tck + txin} -0.5 {tclk0 + 35*tck + txin + 1n} 0.4
-+ {tclk0 + 36*tck + txin} 0.4 {tclk0 + 36*tck + txin + 1n} 0.1
-+ {tclk0 + 37*tck + txin} 0.1 {tclk0 + 37*tck + txin + 1n} 0.4
-+ {tclk0 + 38*tck + txin} 0.4 {tclk0 + 38*tck + txin + 1n} -0.1
-+ {tclk0 + 39*tck + txin} -0.1 {tclk0 + 39*tck + txin + 1n} -0.5
-+ {tclk0 + 40*tck + txin} -0.5 {tclk0 + 40*tck + txin + 1n} 0.5
-+ {tclk0 + 47*tck + txin} 0.5 {tclk0 + 47*tck + txin + 1n} {0.2 + 2*(vdd - 1.2)}
-+ {tclk0 + 48*tck + txin} {0.2 + 2*(vdd - 1.2)} {tclk0 + 48*tck + txin + 1n} -0.3
-+ {tclk0 + 53*tck + txin} -0.3 {tclk0 + 53*tck + txin + 1n} -0.5
-+ {tclk0 + 55*tck + txin} -0.5 {tclk0 + 55*tck + txin + 1n} -0.3
-+ {tclk0 + 56*tck + txin} -0.3 {tclk0 + 56*tck + txin + 1n} {0.2 - 2*(vdd - 1.2)}
-+ {tclk0 + 57*tck + txin} {0.2 - 2*(vdd - 1.2)} {tclk0 + 57*tck + txin + 1n} 0.3
++ {tclk0 + 18*tck + txin} -0.4 {tclk0 + 18*tck + txin + 1n} {-0.3667+2.6667*stair}
++ {tclk0 + 19*tck + txin} {-0.3667+2.6667*stair} {tclk0 + 19*tck + txin + 1n} {-0.1667-1.3333*stair}
++ {tclk0 + 20*tck + txin} {-0.1667-1.3333*stair} {tclk0 + 20*tck + txin + 1n} {0.0333-5.3333*stair}
++ {tclk0 + 21*tck + txin} {0.0333-5.3333*stair} {tclk0 + 21*tck + txin + 1n} -0.5
++ {tclk0 + 30*tck + txin} -0.5 {tclk0 + 30*tck + txin + 1n} {-0.3210+5.9048*stair}
++ {tclk0 + 31*tck + txin} {-0.3210+5.9048*stair} {tclk0 + 31*tck + txin + 1n} {-0.2552+4.0762*stair}
++ {tclk0 + 32*tck + txin} {-0.2552+4.0762*stair} {tclk0 + 32*tck + txin + 1n} {-0.1895+2.2476*stair}
++ {tclk0 + 33*tck + txin} {-0.1895+2.2476*stair} {tclk0 + 33*tck + txin + 1n} {-0.1238+0.4190*stair}
++ {tclk0 + 34*tck + txin} {-0.1238+0.4190*stair} {tclk0 + 34*tck + txin + 1n} {-0.0581-1.4095*stair}
++ {tclk0 + 35*tck + txin} {-0.0581-1.4095*stair} {tclk0 + 35*tck + txin + 1n} {+0.0076-3.2381*stair}
++ {tclk0 + 36*tck + txin} {+0.0076-3.2381*stair} {tclk0 + 36*tck + txin + 1n} 0.5
++ {tclk0 + 45*tck + txin} 0.5 {tclk0 + 45*tck + txin + 1n} {0.44-6*stair}
++ {tclk0 + 46*tck + txin} {0.44-6*stair} {tclk0 + 46*tck + txin + 1n} {2*stair-0.5}
++ {tclk0 + 51*tck + txin} {2*stair-0.5} {tclk0 + 51*tck + txin + 1n} -0.1
++ {tclk0 + 52*tck + txin} -0.1 {tclk0 + 52*tck + txin + 1n} 0.1
++ {tclk0 + 53*tck + txin} 0.1 {tclk0 + 53*tck + txin + 1n} {2*stair-0.5}
++ {tclk0 + 57*tck + txin} {2*stair-0.5} {tclk0 + 57*tck + txin + 1n} {-3.5*stair}
++ {tclk0 + 61*tck + txin} {-3.5*stair} {tclk0 + 61*tck + txin + 1n} {0.5-2*stair}
++ {tclk0 + 66*tck + txin} {0.5-2*stair} {tclk0 + 66*tck + txin + 1n} 0.1
++ {tclk0 + 67*tck + txin} 0.1 {tclk0 + 67*tck + txin + 1n} -0.1
++ {tclk0 + 68*tck + txin} -0.1 {tclk0 + 68*tck + txin + 1n} {0.5-2*stair}
 + )
 Binp inp_s 0 V = 0.25 + v(xlevel)/2
 Binn inn_s 0 V = 0.25 - v(xlevel)/2
@@ -117,11 +126,15 @@ Vdec decision 0 PWL(
 + {tclk0 + 12*tck + tck/4} 1 {tclk0 + 12*tck + tck/4 + 1n} 0
 + {tclk0 + 14*tck + tck/4} 0 {tclk0 + 14*tck + tck/4 + 1n} 1
 + {tclk0 + 18*tck + tck/4} 1 {tclk0 + 18*tck + tck/4 + 1n} 0
-+ {tclk0 + 20*tck + tck/4} 0 {tclk0 + 20*tck + tck/4 + 1n} 1
-+ {tclk0 + 22*tck + tck/4} 1 {tclk0 + 22*tck + tck/4 + 1n} 0
-+ {tclk0 + 39*tck + tck/4} 0 {tclk0 + 39*tck + tck/4 + 1n} 1
-+ {tclk0 + 47*tck + tck/4} 1 {tclk0 + 47*tck + tck/4 + 1n} 0
-+ {tclk0 + 52*tck + tck/4} 0 {tclk0 + 52*tck + tck/4 + 1n} 1
++ {tclk0 + 19*tck + tck/4} 0 {tclk0 + 19*tck + tck/4 + 1n} 1
++ {tclk0 + 20*tck + tck/4} 1 {tclk0 + 20*tck + tck/4 + 1n} 0
++ {tclk0 + 35*tck + tck/4} 0 {tclk0 + 35*tck + tck/4 + 1n} 1
++ {tclk0 + 45*tck + tck/4} 1 {tclk0 + 45*tck + tck/4 + 1n} 0
++ {tclk0 + 50*tck + tck/4} 0 {tclk0 + 50*tck + tck/4 + 1n} 1
++ {tclk0 + 51*tck + tck/4} 1 {tclk0 + 51*tck + tck/4 + 1n} 0
++ {tclk0 + 56*tck + tck/4} 0 {tclk0 + 56*tck + tck/4 + 1n} 1
++ {tclk0 + 65*tck + tck/4} 1 {tclk0 + 65*tck + tck/4 + 1n} 0
++ {tclk0 + 66*tck + tck/4} 0 {tclk0 + 66*tck + tck/4 + 1n} 1
 + )
 Bq q_s 0 V = v(p1b)*v(decision)
 Bqb qb_s 0 V = v(p1b)*(1 - v(decision))
