@@ -2111,3 +2111,151 @@ side, a run's ngspice time was 65 to 266 s, 72 to 109 s on average at each
 corner. 14 of the 80 runs repeated a part after a stop with a time step too
 small on node vdd, which takes a run to about 2 to 4.5 minutes. The bench
 costs 116 core-minutes of the run, against about 80 planned.
+
+Integrator loss against level
+-----------------------------
+
+The model integrated each integrator with one leak and one gain up to its
+swing, so it could not show compression inside the swing. The swing was the
+level at which a staircase step of about 0.1 V lost 1 % against the
+small-signal fit, and the staircases had too few steps near it to fix the
+loss's shape. A copy of the model read the slow peak anywhere from 78.4 to
+82.3 dB depending on that shape.
+
+The integrator deck now runs each integrator's staircases in nine outward
+steps of 0.06 V at 1.08 V to 0.09 V at 1.32 V, from 0.5 V less one step, so
+that five or more steps fall between 0.5 V and the swing at every corner and
+the last ones pass it. After the fifth step the first integrator leaves its
+level by 0.3 V for one clock and comes back. The swing is where a staircase
+step loses 1 mV a clock against the small-signal fit, which is the old rule
+on a 0.1 V step and does not depend on the step size.
+
+Each integrator is fitted over its whole swing with its linear terms and a
+loss that depends on its level at the end of the phase,
+
+::
+
+   y[n] - y[n-1] = (linear terms) - L(y[n]) + k L(y[n-1])
+   L(y) = l+ (y / swing)^p for y > 0,  -l- (-y / swing)^p for y < 0
+
+where the odd power p (3 to 41) and the carry share k (0 to 1 in steps of
+0.05, one share for both sides) are the ones that leave the least residual.
+The carry is the part of a clock's loss that the next clock gives back, as
+the op-amp's error at its summing node returns when the next charge arrives,
+so a held level loses (1 - k) L. The model integrates the same equation,
+with the loss held at its swing value beyond the swing.
+
+The table gives the loss a clock of a step arriving at 0.5 V, at 0.7 V and at
+the swing, and of a held level at the swing, on the positive side (the
+negative side is within 0.09 mV of it, except for the first integrator at
+cold, whose negative side reads 0.81 mV at its swing). The figures are from
+the characterisation of revision 4a5a711 run by hand at each corner
+(``make characterise``), with the extracted opamp1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - integrator
+     - swing (V)
+     - p, k
+     - at 0.5 V, 0.7 V, swing (mV)
+     - held at swing (mV)
+     - 0.1 mV reached at (V)
+   * - tt
+     - first
+     - 0.956
+     - 9, 0.50
+     - 0.003, 0.063, 1.04
+     - 0.52
+     - 0.733
+   * - tt
+     - second
+     - 0.938
+     - 7, 0.45
+     - 0.014, 0.144, 1.11
+     - 0.61
+     - 0.663
+   * - slow
+     - first
+     - 0.801
+     - 7, 0.45
+     - 0.050, 0.530, 1.36
+     - 0.75
+     - 0.552
+   * - slow
+     - second
+     - 0.801
+     - 9, 0.55
+     - 0.017, 0.346, 1.16
+     - 0.52
+     - 0.610
+   * - cold
+     - first
+     - 0.888
+     - 11, 0.70
+     - 0.002, 0.076, 1.05
+     - 0.31
+     - 0.718
+   * - cold
+     - second
+     - 0.916
+     - 11, 0.35
+     - 0.001, 0.058, 1.12
+     - 0.73
+     - 0.735
+   * - fast
+     - first
+     - 1.097
+     - 9, 0.65
+     - 0.001, 0.019, 1.07
+     - 0.37
+     - 0.839
+   * - fast
+     - second
+     - 1.049
+     - 7, 0.40
+     - 0.007, 0.071, 1.20
+     - 0.72
+     - 0.735
+
+With the carry the fit's residual at tt fell from 48 to 23 uV for the first
+integrator and from 46 to 13 uV for the second, against a fit of the loss at
+the end level alone. The model's peak SNDR on these parameters, and on the
+same parameters with the loss set to zero, reads 84.03 and 83.93 dB at tt
+(-2 dBFS), 82.46 and 83.29 dB at slow (-3 dBFS), 85.42 and 85.38 dB at cold
+and 83.92 and 83.84 dB at fast (-2 dBFS). Only at slow does the loss cost
+the peak, 0.8 dB, where the first integrator reaches 0.1 mV a clock at
+0.55 V and runs up to 0.80 V at -3 dBFS. Below the peak the thermal noise
+sets the figure: 80.0, 80.3, 81.5 and 80.3 dB at -6 dBFS.
+
+Four cuts of the deck and the fit failed before this one.
+
+* The old 1 % rule on 0.06 V steps asks for 0.6 mV, which the slow and cold
+  staircases never lost on the second integrator's positive side; the swing
+  is now read at 1 mV a clock whatever the step.
+* With the first integrator held at the mirror level, 0.5 V + 2 steps, for
+  the second integrator's positive staircase, the first sagged by 1.8 mV a
+  clock at cold, the steps shrank to 0.044 V and the staircase stopped at
+  0.88 V, short of the 0.92 V swing. The first is now held 30 mV higher.
+* With steps of 0.08 V at 1.32 V the first integrator's staircase at fast
+  stopped at 1.09 V without losing 1 mV. The step now rises by an eighth of
+  the supply above 1.08 V.
+* With a free carry on either side the cold fit read a carry of 3.09 mV
+  against a loss of 1.99 mV on the first integrator's positive side, so a
+  held level would gain. The carry share is a ratio of the integrator's
+  capacitors, so it is now one number for both sides, between 0 and 1.
+
+A slip in opamp2's common-mode reference capacitor (XC5 drawn 5.45 or 5.2 um
+long instead of 8.2 um) raises its output common mode by about 0.2 V and
+softens the second integrator's loss, which then hovered about 1 mV over
+several steps at slow. The rule then in use, a loss above 1 mV from some step
+to the last, read the swing at the rail (1.013 V on both sides) and the fit
+that followed went wrong. The swing now ends where the loss first passes
+1 mV on two steps in a row, or on the last step. On the same runs that reads
+0.581 and 0.566 V at slow with a fit residual of 20 uV, and the four corners
+of the unpatched design read the same swings as before.
+
+The integrator deck's nine-step staircases cost the same as the former
+0.1 V ones: 178 s against 175 s of ngspice time at tt, the two decks run side
+by side on the same netlists.

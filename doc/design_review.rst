@@ -484,3 +484,81 @@ trim bench was built.
        it.
      - Calibration bench, with the new case ``cold_sample2_dc_terms``
        (code 43, 0.1374 mV from the bitstream, 0.1054 mV by the formula).
+
+Review of the model's gain against level
+----------------------------------------
+
+The model, the characterisation and the staircases of the clean-clone run of
+revision bbd2ba7 were read and refitted, and copies of the model were run,
+before the loss was measured and put into the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 34 32
+
+   * - #
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - The model integrated each integrator with one leak and one gain up to
+       its swing, the level at which a 0.1 V step lost 1 %. A loss growing
+       as y³ and reaching 1 mV a clock at range1 passes that rule and takes
+       the model's peak at tt from 83.7 to 80.4 dB, so the row could read
+       met on a model that the transistors do not follow.
+     - Each integrator's loss against its level at the end of the phase, an
+       odd power with one coefficient a side and a carry share that the next
+       clock gives back, is fitted over the swing at the bench's own corner
+       and integrated in the model by the same equation. The modulator's
+       post checks the transistors' increments against it with the same
+       allowance.
+     - ``tests/test_model.py``: a known loss moves the peak as the in-band
+       power of its input-referred error gives (89.2 dB to 82.5 dB
+       predicted, 82.8 dB read), and the model's states follow the post's
+       equation to 0.1 uV; the modulator bench at eight corner and input
+       pairs.
+   * - L2
+     - The staircases stepped about 0.1 V a clock, so two to three steps
+       fell between 0.5 V and the swing, too few to fix the loss's shape. A
+       y³ fit to the slow staircases predicted 0.5 to 0.65 mV a clock at 0.6
+       to 0.65 V, which the running loop at slow did not show.
+     - Nine steps of 0.06 to 0.09 V from 0.5 V less one step at every
+       corner, a clock that leaves the level and returns, and the swing read
+       where a step loses 1 mV a clock. The deck's cost is unchanged.
+     - ``tests/test_characterise.py`` recovers a known loss and carry from
+       a synthetic staircase; the characterisation log of every sndr and
+       modulator run prints the loss at 0.5 V, 0.7 V and the swing; design
+       notes and the loss plot.
+   * - L3
+     - The noise estimate sets 80.0 to 81.6 dB at -6 dBFS, so every dB of
+       the row's margin comes from amplitudes at which the first integrator
+       runs above 0.68 V.
+     - Read on the model with the measured loss: the peak lies at -3 or
+       -2 dBFS at every corner and the loss costs 0.8 dB at slow and under
+       0.2 dB elsewhere. The noise itself is not changed here.
+     - sndr bench at four corners; ``characterisation_noise`` in
+       ``signoff/pending``.
+   * - L4
+     - The model scaled offset2 by 1.5 inter2 + fb2 (about 1.25), while the
+       deck measures its own factor (1.26 to 1.28).
+     - The measured factor is stored as ``offset2_gain`` and used by the
+       model and the modulator's post.
+     - ``tests/test_model.py`` (equation test with offset2_gain 1.3); the
+       calibration case of cold sample 2 keeps the factor it was written
+       with.
+   * - L5
+     - The fitted gains already hold the settling, and the model multiplied
+       them by (1 - settle) again.
+     - The model and the post's prediction use the fitted gains as they
+       are; settle1 and settle2 enter the post's allowance only.
+     - ``tests/test_model.py`` and the modulator bench, as L1.
+   * - L6
+     - With opamp2's output common mode about 0.2 V high (its reference
+       capacitor XC5 drawn short), the second integrator's loss hovered
+       about 1 mV over several steps at slow, and a swing rule that wanted
+       the loss above 1 mV from some step to the last read the swing at the
+       rail (1.013 V) and misfitted the loss.
+     - The swing ends where the loss first passes 1 mV on two steps in a
+       row, or on the last step. The same runs then read 0.58 and 0.57 V.
+     - ``tests/test_characterise.py`` with the losses of that staircase; the
+       four corners read unchanged swings.

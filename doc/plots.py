@@ -16,6 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from kapmod import sndr  # noqa: E402
+from kapmod.modulator import read_params  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 RUNS = ROOT / "build" / "signoff" / "kapmod" / "spec"
@@ -129,8 +130,33 @@ def offset():
     fig.savefig(ROOT / "doc" / "offset.png")
 
 
+def loss():
+    """each integrator's fitted loss a clock against its level, over the range
+    it was fitted on, for a clock arriving from far inside and for a held level"""
+    fig, axes = plt.subplots(1, 2, figsize=(7, 3.6), dpi=100, sharey=True)
+    for corner in CORNERS:
+        params = read_params(folder("sndr", corner) / "characterise" / "model.params")
+        for side, index in zip(axes, "12"):
+            scale, power = params[f"range{index}"], params[f"loss{index}_power"]
+            level = np.linspace(-scale, scale, 401)
+            share = np.abs(level / scale) ** power
+            arriving = np.where(level > 0, params[f"loss{index}_pos"], params[f"loss{index}_neg"]) * share
+            held = arriving - np.where(level > 0, params[f"carry{index}_pos"], params[f"carry{index}_neg"]) * share
+            line, = side.plot(level, 1000 * arriving, linewidth=1, label=corner)
+            side.plot(level, 1000 * held, linewidth=0.8, linestyle="--", color=line.get_color())
+    for side, name in zip(axes, ("first", "second")):
+        side.grid(True, alpha=0.3)
+        side.set_xlabel(f"{name} integrator level (V differential)")
+        side.set_title(f"{name} integrator, to its swing", fontsize=9)
+    axes[0].set_ylabel("loss a clock (mV)")
+    axes[0].legend(fontsize=8)
+    fig.suptitle("loss against level from the characterisation (extracted opamp1); dashed: level held", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(ROOT / "doc" / "loss.png")
+
+
 def main():
-    for plot in (sndr_sweep, spectrum, settling, offset):
+    for plot in (sndr_sweep, spectrum, settling, offset, loss):
         plot()
         print(f"wrote the {plot.__name__} plot")
 

@@ -308,18 +308,23 @@ def predicted(columns, fit):
 # swing, where the per-clock loss against the small-signal fit passes SWING_LOSS
 
 def side_bracket(levels, losses, limit=SWING_LOSS):
-    """the two steps, in order of magnitude, between which the loss rises
-    above limit for good, and the share of the way between them where it
-    crosses. The loss has to hold to the staircase's last step: in mismatch
-    samples at cold the first step after a jump of 0.5 V read 1.4 % and 2.9 %
-    low while the next steps read full gain"""
+    """the two steps, in order of magnitude, between which the loss first
+    rises above limit on two steps in a row (or on the last step), and the
+    share of the way between them where it crosses. One step above the limit
+    does not end the swing: in mismatch samples at cold the first step after
+    a jump of 0.5 V read 1.4 % and 2.9 % low while the next steps read full
+    gain. Nor does a later step that loses less: where opamp2's output common
+    mode sat 0.2 V high the loss hovered about 1 mV over several steps, and a
+    rule that asked for the loss to hold to the last step read the swing at
+    the rail."""
     order = np.argsort(np.abs(levels))
     levels, losses = np.asarray(levels)[order], np.asarray(losses)[order]
     high = losses > limit
-    if not len(high) or not high[-1]:
+    ends = [index for index in range(len(high)) if high[index] and (index == len(high) - 1 or high[index + 1])]
+    if not ends:
         raise CharacterisationError(f"the staircase to {levels[-1] if len(levels) else 0:.3f} V never loses "
-                                    f"{limit * 1e3:.1f} mV a clock")
-    first = len(high) - int(np.argmin(high[::-1])) if not high.all() else 0
+                                    f"{limit * 1e3:.1f} mV a clock on two steps in a row or on its last step")
+    first = ends[0]
     if first == 0:
         raise CharacterisationError(f"the staircase starts at {levels[0]:.3f} V, already losing {limit * 1e3:.1f} mV a clock")
     share = (limit - losses[first - 1]) / (losses[first] - losses[first - 1])
@@ -327,8 +332,8 @@ def side_bracket(levels, losses, limit=SWING_LOSS):
 
 
 def side_swing(levels, losses, limit=SWING_LOSS):
-    """level at which the staircase's loss a clock passes limit for good,
-    interpolated between its steps"""
+    """level at which the staircase's loss a clock passes limit, interpolated
+    between its steps"""
     inner, outer, share = side_bracket(levels, losses, limit)
     return inner + share * (outer - inner)
 

@@ -254,6 +254,15 @@ def test_side_swing_needs_the_loss_at_the_last_step():
         ch.side_swing([0.6, 0.7, 0.8, 0.9], [0.0, 1.4e-3, 0.1e-3, 0.5e-3])
 
 
+def test_side_swing_ends_where_a_soft_loss_first_holds_for_two_steps():
+    # losses of the second integrator's staircase at slow with opamp2's output
+    # common mode 0.2 V high: the loss hovers about 1 mV, and a later step
+    # losing less must not move the swing out to the rail
+    levels = [0.5, 0.56, 0.62, 0.68, 0.74, 0.80, 0.86, 0.92, 0.98, 1.01]
+    losses = [0.2e-3, 0.5e-3, 0.9e-3, 1.1e-3, 1.2e-3, 0.95e-3, 1.3e-3, 1.1e-3, 0.8e-3, 25e-3]
+    assert ch.side_swing(levels, losses) == pytest.approx(0.62 + 0.06 * 0.5, abs=1e-9)
+
+
 def test_staircase_that_never_loses_a_millivolt_fails():
     with pytest.raises(ch.CharacterisationError):
         ch.side_swing([0.6, 0.7, 0.8], [0.0, 0.1e-3, 0.5e-3])
