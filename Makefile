@@ -6,7 +6,7 @@ CROSSINGS := cold fast_hot_low slow_bcs fast_wcs
 CROSSING_BENCHES := startup stability settling decision sampling
 JOBS ?= 2
 
-.PHONY: run sim test pytest signoff venv crossings layout layout-png calibration flow characterise sndr plots
+.PHONY: run sim test pytest signoff venv crossings layout layout-png calibration flow characterise sndr tone plots
 
 run: venv
 	signoff sim signoff/kapmod.toml modulator --corner $(CORNER) --at xin=$(XIN)
@@ -36,6 +36,10 @@ characterise: venv layout
 
 sndr: venv layout
 	signoff sim signoff/kapmod.toml sndr --corner $(CORNER) --out build/model/sndr-$(CORNER)
+
+# the closed loop with a 10 kHz tone on the supply, once at tt, about 90 minutes
+tone: venv layout
+	signoff sim signoff/model/kapmod.toml tone --corner tt --out build/model/tone-tt
 
 # datasheet plots from the run folders of a whole signoff run
 plots: venv
