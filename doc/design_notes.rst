@@ -2259,3 +2259,43 @@ of the unpatched design read the same swings as before.
 The integrator deck's nine-step staircases cost the same as the former
 0.1 V ones: 178 s against 175 s of ngspice time at tt, the two decks run side
 by side on the same netlists.
+
+Planted circuit fault of the model
+----------------------------------
+
+The sndr bench runs at four corners only and reads the transistors through
+the characterisation, so its planted fault is a slip in a circuit that moves
+the model's figure by way of a block figure. A crash is no catch. Three kinds
+of slip were run by hand with the sndr bench at tt and slow (with the patch in
+a copy of revision 0bc8171 and opamp1 extracted), and none made a clean
+catch.
+
+* The first integrator's feedback capacitor halves drawn at 0.75 pF, as if
+  the 1.5 pF were the pair's, halve the full scale (fb1 read 0.250). The
+  integrator deck's staircases are set for the nominal gains: the first
+  integrator's positive staircase stopped at 0.385 V without losing 1 mV,
+  and the second integrator's steps came out at 0.16 to 0.25 V, above the
+  0.15 V that a staircase step may be. The characterisation stops there, as
+  it did for Cint2 at 0.5 pF in an earlier cut. Slips that keep the
+  staircases readable (gain1, fb1, inter2 and fb2 within about 12 %) move
+  the peak by under 1 dB.
+* opamp1's compensation capacitors XC1 and XC2 drawn at the 18.3 um side of
+  the sense capacitors (0.5 pF instead of 1.5 pF) raised the phase 2 noise
+  from 275.5 to 368.6 uV a clock at tt, 2.5 dB and not the 4.8 dB of a
+  noise that follows 1/Cc. The peak read 81.45 dB at tt and 82.22 dB at
+  slow: met.
+* opamp1's common-mode reference diode XMB7 at twice its width, or the
+  current source XMB6 that feeds it at twice its width, read 79.31 and
+  79.73 dB at slow, misses of under 0.7 dB, and 83.55 and 83.99 dB at tt.
+
+The planted fault ``opamp1_cm_reference_width`` draws XMB7, in the schematic
+and the layout, at the 2 um of the sink reference diode XMB9 beside it
+instead of 0.8 um. The reference falls and opamp1's output common mode,
+sampled at the end of its running phases in the integrator deck, rises to
+0.708 V at tt and 0.664 V at slow (vdd/2 is 0.60 and 0.54 V). Each output
+meets its rail sooner on both sides of the differential swing, and the first
+integrator's swing reads 0.854 V at tt, 0.694 V at slow, 0.806 V at cold and
+1.011 V at fast, against 0.956, 0.801, 0.888 and 1.097 V without the slip.
+The sndr bench then reads 82.77, 78.12, 83.45 and 84.69 dB, so the row
+misses at slow by 1.9 dB. At fast the peak moved from -2 to -1 dBFS and
+reads above the 83.92 dB of the unpatched design; that was not looked into.

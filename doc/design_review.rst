@@ -562,3 +562,17 @@ before the loss was measured and put into the model.
        row, or on the last step. The same runs then read 0.58 and 0.57 V.
      - ``tests/test_characterise.py`` with the losses of that staircase; the
        four corners read unchanged swings.
+   * - L7
+     - The sndr bench runs at four corners only, and no planted fault
+       showed that a slip in a circuit reaches its figure through the
+       characterisation. Capacitor slips large enough to fail the row (a
+       halved feedback capacitor of the first integrator, Cint2 at 0.5 pF)
+       stop the characterisation, whose staircases are set for the nominal
+       gains, and a crash is no catch.
+     - The planted fault ``opamp1_cm_reference_width`` draws opamp1's
+       common-mode reference diode at the width of the sink reference
+       diode beside it; the output common mode rises by about 0.1 V, the
+       first integrator's swing shrinks by 0.1 V and the peak at slow
+       falls from 82.5 to 78.1 dB.
+     - ``[[fault]]`` in ``signoff/kapmod.toml``, on row ``sndr``; design
+       notes, planted circuit fault of the model.

@@ -117,9 +117,13 @@ def test_post_of_a_stopped_run_fails(tmp_path):
 
 PARAMS = {
     "vref": 0.5, "gain1": 0.5, "fb1": 0.5, "leak1": 1.0, "settle1": 0.0, "inter2": 0.5, "fb2": 0.5,
-    "leak2": 1.0, "settle2": 0.0, "offset1": 0.0, "noise_gain1": 2.0, "offset2": 0.0, "trim_lsb": 3.5e-4,
-    "k_int": 5e-5, "k_dir": -1.8e-4,
+    "leak2": 1.0, "settle2": 0.0,
+    "offset1": 0.0, "noise_gain1": 2.0, "offset2": 0.0, "offset2_gain": 1.25, "trim_lsb": 3.5e-4,
+    "k_int": 5e-5, "k_dir": -1.8e-4, "range1": 0.69, "range2": 0.55,
 }
+for index in "12":
+    PARAMS.update({f"loss{index}_pos": 0.0, f"loss{index}_neg": 0.0, f"carry{index}_pos": 0.0,
+                   f"carry{index}_neg": 0.0, f"loss{index}_power": 3})
 
 
 def synthetic_run(k_int, k_dir, gain_per_v=0.0, count=820, settle=32, amplitude=0.1, noise=10e-6, seed=3):
