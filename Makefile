@@ -37,9 +37,10 @@ characterise: venv layout
 sndr: venv layout
 	signoff sim signoff/kapmod.toml sndr --corner $(CORNER) --out build/model/sndr-$(CORNER)
 
-# the closed loop with a 10 kHz tone on the supply, once at tt, about 90 minutes
+# the closed loop with a 10 kHz tone on the supply at tt, and its null run
+# without the tone beside it, about an hour on two cores
 tone: venv layout
-	signoff sim signoff/model/kapmod.toml tone --corner tt --out build/model/tone-tt
+	signoff sim signoff/model/kapmod.toml tone --corner tt --at tone_v=0.1,0 -j 2 --out build/model/tone-tt
 
 # datasheet plots from the run folders of a whole signoff run
 plots: venv

@@ -267,39 +267,39 @@ Results
      - routed
    * - peak SNDR in 16 kHz (dB)
      - at least 80
-     - 82.88 at -3 dBFS
-     - 83.27 at -3 dBFS
-     - 85.48 at -2 dBFS
-     - 82.91 at -3 dBFS
-     - 2.88 at tt
-     - model, characterised blocks
+     - 84.03 at -2 dBFS
+     - 82.46 at -3 dBFS
+     - 85.42 at -2 dBFS
+     - 83.92 at -2 dBFS
+     - 2.46 at slow
+     - model, characterised blocks with their loss against level
    * - peak SNDR in 16 kHz, stretch (dB)
      - at least 90 (stretch)
-     - 82.88
-     - 83.27
-     - 85.48
-     - 82.91
-     - missed by 7.12 at tt
-     - model, characterised blocks
+     - 84.03
+     - 82.46
+     - 85.42
+     - 83.92
+     - missed by 7.54 at slow
+     - model, characterised blocks with their loss against level
    * - ripple spur, 10 mV of 1 kHz on VDD (dBFS)
      - at most -80 (stretch)
-     - -98.65
-     - -99.95
-     - -102.76
-     - -98.53
-     - 18.53 at fast
+     - -98.64
+     - -100.00
+     - -102.69
+     - -98.55
+     - 18.55 at fast
      - model, characterised blocks
    * - model against transistors, fraction of ones at +-0.3 of full scale
      - at most 0.02
-     - 0.0039, 0.0039
      - 0, 0
-     - 0.0039, 0
      - 0, 0
-     - 0.016
+     - 0, 0
+     - 0, 0
+     - 0.02
      - model against extracted opamp1
 
 The transistor, logic and model figures come from the clean-clone CI run of
-revision d335ce8 (``make test``), with opamp1 extracted from its drawn layout
+revision 10adfc0 (``make test``), with opamp1 extracted from its drawn layout
 (capacitances only) and every other cell a schematic with estimated wire
 loads. The model rows run the characterisation decks at the same corner on
 the same netlists, then the real-number model: the sndr bench sweeps the
@@ -346,7 +346,7 @@ leave at the input through leak1 and leak2 is budgeted, not simulated: about
      - 21 to 51
    * - cold
      - 2.17, 6.53 (sample 16)
-     - 0.094, 0.333 (sample 9)
+     - 0.113, 0.333 (sample 9)
      - 9.3, +26.8
      - 21 to 50
    * - fast
@@ -356,7 +356,7 @@ leave at the input through leak1 and leak2 is budgeted, not simulated: about
      - 21 to 50
 
 The figures are from the trim bench in the clean-clone CI run of revision
-d335ce8, 20 mismatch samples at each corner. No search saturated. The row's
+10adfc0, 20 mismatch samples at each corner. No search saturated. The row's
 smallest margin is 0.167 mV, in sample 9 at cold, where the trim step read at
 code 40 (0.359 mV a code) differs from the step to the searched code 21
 (0.341 mV a code).
@@ -374,11 +374,51 @@ transient. The thermal noise is therefore an estimate from ``.noise`` of the
 first integrator in each phase. At tt it is 74 uV rms a clock from the
 sampling in phase 1 and 276 uV from opamp1 in phase 2, 285 uV a clock in
 all, or 17.8 uV rms in the 16 kHz band referred to the input (27 C). This is
-about twice the 9.5 uV of the noise budget, so the peak SNDR of the model
-lies at -3 to -2 dBFS rather than -6 dBFS. At tt the second integrator
-passes its measured swing on 2 of 2^17 clocks at -2 dBFS, so the peak is
-counted at -3 dBFS and reads 82.88 dB, 2.88 dB above the limit; that is the
-row's smallest margin.
+about twice the 9.5 uV of the noise budget, so the model reads 80.0 to
+81.5 dB at -6 dBFS and its peak SNDR lies at -3 to -2 dBFS rather than
+-6 dBFS. At slow the second integrator passes its measured swing on 2 of
+2^17 clocks at -2 dBFS, so the peak is counted at -3 dBFS and reads
+82.46 dB, 2.46 dB above the limit; that is the row's smallest margin.
+
+Linearity of the integrators
+----------------------------
+
+The integrator deck steps each integrator outward in nine steps of 0.06 to
+0.09 V from 0.5 V, and the characterisation fits each integrator's loss a
+clock against its level at the end of the phase, an odd power of the level
+with a share that the next clock gives back. The model integrates the same
+equation. The swing is the level at which a step loses 1 mV a clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - swing, first and second (V)
+     - loss at 0.7 V, first and second (mV a clock)
+     - peak SNDR with the loss, and with it set to zero (dB)
+   * - tt
+     - 0.956, 0.938
+     - 0.063, 0.144
+     - 84.03, 83.93
+   * - slow
+     - 0.801, 0.801
+     - 0.530, 0.346
+     - 82.46, 83.29
+   * - cold
+     - 0.888, 0.916
+     - 0.076, 0.058
+     - 85.42, 85.38
+   * - fast
+     - 1.097, 1.049
+     - 0.019, 0.071
+     - 83.92, 83.84
+
+The figures are from the characterisation inside the sndr bench of the
+clean-clone CI run of revision 10adfc0, and from the same model run by hand
+on its parameters with the loss and carry set to zero. Only at slow does the
+loss cost the peak, 0.8 dB, where the first integrator reaches 0.1 mV a
+clock at 0.55 V; at the other corners the two figures differ by under
+0.1 dB.
 
 Plots
 -----
@@ -386,15 +426,22 @@ Plots
 .. figure:: spectrum.png
 
    Output spectrum at the peak SNDR, model with the characterised blocks of tt
-   (sndr bench of the CI run of revision d335ce8).
+   (sndr bench of the CI run of revision 10adfc0).
 
 .. figure:: sndr_sweep.png
 
    SNDR against input amplitude at each corner, model with the characterised
-   blocks of that corner (sndr bench of the CI run of revision d335ce8). Every
-   amplitude is drawn; those above each corner's peak (from -2 dBFS at tt,
-   slow and fast, -1 dBFS at cold) pass a measured swing and are not counted
-   for the peak.
+   blocks of that corner (sndr bench of the CI run of revision 10adfc0). Every
+   amplitude is drawn; those above each corner's peak (from -1 dBFS at tt,
+   cold and fast, -2 dBFS at slow) take the second integrator past its
+   measured swing and are not counted for the peak.
+
+.. figure:: loss.png
+
+   Loss a clock against level of each integrator at each corner, as fitted
+   by the characterisation over its swing, for a clock that arrives at the
+   level (solid) and for a level held (dashed), model parameters from the
+   extracted opamp1 (sndr bench of the CI run of revision 10adfc0).
 
 .. figure:: settling.png
 
@@ -405,7 +452,7 @@ Plots
 
    Input-referred offset before and after calibration in the 20 mismatch
    samples at each corner, first integrator in transistors with the extracted
-   opamp1, code searched on the model (trim bench of the CI run of revision d335ce8).
+   opamp1, code searched on the model (trim bench of the CI run of revision 10adfc0).
 
 .. figure:: opamp1_layout.png
 

@@ -2227,7 +2227,10 @@ same parameters with the loss set to zero, reads 84.03 and 83.93 dB at tt
 and 83.92 and 83.84 dB at fast (-2 dBFS). Only at slow does the loss cost
 the peak, 0.8 dB, where the first integrator reaches 0.1 mV a clock at
 0.55 V and runs up to 0.80 V at -3 dBFS. Below the peak the thermal noise
-sets the figure: 80.0, 80.3, 81.5 and 80.3 dB at -6 dBFS.
+sets the figure: 80.0, 80.3, 81.5 and 80.3 dB at -6 dBFS. The clean-clone
+CI run of revision 10adfc0 read the same swings, powers, losses and peaks,
+and the model run by hand on its parameters with the loss and carry set to
+zero the same peaks without the loss.
 
 Four cuts of the deck and the fit failed before this one.
 
@@ -2299,3 +2302,67 @@ integrator's swing reads 0.854 V at tt, 0.694 V at slow, 0.806 V at cold and
 The sndr bench then reads 82.77, 78.12, 83.45 and 84.69 dB, so the row
 misses at slow by 1.9 dB. At fast the peak moved from -2 to -1 dBFS and
 reads above the 83.92 dB of the unpatched design; that was not looked into.
+In the clean-clone CI run of revision 10adfc0 the fault's four sndr runs
+read 78.12 dB at slow again, the row failed, and the fault check took 536 s.
+
+Supply tone in the running loop
+-------------------------------
+
+The psrr bench and the characterisation's supply split read the supply's
+path into the first integrator on short runs at fixed bits. ``make tone``
+runs the whole modulator in transistors at tt, opamp1 extracted, at zero
+input for 32 settling clocks and 820 counted clocks, one period of a 10 kHz,
+0.1 V tone on VDD (1.0985 to 1.2998 V over the counted clocks). Its post
+characterises the same netlists, checks each clock's increments against the
+model's equation as the modulator bench's post does, and fits a 10 kHz line
+to the first integrator's per-clock residual, beside one constant for each
+class of clock (the loop's own pattern at zero input) and the
+supply-dependent gain terms. A null run with the tone at 0 V reads the
+floor of the same fit.
+
+The runs were ``signoff sim signoff/model/kapmod.toml tone --corner tt``,
+once as it stands and once with ``--at tone_v=0``, at revision 9c68809 side
+by side on a machine running up to ten ngspice processes: 59 minutes of
+ngspice and 3 minutes of post each. ``make tone`` now runs the two side by
+side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tone run
+     - null run
+   * - first integrator's residual at 10 kHz (uV a clock)
+     - 1.22 +- 0.26
+     - 0.34 +- 0.10
+   * - first integrator's residual, rms before and after the fit (uV)
+     - 52.4, 5.3
+     - 42.9, 1.9
+   * - rejection through the loop, integrating terms (dB)
+     - 78.1 (its fit error reads 85.2)
+     - 
+   * - rejection through the loop, all terms (dB)
+     - 77.6 (its fit error reads 68.0)
+     - 
+   * - y1 at 10 kHz, and the lines at 20 to 60 kHz (uV)
+     - 349, 603
+     - 83, 592
+   * - bitstream at 10 kHz, and the lines at 20 to 60 kHz (dBFS)
+     - -84.7, -81.3
+     - -84.4, -78.8
+
+The tone at opamp1's output is read in the per-clock residual of the first
+integrator: 1.22 uV a clock for 100 mV on VDD, 3.6 times the null run's line
+and 4.6 times its own fit error. As a rejection it reads 78.1 dB through the
+integrating terms, beside 77.9 dB from the psrr bench at tt in the
+clean-clone run of revision 10adfc0. The direct term is not resolved over one
+tone period (its error is 3.4e-4 a volt), so the figure with all terms
+stands only above 68 dB. In y1 itself and in the bitstream the 10 kHz line
+stays under the loop's shaped quantisation noise at 20 to 60 kHz over one
+tone period, and is not read.
+
+The characterisation's supply split of the same netlists (k_int 5.88e-5 and
+k_dir -1.76e-4 a volt, 62.1 dB over its 8 clocks) predicts 5.88 uV a clock
+at the tone, 4.8 times what the running loop shows. The model's ripple spur
+therefore rests on supply terms about 14 dB above the loop's; the ripple
+spur row is a stretch row and reads met.

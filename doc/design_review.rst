@@ -576,3 +576,14 @@ before the loss was measured and put into the model.
        falls from 82.5 to 78.1 dB.
      - ``[[fault]]`` in ``signoff/kapmod.toml``, on row ``sndr``; design
        notes, planted circuit fault of the model.
+   * - L8
+     - The supply's path into the first integrator was read on short runs at
+       fixed bits only (the psrr bench and the characterisation's supply
+       split), never in the running loop, and the two disagreed by about
+       12 dB at tt.
+     - The whole modulator in transistors at tt with a 10 kHz, 0.1 V tone on
+       VDD over 820 clocks, and a null run without the tone. The loop reads
+       78.1 dB through the integrating terms, beside the psrr bench; the
+       supply split's terms stand about 14 dB above the loop's.
+     - ``make tone``, outside CI; ``tests/test_tone.py``; design notes,
+       supply tone in the running loop.
