@@ -2366,3 +2366,95 @@ k_dir -1.76e-4 a volt, 62.1 dB over its 8 clocks) predicts 5.88 uV a clock
 at the tone, 4.8 times what the running loop shows. The model's ripple spur
 therefore rests on supply terms about 14 dB above the loop's; the ripple
 spur row is a stretch row and reads met.
+
+Noise of opamp1 in the integrating phase
+----------------------------------------
+
+The noise estimate sets the peak SNDR, and 97 % of its phase 2 part comes
+from opamp1. Run by hand with each device's contribution on the schematic
+at tt, the phase 2 variance splits into 32.6 % from the input pair, 26.5 %
+from the diode and cross loads, 19.8 % from the folding sinks, 11.9 % from
+the cascodes, 4 % from the output stage and 2 % from the compensation
+switches. Channel thermal noise is 76 % of it and induced gate noise 20 %.
+The sinks' transconductance (0.90 mS) exceeds the input pair's (0.86 mS), so
+the first stage's excess-noise factor is about 3. The density is flat at 11
+to 15 nV/sqrt(Hz) up to a peak near 100 MHz, well above the loop's 46 MHz
+crossing, because the noise that enters at the loads' node and through the
+cascodes is band-limited by the local loop through the output stage and Cc,
+not by gm1/Cc. A fit of the variance to a/Cc + b puts b at about 55 % of
+today's figure, which is why compensation capacitors of 0.5 pF cost only
+2.5 dB.
+
+Two attempts were run on the schematic at revision 474a1fb, with opamp1
+changed in a copy, through the characterisation, settling and stability
+benches at the four corners. Neither is in the cells yet, because the drawn
+opamp1 has to follow.
+
+The first attempt doubles the first stage (tail, input pair, sinks and
+loads) and its compensation capacitors to 3 pF, so that gm1/Cc holds the
+bandwidth, and widens the cascodes to three times the scaled width with
+their bias diode XMB5 at 0.7 um to hold the folding nodes. Compensation
+alone (3 pF) slew-limited the first integrator at slow to 0.63 V and settled
+in 75.4 ns. With the cascodes at the scaled width the phase 2 noise read
+222.7 uV a clock at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic)
+     - tt
+     - slow
+     - cold
+     - fast
+   * - phase 2 noise, today and first attempt (uV a clock)
+     - 284.7, 202.6
+     - 268.2, 193.9
+     - 241.9, 174.1
+     - 293.1, 206.5
+   * - in band (uV rms)
+     - 18.39, 13.49
+     - 17.45, 13.06
+     - 15.65, 11.62
+     - 18.85, 13.66
+   * - settling (ns)
+     - 33.3, 27.2
+     - 34.0, 38.3
+     - 38.7, 37.7
+     - 31.9, 22.5
+   * - opamp1 phase margin, differential (deg)
+     - 70.0, 74.8
+     - 75.2, 77.7
+     - 72.9, 76.3
+     - 66.4, 73.6
+   * - output cm error at the end of phase 2 (mV)
+     - 6.6, 13.6
+     - 14.5, 23.7
+     - 11.5, 18.6
+     - 2.7, 7.9
+
+The in-band noise falls by 2.7 dB, below the 14 uV that 82 dB at -6 dBFS
+needs, at every corner. The supply current at the operating point rises by
+146.5 uA, about 0.18 mW, which would take the total at tt to about
+0.77 mW against 0.8 mW; the modulator bench was not run. The swings move by
+up to 10 mV, and the common-mode loop, loaded by the larger capacitors,
+crosses unity at 7.4 MHz instead of 8.6 MHz, so the common-mode error at the
+end of phase 2 grows by 5 to 9 mV. On this candidate the stability bench at
+fast found an operating point with both op-amps' outputs at vdd and still
+printed 81.5 deg; with a nodeset of the outputs at 0.66 V the margin reads
+73.6 deg, and today's opamp1 reads its own figure either way. The bench
+needs the nodeset and a check of its operating point against the
+transient's common mode before this candidate goes in.
+
+The second attempt lowers the noise of the current sources at today's
+currents. The sinks sit 30 mV above saturation at tt, so lower-gm sinks need
+headroom that the input pair gives up (25 mV from triode instead of 90 mV
+in the best variant), and lower-gm loads raise the output devices'
+saturation voltage (loads and XM12/XM13 at half width read 267.3 uV a clock
+at tt but lose 18 to 32 mV of the first integrator's swing). Only the
+cascodes help at today's currents: at twice their width, with XMB5 at
+0.61 um, the phase 2 noise reads 266.3, 254.3, 228.7 and 270.8 uV a clock
+at tt, slow, cold and fast (0.5 to 0.7 dB less), with settling, margins,
+swings and folding-node headroom within 2 mV or 1 ns of today's.
+
+The 90 dB stretch row would need about 5.6 uV in band, 2.4 times below
+the first attempt, and neither lever approaches it.
