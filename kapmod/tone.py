@@ -141,16 +141,13 @@ def predicted_residual(supply, k_int, k_dir, period, frequency):
 
 
 def read_states(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ToneError(f"{path.name} was not written")
     try:
-        time_, values = psrr.read_samples(path)
-    except ValueError as error:
+        time_, states = characterise.read_columns(path, STATE_COLUMNS)
+    except characterise.CharacterisationError as error:
         raise ToneError(str(error)) from error
-    if values.shape[1] != len(STATE_COLUMNS) or len(time_) < 100:
-        raise ToneError(f"{path.name}: {values.shape[1]} vectors over {len(time_)} points, expected {len(STATE_COLUMNS)}")
-    return time_, {name: values[:, index] for index, name in enumerate(STATE_COLUMNS)}
+    if len(time_) < 100:
+        raise ToneError(f"{Path(path).name}: {len(time_)} points")
+    return time_, states
 
 
 def degrees(phasor, reference):
