@@ -83,9 +83,12 @@ is 1 mV. Neither row is a row of the specification.
 Results
 -------
 
-Every figure is from the schematic, with
+Every figure except the decision rows is from the schematic, with
 ``signoff sim signoff/crossings/kapmod.toml startup stability settling decision sampling --corner CROSSING -j 2``
-as run by ``make crossings`` on this revision.
+as run by ``make crossings`` before opamp1 was drawn. The decision rows are
+from the decision testbench alone at every crossing on revision 99d4354,
+with the extracted opamp1
+(``signoff sim signoff/crossings/kapmod.toml decision --corner CROSSING``).
 
 .. list-table::
    :header-rows: 1
@@ -150,17 +153,17 @@ as run by ``make crossings`` on this revision.
      - 56.4
      - 63.7
      - 61.3
-   * - ``min_decided_mv``
+   * - ``min_decided_mv`` (extracted opamp1, see below)
      - at most 1
-     - 0.196
-     - 0.104
-     - 0.203 (see below)
-     - 0.213
-   * - ``window_ns``
+     - 0.218
+     - 0.126
+     - 0.224
+     - 0.214
+   * - ``window_ns`` (extracted opamp1, see below)
      -
      - 1.60
      - 1.56
-     - 1.61 (see below)
+     - 1.60
      - 0.96
    * - ``sample_error_pct``
      - at most 0.1
@@ -183,13 +186,17 @@ opamp1 schematic for its layout.
 Misses and limits of the run
 ----------------------------
 
-The decision testbench did not run at slow_bcs in ``make crossings``:
-ngspice stopped with a time step too small at 0.75 us, on node vdd, during
-the 1 us supply ramp. That crossing gave no decision figure, and
-``make crossings`` fails for it. Rerun by hand with a 1.5 us ramp
-(``signoff sim signoff/crossings/kapmod.toml decision --corner slow_bcs --at tramp=1.5u``),
-it gave 0.203 mV and 1.61 ns, which are the figures in the table. The ramp
-does not reach the decision, which starts after 2 us.
+In the first ``make crossings``, with opamp1 as a schematic with its wire
+loads, the decision testbench did not run at slow_bcs: ngspice stopped with
+a time step too small at 0.75 us, on node vdd, during the 1 us supply ramp.
+On revision 99d4354, with the extracted opamp1, it ran through at every
+crossing, and those runs give the table's decision rows. Such stops are
+numerical and move with any change. On the same revision a 1.5 us ramp
+(``--at tramp=1.5u``) stopped at slow_bcs at 3.77 us, in the clocks. A copy
+of the deck that repeated a stopped run with a 0.9 ns maximum step read
+0.224 mV and 1.61 ns there, as the 1 us ramp does, but signoff counts a run
+whose log holds a stop as a run without a value, so the deck keeps no such
+repeat and a stop fails ``make crossings``.
 
 The first integrator's output common mode is not back within 5 mV by the
 end of phase 2 (61 ns) at cold (79.7 ns), slow_bcs (63.7 ns) and fast_wcs

@@ -32,7 +32,8 @@ First review
        into a per-clock increment and a direct part, and the figure is what the
        running loop puts at the first op-amp's output. A range guard is printed.
      - psrr at four corners and 20 samples; ``tests/test_psrr.py`` checks the
-       split on synthetic differences. The long closed-loop tone run is pending.
+       split on synthetic differences. The long closed-loop tone run, outside
+       CI, is row L8.
    * - 2
      - The settling budget did not close at slow (57.5 ns against 55 ns), the
        falling side needed 28 to 32 ns to return from VDD, and the bench read
@@ -42,8 +43,9 @@ First review
      - Unity gain of 65 MHz or more with 60 degrees at 4.7 pF, turn-on and slew
        within 12 ns. The step cycle holds phase 2 for 1 us and the figure is the
        last exit from the 0.1 % band around the true final value.
-     - settling at every corner, with slew and common-mode return printed. The
-       crossing runs outside CI are pending.
+     - settling at every corner, with slew and common-mode return printed, and
+       at the crossings outside CI (``make crossings``, recorded in the
+       crossings document).
    * - 3
      - The first op-amp's offset reaches the input multiplied by about 2, so a
        2.5 mV op-amp offset left one draw in 80 beyond the trim range.
@@ -51,7 +53,8 @@ First review
      - First op-amp offset sigma of 1.2 mV or less including charge injection.
        The offset is taken from the drift of the switched sc1, opamp1 and
        trimdac, and the model applies the factor.
-     - trim bench, pending (not built yet).
+     - trim bench at four corners and 20 mismatch samples, which prints the
+       offset before and after calibration.
    * - 4
      - A plain six-step search leaves up to one LSB, 0.67 mV worst case with
        counting error.
@@ -68,8 +71,9 @@ First review
      - blocks sndr at cold
      - Signal-side switches are NMOS of 0.5 um length (about 1 kohm at 0.55 V,
        1.08 V gate, -20 C, 10 um wide). The comparator pair uses long channels.
-     - the modulator bench at cold; the sampling bench at the crossings and the
-       tracking error in the sndr bench are pending.
+     - the modulator bench at cold, and the sampling bench at the crossings
+       outside CI. The characterisation fits the integrators' gains through the
+       real sampling switches, so the sndr bench carries any tracking error.
    * - 6
      - Nothing held the first op-amp's input common mode at VSS. With a floating
        phase-2 return, the summing node keeps its power-up charge, which leaves
@@ -102,16 +106,16 @@ First review
      - costs margin
      - gm of 0.75 mS or more and the op-amp term in the model's noise.
      - ``.noise`` of opamp1 and the sampling in the characterisation decks
-       (``make characterise``), an estimate of 17.8 uV in band at tt. The sndr
-       row is pending, because the characterisation stops at slow and cold.
+       (``make characterise``), an estimate of 15.0 to 18.2 uV in band over
+       the corners; the sndr bench at every corner with that noise.
    * - 10
      - The first integrator reaches 1.37 of full scale at -6 dBFS, against
        +-0.68 V from a 0.2 V to VDD - 0.2 V range at 1.08 V.
      - costs margin
      - Output range 0.15 V to VDD - 0.15 V per side. The model clips at the
        range measured at the corner.
-     - model SNDR sweep at slow and cold, pending: the characterisation stops
-       there, and its range1 and range2 are vdd - 0.3 V, not measured.
+     - the sndr bench at every corner, with each integrator's swing and loss
+       against level measured by the characterisation at that corner.
 
 Second review
 -------------
