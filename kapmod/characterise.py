@@ -20,8 +20,8 @@ OSR = 256
 # trim bit 4 steps the code from 32 to 48 in the integrator deck
 TRIM_STEP_CODES = 16
 
-# clocks after the first one that the common-mode loops need before a fit; at
-# cold and slow opamp1's output common mode settles only by clock 12
+# clocks that the fits leave out after the integrator deck's held first phase,
+# while opamp1's summing nodes settle
 WARM_UP = 4
 
 # largest state of the small-signal fits

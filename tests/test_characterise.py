@@ -122,6 +122,20 @@ def test_held_phases_are_found():
     assert sorted(set(np.round(lengths2, 6))) == [0.5, 1.5]
 
 
+def test_long_first_phase_is_clock_zero_and_not_held():
+    # the integrator deck holds its first phase 1 for eight more periods
+    time_, clk = square_clock(6)
+    phase = (time_ - 8 * PERIOD - 1e-9) / PERIOD
+    clk[(phase >= -8) & (phase < 0)] = 1.2
+    vdd = np.full_like(time_, 1.2)
+    pairs = ch.clocks(*ch.phase_ends(time_, clk, vdd))
+    assert pairs[:, 0] / PERIOD == pytest.approx(np.arange(8.5, 13, 1.0))
+    data = {name: np.zeros_like(time_) for name in ch.INTEGRATOR_COLUMNS}
+    data.update(clk=clk, vdd=vdd, f1p=vdd, f2p=vdd)
+    table = ch.clock_table(time_, data, pairs)
+    assert not table["long1"].any() and not table["long2"].any()
+
+
 def test_settling_share_and_slope():
     time_ = np.arange(0, 300e-9, 0.05e-9)
     tau = 5e-9

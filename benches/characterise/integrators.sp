@@ -26,12 +26,13 @@ kapmod characterisation, both integrators with dac bits from fblogic and known i
 .param tramp=1u
 * clocks start 0.22 us after vdd reaches 1.08 V at slow and 0.27 us after the
 * bias has started, and the fits skip the first four clocks, which give both
-* common-mode loops their refresh phases. At cold and slow opamp1's output
-* common mode and summing node are still settling from the supply ramp
-* through clock 12; a schedule eight clocks later let the integrators drift
-* further with their offset, and no staircase of four mismatch samples
-* reached its rail.
-.param tclk0={10*tck + 1n}
+* common-mode loops their refresh phases. The first phase 1 is held for eight
+* more periods. Opamp1 waits for the clock in its on state, where its
+* common-mode sense is not refreshed, and at cold and slow one refresh phase
+* of half a period restores only part of it. Running clocks instead would let
+* the integrators drift with their offset under the forced bits.
+.param tclk0={18*tck + 1n}
+.param thold={tclk0 - 8*tck}
 .param txin={-tck/2 + 8n}
 .param td2=8n
 .param ttone={tclk0 + 4*tck}
@@ -59,12 +60,14 @@ Vrefn refn_s 0 0
 Rrefn refn_s refn 20
 Rcal 0 cal_short 1k
 
-* clock, phase 1 and phase 2 of clock 14 each held one period longer
+* clock from thold, its first phase 1 held until clock 0, and phase 1 and
+* phase 2 of clock 14 each held one period longer
 .param thigh={tclk0 + (14 + 0.25)*tck}
 .param tlow={tclk0 + (14 + 1.75)*tck}
-Vclkp clkp 0 PULSE(0 {vdd} {tclk0} 0.5n 0.5n {tck/2 - 0.5n} {tck})
-Bclk clk_s 0 V = (time > {thigh} && time < {thigh + tck}) ? {vdd} :
-+ ((time > {tlow} && time < {tlow + tck}) ? 0 : v(clkp))
+Vclkp clkp 0 PULSE(0 {vdd} {thold} 0.5n 0.5n {tck/2 - 0.5n} {tck})
+Bclk clk_s 0 V = (time > {thold + tck/4} && time < {tclk0 + tck/4}) ? {vdd} :
++ ((time > {thigh} && time < {thigh + tck}) ? {vdd} :
++ ((time > {tlow} && time < {tlow + tck}) ? 0 : v(clkp)))
 Rclk clk_s clk 100
 
 * differential input of each clock, changed in the phase 2 before. Clocks 0
