@@ -1693,10 +1693,8 @@ gains and leaks moved by under 1.2e-4. That schedule was not kept: under the
 forced bits the integrators drift with their offset for eight more clocks,
 and in all four mismatch samples (tt and cold, 1 and 2) a staircase then
 ended without reaching its rail. The fits therefore still start at clock 4,
-and the settling stays a pending item (``characterisation_warm_up``). The
-way out is a schedule that resets each integrator at its rail before its
-staircase, or a faster common-mode start in opamp1, with the common-mode
-loop work that is still open for opamp1.
+and the settling stayed open until the held first phase described in
+"Warm-up of the integrator deck" below.
 
 Staircases in mismatch. In mismatch samples 1 and 2 at cold the swing
 measurement failed at 37dfd03: in sample 1 the first step after a jump of
@@ -1900,6 +1898,89 @@ finger. The supply split reads 60.6, 61.4, 60.3 and 64.4 dB at tt, slow,
 cold and fast, and 57.2, 55.9, 58.7 and 45.5 dB in the samples; these are
 differences of two runs from zero, whose floor was read at tt only (the null
 pair of "Characterisation at every corner").
+
+Warm-up of the integrator deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+opamp1 waits for the first clock in its on state (the idle phase 2), where
+its common-mode sense capacitor is not refreshed, and at cold that capacitor
+drifts by about 20 mV in half a period through the small refresh switch
+(read on the sense node in a short deck run by hand). One refresh phase of
+half a period restores only part of it, so at cold and slow the output
+common mode crept up over the first 12 clocks. Running more clocks instead
+lets the integrators drift with their offset under the forced bits, because
+the bits move the first integrator in steps of 0.25 V and cannot cancel a
+drift of a few mV a clock.
+
+The integrator deck therefore holds its first phase 1 for eight more periods.
+The clock still first rises at 1.222 us, and clock 0 now ends eight periods
+later, with the rest of the schedule unchanged from clock 0. This is the
+third attempt at the warm-up, after the start from the operating point and
+the schedule eight clocks later (both in "Cost of the characterisation,
+start-up common mode and the supply pair"). The figures below are from the
+characterisation driver run by hand with ``signoff sim`` of a scratch copy of
+``signoff/model/kapmod.toml`` on revision 99d4354 and with the held phase,
+schematic cells and the extracted opamp1. The common mode is opamp1's output
+common mode at the end of phase 2 in clocks 7 and 13.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - trim_lsb (mV)
+     - noise_gain1
+     - offset1, offset2 (uV)
+     - common mode at clocks 7 and 13 (mV)
+   * - tt
+     - 0.35252, 0.35284
+     - 2.0375, 2.0365
+     - 12.2, 3.9 and 15.5, -1.3
+     - 610.3, 610.9 and 610.9, 610.9
+   * - slow
+     - 0.36032, 0.35726
+     - 2.1583, 2.1518
+     - -0.8, -2.2 and -16.9, -3.7
+     - 551.1, 559.7 and 560.2, 560.0
+   * - cold
+     - 0.34692, 0.34385
+     - 2.0473, 2.0166
+     - -17.9, 1.5 and -14.3, -2.3
+     - 459.6, 531.8 and 536.5, 536.6
+   * - cold, sample 1
+     - 0.34497, 0.34706
+     - 2.0468, 2.0559
+     - 2260, -1261.7 and 2257, -1259.1
+     - 474.0, 534.7 and 538.3, 538.3
+   * - cold, sample 2
+     - 0.33384, 0.35111
+     - 1.9748, 2.0442
+     - 1906, 3765 and 1908, 3784
+     - 406.9, 516.1 and 532.0, 532.6
+
+Each cell gives the former deck first and the held phase second. At every
+corner and sample run (tt, slow and cold, nominal and samples 1 and 2) the
+common mode at clock 7 is within 0.6 mV of its clock 13 value, against up to
+109 mV before. The largest moves are in cold sample 2, trim_lsb by 5.2 % and
+noise_gain1 by 3.5 %, as the later schedule had read for that sample. At tt
+nothing moved, and the gains and leaks moved by under 5e-5 at every corner.
+At cold the supply split moved from 59.5 to 63.4 dB. The summing node
+still starts about 220 mV high after the held phase and halves each clock,
+so the fits still leave out the first four clocks. The held phase adds about
+1,300 time points a run, about 10 % of the deck. A four-period hold left the
+common mode at clock 7 still 4.8 mV short at cold. Fast was not run with the
+held phase before it went in; the CI run gives its figures.
+
+The same runs show a limit of the characterisation in mismatch samples that
+the warm-up did not cause. Under the forced bits a 2 mV offset accumulates
+about 40 mV on the first integrator by clock 18, which holds it 45 mV short of
+the level from which the second integrator's staircases start. In samples 1
+and 2 at slow and cold the driver then stops ("1 staircase steps on the
+negative side" and the like), and at tt it writes range2 of 0.44 and 0.26 V,
+lower bounds read across a jump to the rail and marked as such in the log.
+This was so with the former deck too. No bench of ``signoff run`` runs the
+characterisation in a mismatch sample (the trim bench has its own deck), so
+it touches no row, but a characterisation of a mismatch sample needs a
+staircase start that follows the first integrator's drift.
 
 Model against the running loop
 ------------------------------
