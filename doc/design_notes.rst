@@ -525,6 +525,44 @@ phase, which is where the direct part of the supply-rejection figure at
 cold comes from (see the note on the drawn op-amp's supply rejection).
 A faster common-mode loop and a mirror-symmetric layout are both needed.
 
+The mirrored layout was the first attempt, and it took the error from 6.3 to
+14.6 mV to 4.3 to 11.5 mV. Two attempts at the loop's speed were run on the
+schematic at revision 99d4354, with opamp1 changed in a copy, through the
+settling and stability benches (``cm_end_mv`` on the schematic today reads
+6.58, 14.51, 11.54 and 2.70 mV at tt, slow, cold and fast). The loop is of
+first order, and about 60 % of its load of 11.5 pF a side is the compensation
+capacitor seen through the first stage's common-mode current gain (about 3.7
+from the folding nodes to XM12 and XM13). Its own transconductors, XM14 and
+XM15, are also the output stage's load, so whatever raises their gm against
+their gate capacitance raises their output conductance. A further cause sat
+in the reference plate driver XM24: at 1 um it took about 6 ns to lift cmtop,
+while the outputs fell in 0.5 ns, so cmsense dropped to 0.17 V and cut the
+sinks off for the first nanoseconds of the phase. A 16 um driver alone took
+slow from 14.5 to 9.4 mV.
+
+The second attempt makes the common-mode sinks short and wide (60 um by
+0.5 um, with XMB7 at 1.6 um by 0.5 um to keep the output common mode) and
+widens XM24 to 16 um. ``cm_end_mv`` reads 1.07, 2.72, 2.50 and 0.39 mV, the
+loop crosses unity at 10.3 to 17.9 MHz instead of 6.6 to 11.3 MHz, settling
+and both phase margins move by under 5 ns and 6 deg, and the supply current
+by under 1 uA. It costs 3.5 to 4.5 dB of opamp1's dc gain (leak1 0.99822
+against 0.99884 in the characterisation at tt) and moves the output common
+mode at cold by 34 mV, towards vdd/2. The third attempt, a sense network of
+1 pF capacitors with wider and longer sinks (90 um by 0.7 um) and the same
+driver, read 3.11 mV at slow and 2.68 mV at cold and was not run further.
+
+Neither is in the cells, for what the error does. Through the mismatch of
+the Cs2 capacitors, 15 mV of common-mode error gives at most 15 uV a clock at
+the second integrator, and an error there reaches the modulator's input
+divided by both integrators' coefficients and shaped by the first
+integrator, 15 uV x 4 x 2 sin(pi 16 kHz / 8.192 MHz), or 0.74 uV at the band
+edge and less below it. That is 26 dB below the noise estimate in band and
+113 dB below full scale, even if all of it followed the signal. Through
+opamp1's own halves it reaches the psrr figures, which are met on the
+extracted opamp1 at every corner and in the 20 mismatch samples at tt. The second attempt stays
+the fix to take with the next redraw of opamp1, once its lower dc gain has
+been run through the sndr bench.
+
 Calibration logic
 -----------------
 
@@ -2537,5 +2575,80 @@ cascodes help at today's currents: at twice their width, with XMB5 at
 at tt, slow, cold and fast (0.5 to 0.7 dB less), with settling, margins,
 swings and folding-node headroom within 2 mV or 1 ns of today's.
 
-The 90 dB stretch row would need about 5.6 uV in band, 2.4 times below
-the first attempt, and neither lever approaches it.
+The third attempt, also on the schematic at revision 99d4354 with opamp1
+changed in a copy, lowers the noise of the loads instead of their current.
+Each load (XM4 to XM7) gets an rppd source resistor of about 40 mV drop
+(1 um by 11.8 um, and 12.9 um for the cross loads), which cuts the loads'
+noise power to about a third, and the output devices XM12 and XM13 are
+narrowed to 30 um so that they still carry about 95 uA from the lower gate
+voltage. The cascodes go to three times today's width (48 um, 12 fingers)
+with XMB5 at 0.7 um. The degenerated loads and the cascodes each give about
+0.8 dB on the noise deck at tt, and the four resistors make about 5 % of the
+new variance. Capacitors on the folding or load nodes raised the noise or
+cost up to 27 deg of margin, a Miller capacitor from the load node to the
+output gave 0.2 dB for 7 deg, and the output stage at 0.6 of its current
+gave 0.55 dB with cold settling at 47.0 ns, so none of those was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (schematic), today and third attempt
+     - tt
+     - slow
+     - cold
+     - fast
+   * - phase 2 noise (uV a clock)
+     - 284.7, 246.0
+     - 268.2, 233.9
+     - 241.9, 211.9
+     - 293.1, 251.4
+   * - in band (uV rms)
+     - 18.39, 16.06
+     - 17.45, 15.40
+     - 15.65, 13.86
+     - 18.85, 16.33
+   * - settling (ns)
+     - 33.3, 26.1
+     - 34.0, 35.0
+     - 38.7, 34.7
+     - 31.9, 24.0
+   * - opamp1 phase margin, differential (deg)
+     - 70.0, 73.7
+     - 75.2, 77.1
+     - 72.9, 75.0
+     - 66.4, 71.9
+   * - output cm error at the end of phase 2 (mV)
+     - 6.6, 10.3
+     - 14.5, 20.9
+     - 11.5, 17.1
+     - 2.7, 4.6
+   * - supply current at the phase 2 operating point (uA)
+     - 440.2, 444.6
+     - 434.4, 435.3
+     - 270.3, 266.4
+     - 469.4, 478.2
+
+The in-band noise falls by 1.05 to 1.25 dB for about 4 uA, and the first
+integrator's swing moves by 4 to 6 mV at tt and slow (cold and fast were not
+run). The common-mode error grows by 2 to 6 mV. Combined with the first
+attempt's doubled first stage, the noise deck and stability bench at tt
+alone read about 191 uV a clock (about 12.8 uV in band) with 75.6 deg, for
+about 0.78 mW in all and a common-mode loop that crosses unity at 6.6 MHz.
+
+None of the three attempts is in the cells, because each needs the drawn
+opamp1 to follow, and the row that the noise sets (peak SNDR of at least
+80 dB) is met with 2.46 dB of margin at slow. The three attempts also bound
+what opamp1 can give within the power row. The first attempt lowered the
+phase 2 variance by 1.91 to 2.02 for twice the first-stage current with Cc
+scaled alike, so that variance goes about as one over the current, and the
+second and third attempts only shift its constant (a variance factor of
+about 0.75 at tt for the third). The plan's budget of 9.5 uV in band needs
+the phase 2 term at about 0.22 of today's variance (8.3 uV of the 9.5 uV,
+with the sampling's 4.64 uV), which is about 4.6 times the first stage's
+147 uA, or about 3.5 times with the third attempt's loads. That adds 0.43 to
+0.63 mW at 1.2 V to today's 0.597 mW, against the 0.8 mW of the power row. The 90 dB stretch row needs 5.6 uV in band. The
+sampling in phase 1 (74.2 uV a clock, 4.64 uV in band) already takes 69 %
+of that, which leaves 50.2 uV a clock for phase 2, 32 times below today's
+variance, about 3.5 to 4.7 mA in the first stage and six to eight times the
+whole power row. Both stay open (pending ``characterisation_noise`` and
+``sndr_stretch``).

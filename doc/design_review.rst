@@ -244,12 +244,14 @@ that covers it. Figures are from the schematic unless a row says extracted.
      - opamp1's output common mode was not settled when phase 2 ended
        (return within 5 mV after 63.5 ns at tt, 85.6 ns at slow, 79.7 ns at
        cold, against a 61 ns phase).
-     - Shown, not fixed. The settling testbench prints ``cm_end_mv`` at the
-       end of a running phase 2, 1.4 to 11.5 mV. Through the mismatch of
-       Cs2 it is a nearly constant error that the loop removes. Through the
-       first layout's unequal halves it reached the differential output,
-       which the mirrored layout ended (design notes). The loop's speed is
-       listed as open.
+     - Shown and bounded, not fixed. The settling testbench prints
+       ``cm_end_mv`` at the end of a running phase 2, 1.4 to 11.5 mV. Through
+       the mismatch of Cs2 it reaches the input at most 0.74 uV at the band
+       edge, 26 dB below the noise. Through the first layout's unequal halves
+       it reached the differential output, which the mirrored layout ended.
+       Short, wide common-mode sinks with a strong reference plate driver
+       settle it within 2.7 mV on the schematic at a cost of about 4 dB of
+       dc gain, and are left for the next redraw (design notes).
      - settling at every corner, extracted.
 
 Review after the model's first landing
