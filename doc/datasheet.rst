@@ -267,39 +267,39 @@ Results
      - routed
    * - peak SNDR in 16 kHz (dB)
      - at least 80
-     - 84.03 at -2 dBFS
-     - 82.46 at -3 dBFS
+     - 82.95 at -3 dBFS
+     - 82.58 at -3 dBFS
      - 85.42 at -2 dBFS
-     - 83.92 at -2 dBFS
-     - 2.46 at slow
+     - 83.76 at -2 dBFS
+     - 2.58 at slow
      - model, characterised blocks with their loss against level
    * - peak SNDR in 16 kHz, stretch (dB)
      - at least 90 (stretch)
-     - 84.03
-     - 82.46
+     - 82.95
+     - 82.58
      - 85.42
-     - 83.92
-     - missed by 7.54 at slow
+     - 83.76
+     - missed by 7.42 at slow
      - model, characterised blocks with their loss against level
    * - ripple spur, 10 mV of 1 kHz on VDD (dBFS)
      - at most -80 (stretch)
-     - -98.64
-     - -100.00
-     - -102.69
-     - -98.55
-     - 18.55 at fast
+     - -98.54
+     - -100.66
+     - -101.86
+     - -98.39
+     - 18.39 at fast
      - model, characterised blocks
    * - model against transistors, fraction of ones at +-0.3 of full scale
      - at most 0.02
+     - 0, 0.004
      - 0, 0
      - 0, 0
      - 0, 0
-     - 0, 0
-     - 0.02
+     - 0.016 at tt
      - model against extracted opamp1
 
 The transistor, logic and model figures come from the clean-clone CI run of
-revision 10adfc0 (``make test``), with opamp1 extracted from its drawn layout
+revision 08bef16 (``make test``), with opamp1 extracted from its drawn layout
 (capacitances only) and every other cell a schematic with estimated wire
 loads. The model rows run the characterisation decks at the same corner on
 the same netlists, then the real-number model: the sndr bench sweeps the
@@ -356,7 +356,7 @@ leave at the input through leak1 and leak2 is budgeted, not simulated: about
      - 21 to 50
 
 The figures are from the trim bench in the clean-clone CI run of revision
-10adfc0, 20 mismatch samples at each corner. No search saturated. The row's
+08bef16, 20 mismatch samples at each corner. No search saturated. The row's
 smallest margin is 0.167 mV, in sample 9 at cold, where the trim step read at
 code 40 (0.359 mV a code) differs from the step to the searched code 21
 (0.341 mV a code).
@@ -374,11 +374,15 @@ transient. The thermal noise is therefore an estimate from ``.noise`` of the
 first integrator in each phase. At tt it is 74 uV rms a clock from the
 sampling in phase 1 and 276 uV from opamp1 in phase 2, 285 uV a clock in
 all, or 17.8 uV rms in the 16 kHz band referred to the input (27 C). This is
-about twice the 9.5 uV of the noise budget, so the model reads 80.0 to
-81.5 dB at -6 dBFS and its peak SNDR lies at -3 to -2 dBFS rather than
--6 dBFS. At slow the second integrator passes its measured swing on 2 of
-2^17 clocks at -2 dBFS, so the peak is counted at -3 dBFS and reads
-82.46 dB, 2.46 dB above the limit; that is the row's smallest margin.
+about twice the 9.5 uV of the noise budget, so the model reads 79.9 to
+81.4 dB at -6 dBFS and its peak SNDR lies at -3 to -2 dBFS rather than
+-6 dBFS. At -2 dBFS the second integrator reaches its measured swing on 1
+of 2^17 clocks at tt, and both integrators on 1 and 2 clocks at slow, so
+at those corners the peak is counted at -3 dBFS. At slow it reads
+82.58 dB, 2.58 dB above the limit, which is the row's smallest margin.
+The noise estimate over the corners is 17.84 uV in band at tt (27 C),
+17.22 uV at slow (85 C), 15.05 uV at cold (-20 C) and 18.15 uV at fast
+(-20 C).
 
 Linearity of the integrators
 ----------------------------
@@ -397,28 +401,30 @@ equation. The swing is the level at which a step loses 1 mV a clock.
      - loss at 0.7 V, first and second (mV a clock)
      - peak SNDR with the loss, and with it set to zero (dB)
    * - tt
-     - 0.956, 0.938
-     - 0.063, 0.144
-     - 84.03, 83.93
+     - 0.956, 0.940
+     - 0.064, 0.144
+     - 82.95, 83.96
    * - slow
-     - 0.801, 0.801
-     - 0.530, 0.346
-     - 82.46, 83.29
+     - 0.801, 0.802
+     - 0.530, 0.448
+     - 82.58, 83.28
    * - cold
-     - 0.888, 0.916
-     - 0.076, 0.058
-     - 85.42, 85.38
+     - 0.889, 0.918
+     - 0.078, 0.058
+     - 85.42, 85.43
    * - fast
-     - 1.097, 1.049
-     - 0.019, 0.071
-     - 83.92, 83.84
+     - 1.097, 1.042
+     - 0.018, 0.063
+     - 83.76, 84.78
 
 The figures are from the characterisation inside the sndr bench of the
-clean-clone CI run of revision 10adfc0, and from the same model run by hand
-on its parameters with the loss and carry set to zero. Only at slow does the
-loss cost the peak, 0.8 dB, where the first integrator reaches 0.1 mV a
-clock at 0.55 V; at the other corners the two figures differ by under
-0.1 dB.
+clean-clone CI run of revision 08bef16, and from the same model run by hand
+on its parameters with the loss and carry set to zero. The loss is the
+positive side's. With the loss the peak is 1.0 dB lower at tt and fast,
+0.7 dB at slow and under 0.1 dB at cold. At tt and fast most of that is the
+amplitude at which the peak is counted, because without the loss the second
+integrator stays inside its swing 1 dB higher (-2 dBFS at tt, -1 dBFS at
+fast). At slow the first integrator's loss reaches 0.1 mV a clock at 0.55 V.
 
 Plots
 -----
@@ -426,22 +432,22 @@ Plots
 .. figure:: spectrum.png
 
    Output spectrum at the peak SNDR, model with the characterised blocks of tt
-   (sndr bench of the CI run of revision 10adfc0).
+   (sndr bench of the CI run of revision 08bef16).
 
 .. figure:: sndr_sweep.png
 
    SNDR against input amplitude at each corner, model with the characterised
-   blocks of that corner (sndr bench of the CI run of revision 10adfc0). Every
-   amplitude is drawn; those above each corner's peak (from -1 dBFS at tt,
-   cold and fast, -2 dBFS at slow) take the second integrator past its
-   measured swing and are not counted for the peak.
+   blocks of that corner (sndr bench of the CI run of revision 08bef16). Every
+   amplitude is drawn; those above each corner's peak (from -2 dBFS at tt
+   and slow, -1 dBFS at cold and fast) take an integrator to its measured
+   swing and are not counted for the peak.
 
 .. figure:: loss.png
 
    Loss a clock against level of each integrator at each corner, as fitted
    by the characterisation over its swing, for a clock that arrives at the
    level (solid) and for a level held (dashed), model parameters from the
-   extracted opamp1 (sndr bench of the CI run of revision 10adfc0).
+   extracted opamp1 (sndr bench of the CI run of revision 08bef16).
 
 .. figure:: settling.png
 
@@ -452,7 +458,7 @@ Plots
 
    Input-referred offset before and after calibration in the 20 mismatch
    samples at each corner, first integrator in transistors with the extracted
-   opamp1, code searched on the model (trim bench of the CI run of revision 10adfc0).
+   opamp1, code searched on the model (trim bench of the CI run of revision 08bef16).
 
 .. figure:: opamp1_layout.png
 

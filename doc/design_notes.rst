@@ -2652,3 +2652,103 @@ of that, which leaves 50.2 uV a clock for phase 2, 32 times below today's
 variance, about 3.5 to 4.7 mA in the first stage and six to eight times the
 whole power row. Both stay open (pending ``characterisation_noise`` and
 ``sndr_stretch``).
+
+Rows left open
+--------------
+
+Each row of ``signoff/pending`` is printed by every CI run. This section gives
+for each one the attempts that were run, where they are recorded, and what
+limits the row.
+
+Cost of the characterisation
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A characterisation run costs 3.1 to 3.7 core-minutes in the clean-clone run
+of revision 08bef16, with eight runs side by side (pending ``model``),
+against about 3. The held first phase of the integrator deck added about
+10 % to it. Three attempts at its cost are recorded in "Cost of the
+noise and comparator decks" and "Cost of the characterisation, start-up
+common mode and the supply pair":
+
+#. The noise deck's dc paths were made noiseless and small, and its
+   pseudo-transient runs with a 1 us step. It went from 275 s to 6.5 s at tt
+   with the same noise to 1e-8, and is kept.
+#. The comparator deck starts from the operating point at full VDD with three
+   short ramps at ``trtol`` 15, 28 to 40 s against 68 s, and is kept. Coarse
+   ramps at reltol 1e-3 bracketed the trip wrongly at fast and were dropped.
+#. The integrator deck runs at reltol 1e-3 and ``trtol`` 25 with a 1.9 ns
+   maximum step and repeats a run that stops short, 139 to 256 s against
+   407 s, and is kept. Started from the operating point, it moved offset1,
+   offset2, trim_lsb and k_dir at slow and cold, and the supply pair from a
+   snapshot lost the header's temperature in ngspice, so both were dropped.
+   abstol, vntol, chgtol and the trapezoidal method gave nothing or stopped.
+
+The integrator deck is three quarters of what is left. Of its time, 91 %
+goes into the device equations of about 420 transistors, 154 of them the
+extracted fingers of opamp1, at about 140 time points a clock, over a quiet
+run of 82 clock periods and a supply step run of 24. The run's tolerances are already at the loosest that
+ends at every corner. What would still cut it is a drawn opamp1 with fewer
+fingers (106 fingers took 11 % less a time point) and fewer clocks in the
+schedule. The compact layout alone would bring the top of the range to
+about 3.3 core-minutes.
+
+Cost of the whole run
+~~~~~~~~~~~~~~~~~~~~~
+
+The whole ``signoff run`` of both configurations cost about 512 core-minutes
+in the clean-clone run of revision 08bef16, whose ``.ci/run`` took 73.6
+minutes on eight cores (69 minutes for revision 99d4354 on an idle machine).
+That is above the 480 core-minutes that leave room on eight cores, the aim
+of 240, and 45 and 60 minutes on eight cores (pending ``run_cost``). The
+modulator bench takes 216 of them, the trim bench 124 and psrr 107.
+
+Three attempts at the modulator bench, the largest part, are recorded in
+"Simulation time of the whole modulator":
+
+#. Looser Newton tolerances (reltol 1e-3 or 5e-4, a 5 ns maximum step) gave
+   the right fractions where they ended, but stopped with a time step too
+   small on node vdd in three or four of the eight runs, and at first gave
+   wrong fractions at three corners. They were dropped.
+#. ``trtol`` 25 instead of 7 cut a 96-clock run from 17 to 12 minutes alone
+   and is kept. It gained little with eight runs side by side, and ``trtol``
+   50 to 400 stopped in the same way.
+#. A drawn opamp1 with 106 fingers instead of 154 passed DRC, LVS and the loop
+   row and took 11 % less a time point. It is not taken in, because its
+   psrr, settling and modulator figures have not been run over corners and
+   mismatch.
+
+The psrr bench was cut before (larger excitation, shorter run, its null pair
+at tt alone; "Numerical floor of the supply-rejection figure"), and the trim
+bench's 80 runs take 1.1 to 1.5 minutes each unless a part is repeated.
+
+The modulator bench needs its eight runs of 288 clocks, because each
+fraction is counted over 256 clocks after the loop has settled. A 40-clock
+run at tt took about 380 time points a clock, 27 % of them rejected by the
+truncation error, and 91 % of the analysis time is the loading of the device
+equations. At 13.6 ms a point with the extracted opamp1 that is about
+25 minutes a run alone, so the bench costs 200 core-minutes or more before any
+other bench runs. Only fewer transistors or fewer time points a clock move
+that, and the compact opamp1 gives about 11 %, which would bring the whole
+run to about 490 core-minutes. The row stays open with these figures.
+
+Header of the modulator's post
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff 1.6c gives the post of a deck bench the variable SIGNOFF_HEADER but
+writes that header only for command benches (a deck bench run by hand on
+revision 14c5e70 found the named header.spice missing), so the modulator's
+post writes its own header from the lines before the cells in the run's
+deck (pending ``modulator_post_header``, a row about the tool).
+
+Noise and the stretch row
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The noise estimate is 15.05 to 18.15 uV in band over the corners, against
+the plan's 9.5 uV (pending ``characterisation_noise``), and the 90 dB
+stretch row reads 82.58 to 85.42 dB (pending ``sndr_stretch``). Three
+attempts on opamp1, its largest source, are recorded in "Noise of opamp1 in
+the integrating phase", with the analysis that the plan's budget needs 0.43
+to 0.63 mW more than today's 0.597 mW against the power row's 0.8 mW, and
+the stretch row six to eight times the whole power row. The peak SNDR row
+is met at every corner with 2.58 dB of margin at slow.
+

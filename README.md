@@ -84,14 +84,14 @@ cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
 | setup slack, slow and fast with 5 % derate (ns) | at least 0 | 45.6 | | | | routed | flow |
 | hold slack, slow and fast with 5 % derate (ns) | at least 0 | 0.121 | | | | routed | flow |
 | detailed-route violations | 0 | 0 | | | | routed | flow |
-| peak SNDR in 16 kHz (dB) | at least 80 | 84.03 | 82.46 | 85.42 | 83.92 | model | sndr |
-| amplitude of the peak (dBFS) | | -2 | -3 | -2 | -2 | model | sndr |
-| peak SNDR, stretch (dB) | at least 90, stretch | 84.03 | 82.46 | 85.42 | 83.92 | model | sndr |
-| ripple spur, 10 mV of 1 kHz (dBFS) | at most -80, stretch | -98.64 | -100.00 | -102.69 | -98.55 | model | sndr |
+| peak SNDR in 16 kHz (dB) | at least 80 | 82.95 | 82.58 | 85.42 | 83.76 | model | sndr |
+| amplitude of the peak (dBFS) | | -3 | -3 | -2 | -2 | model | sndr |
+| peak SNDR, stretch (dB) | at least 90, stretch | 82.95 | 82.58 | 85.42 | 83.76 | model | sndr |
+| ripple spur, 10 mV of 1 kHz (dBFS) | at most -80, stretch | -98.54 | -100.66 | -101.86 | -98.39 | model | sndr |
 | model against transistors, fraction of ones at +0.3 of full scale | at most 0.02 | 0 | 0 | 0 | 0 | model and extracted | modulator |
-| the same at -0.3 of full scale | at most 0.02 | 0 | 0 | 0 | 0 | model and extracted | modulator |
+| the same at -0.3 of full scale | at most 0.02 | 0.004 | 0 | 0 | 0 | model and extracted | modulator |
 
-The figures are from the clean-clone CI run of revision 10adfc0 (`make
+The figures are from the clean-clone CI run of revision 08bef16 (`make
 test`, which runs `signoff run` on `signoff/kapmod.toml` and
 `signoff/opamp1.toml`); both ended SIGNOFF PASS. The model's rows come from
 the same run: the sndr bench and the modulator bench's post each run the
@@ -109,9 +109,9 @@ steps the supply by 110 mV over eight clocks in place of the 10 kHz tone's
 first clocks. Its null pair read 86.3 dB in this run, 8 to 19 dB above the
 figures at the four corners, so the higher figures show a rejection above
 about 70 dB rather than an exact value (design notes). The model integrates
-each integrator's measured loss against level; at slow that loss costs the
-peak 0.8 dB. The 90 dB stretch row is missed by 4.6 to 7.5 dB and is listed
-in `signoff/pending`. The datasheet
+each integrator's measured loss against level, which lowers the peak by 0.7
+to 1.0 dB at tt, slow and fast. The 90 dB stretch row is missed by 4.58 to
+7.42 dB and is listed in `signoff/pending`. The datasheet
 (doc/datasheet.rst) gives the margins and the offsets of every sample.
 
 The comparator's decision window and the sampling switches are judged at
@@ -158,32 +158,32 @@ drawn op-amp's phase margin). `.ci/run` installs what it needs and calls it.
 
 Each bench runs one ngspice process on one core, and `signoff run` spreads
 the runs over the machine's cores. The times below are from the clean-clone
-CI run of revision 10adfc0 on eight cores, read from the start and end of
-each run folder. Its first 19 minutes shared the machine with two ngspice
-runs of `make tone`, which slowed the modulator runs that started then.
+CI run of revision 08bef16 on eight cores, read from the start and end of
+each run folder. Its first hour shared the machine with up to four ngspice
+runs outside it at the lowest priority.
 
 | Bench | Runs in `signoff run` | Time a run | Core-minutes |
 |---|---|---|---|
-| modulator, with its post (characterisation, per-clock check, model) | 8 (four corners, +-0.3 of full scale) | 29.4 to 33.4 min | 248 |
-| trim | 80 (20 mismatch samples at each of the four corners) | 1.1 to 4.5 min | 120 |
-| psrr | 25 (four corners, 20 mismatch samples at tt, the null pair at tt) | 4.0 to 5.4 min | 112 |
-| sndr (characterisation and the model's sweep) | 4, and 4 more for the planted circuit fault | 3.7 to 5.6 min | 36 |
-| settling | 4 | 2.2 to 2.5 min | 9 |
-| stability | 4 | 0.5 min | 2 |
+| modulator, with its post (characterisation, per-clock check, model) | 8 (four corners, +-0.3 of full scale) | 25.6 to 28.4 min | 216 |
+| trim | 80 (20 mismatch samples at each of the four corners) | 1.1 to 4.5 min | 124 |
+| psrr | 25 (four corners, 20 mismatch samples at tt, the null pair at tt) | 4.0 to 5.6 min | 107 |
+| sndr (characterisation and the model's sweep) | 4, and 4 more for the planted circuit fault | 4.1 to 4.8 min | 36 |
+| settling | 4 | 2.0 min | 8 |
+| stability | 4 | 0.4 to 0.5 min | 2 |
 | startup | 8 (four corners, two ramps), and 8 more for the planted start-up fault | under 0.2 min | 1 |
-| calibration | 1, and 1 more for the planted logic fault | 6.2 to 6.9 min | 13 |
-| flow | 1 | 2.5 min | 3 |
+| calibration | 1, and 1 more for the planted logic fault | 6.8 min | 14 |
+| flow | 1 | 2.7 min | 3 |
 | loop, DRC, LVS and extraction of opamp1, with its planted fault | 4 | under 1 min in all | 1 |
 
-That is about 545 core-minutes, above both the aim of 240 and the 480 that
+That is about 512 core-minutes, above both the aim of 240 and the 480 that
 leave room on eight cores, and it stands in `signoff/pending` (`run_cost`).
-The whole `.ci/run` took 78.5 minutes. A trim run takes 1.1 to 1.5 minutes
+The whole `.ci/run` took 73.6 minutes. A trim run takes 1.1 to 1.5 minutes
 with eight side by side; the longer ones repeated a part after a stop with a
-time step too small on node vdd (14 of the 80 runs). The characterisation inside each modulator
-post and sndr run took 3.0 to 4.9 minutes (integrator deck 139 to 256 s),
-against 3 asked. The calibration bench runs the model, which now integrates
-each integrator's loss in four passes a clock, and took 6.9 minutes against
-3.0 before. The modulator's own time is the open step (design notes).
+time step too small on node vdd (14 of the 80 runs). The characterisation
+inside each modulator post and sndr run took 3.1 to 3.7 minutes (integrator
+deck 152 to 185 s), against 3 asked. The calibration bench runs the model,
+which integrates each integrator's loss in four passes a clock. The
+modulator's own time is the open step (design notes, rows left open).
 
 ## Layout of the repository
 
