@@ -543,9 +543,12 @@ before the loss was measured and put into the model.
        the row's margin comes from amplitudes at which the first integrator
        runs above 0.68 V.
      - Read on the model with the measured loss: the peak lies at -3 or
-       -2 dBFS at every corner and the loss costs 0.8 dB at slow and under
-       0.2 dB elsewhere. The noise itself is not changed here.
-     - sndr bench at four corners; ``characterisation_noise`` in
+       -2 dBFS at every corner, and the loss lowers it by 0.7 to 1.0 dB at
+       tt, slow and fast. Three attempts at opamp1's noise were run on the
+       schematic and none is in the cells yet, because the row is met with
+       2.58 dB at slow and each needs a redraw of opamp1.
+     - sndr bench at four corners; design notes, noise of opamp1 in the
+       integrating phase; ``characterisation_noise`` in
        ``signoff/pending``.
    * - L4
      - The model scaled offset2 by 1.5 inter2 + fb2 (about 1.25), while the
@@ -582,7 +585,7 @@ before the loss was measured and put into the model.
        common-mode reference diode at the width of the sink reference
        diode beside it; the output common mode rises by about 0.1 V, the
        first integrator's swing shrinks by 0.1 V and the peak at slow
-       falls from 82.5 to 78.1 dB.
+       falls from 82.6 to 78.0 dB (clean-clone run of revision 08bef16).
      - ``[[fault]]`` in ``signoff/kapmod.toml``, on row ``sndr``; design
        notes, planted circuit fault of the model.
    * - L8
