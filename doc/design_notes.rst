@@ -2005,8 +2005,10 @@ At cold the supply split moved from 59.5 to 63.4 dB. The summing node
 still starts about 220 mV high after the held phase and halves each clock,
 so the fits still leave out the first four clocks. The held phase adds about
 1,300 time points a run, about 10 % of the deck. A four-period hold left the
-common mode at clock 7 still 4.8 mV short at cold. Fast was not run with the
-held phase before it went in; the CI run gives its figures.
+common mode at clock 7 still 4.8 mV short at cold. Fast was not run by hand
+with the held phase. In the clean-clone run of revision 08bef16 its swings
+read 1.097 and 1.042 V, against 1.097 and 1.049 V before, and its peak SNDR
+83.76 dB against 83.92 dB.
 
 The same runs show a limit of the characterisation in mismatch samples that
 the warm-up did not cause. Under the forced bits a 2 mV offset accumulates
@@ -2683,14 +2685,14 @@ common mode and the supply pair":
    snapshot lost the header's temperature in ngspice, so both were dropped.
    abstol, vntol, chgtol and the trapezoidal method gave nothing or stopped.
 
-The integrator deck is three quarters of what is left. Of its time, 91 %
+The integrator deck is more than four fifths of a run. Of its time, 91 %
 goes into the device equations of about 420 transistors, 154 of them the
 extracted fingers of opamp1, at about 140 time points a clock, over a quiet
-run of 82 clock periods and a supply step run of 24. The run's tolerances are already at the loosest that
-ends at every corner. What would still cut it is a drawn opamp1 with fewer
-fingers (106 fingers took 11 % less a time point) and fewer clocks in the
-schedule. The compact layout alone would bring the top of the range to
-about 3.3 core-minutes.
+run of 82 clock periods and a supply step run of 24. Its tolerances are
+already the loosest that end at every corner. What would still cut it is a
+drawn opamp1 with fewer fingers (106 fingers took 11 % less a time point)
+and fewer clocks in the schedule. The compact layout alone would bring the
+top of the range to about 3.3 core-minutes.
 
 Cost of the whole run
 ~~~~~~~~~~~~~~~~~~~~~
