@@ -299,7 +299,7 @@ Results
      - model against extracted opamp1
 
 The transistor, logic and model figures come from the clean-clone CI run of
-revision 08bef16 (``make test``), with opamp1 extracted from its drawn layout
+revision 876fff3 (``make test``), with opamp1 extracted from its drawn layout
 (capacitances only) and every other cell a schematic with estimated wire
 loads. The model rows run the characterisation decks at the same corner on
 the same netlists, then the real-number model: the sndr bench sweeps the
@@ -356,7 +356,7 @@ leave at the input through leak1 and leak2 is budgeted, not simulated: about
      - 21 to 50
 
 The figures are from the trim bench in the clean-clone CI run of revision
-08bef16, 20 mismatch samples at each corner. No search saturated. The row's
+876fff3, 20 mismatch samples at each corner. No search saturated. The row's
 smallest margin is 0.167 mV, in sample 9 at cold, where the trim step read at
 code 40 (0.359 mV a code) differs from the step to the searched code 21
 (0.341 mV a code).
@@ -418,7 +418,7 @@ equation. The swing is the level at which a step loses 1 mV a clock.
      - 83.76, 84.78
 
 The figures are from the characterisation inside the sndr bench of the
-clean-clone CI run of revision 08bef16, and from the same model run by hand
+clean-clone CI run of revision 876fff3, and from the same model run by hand
 on its parameters with the loss and carry set to zero. The loss is the
 positive side's. With the loss the peak is 1.0 dB lower at tt and fast,
 0.7 dB at slow and under 0.1 dB at cold. At tt and fast most of that is the
@@ -432,12 +432,12 @@ Plots
 .. figure:: spectrum.png
 
    Output spectrum at the peak SNDR, model with the characterised blocks of tt
-   (sndr bench of the CI run of revision 08bef16).
+   (sndr bench of the CI run of revision 876fff3).
 
 .. figure:: sndr_sweep.png
 
    SNDR against input amplitude at each corner, model with the characterised
-   blocks of that corner (sndr bench of the CI run of revision 08bef16). Every
+   blocks of that corner (sndr bench of the CI run of revision 876fff3). Every
    amplitude is drawn; those above each corner's peak (from -2 dBFS at tt
    and slow, -1 dBFS at cold and fast) take an integrator to its measured
    swing and are not counted for the peak.
@@ -447,7 +447,7 @@ Plots
    Loss a clock against level of each integrator at each corner, as fitted
    by the characterisation over its swing, for a clock that arrives at the
    level (solid) and for a level held (dashed), model parameters from the
-   extracted opamp1 (sndr bench of the CI run of revision 08bef16).
+   extracted opamp1 (sndr bench of the CI run of revision 876fff3).
 
 .. figure:: settling.png
 
@@ -458,7 +458,7 @@ Plots
 
    Input-referred offset before and after calibration in the 20 mismatch
    samples at each corner, first integrator in transistors with the extracted
-   opamp1, code searched on the model (trim bench of the CI run of revision 08bef16).
+   opamp1, code searched on the model (trim bench of the CI run of revision 876fff3).
 
 .. figure:: opamp1_layout.png
 

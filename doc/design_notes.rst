@@ -2665,9 +2665,10 @@ limits the row.
 Cost of the characterisation
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A characterisation run costs 3.1 to 3.7 core-minutes in the clean-clone run
-of revision 08bef16, with eight runs side by side (pending ``model``),
-against about 3. The held first phase of the integrator deck added about
+A characterisation run costs 2.7 to 3.2 core-minutes in the clean-clone run
+of revision 876fff3, with eight runs side by side and nothing else on the
+machine, and 3.1 to 3.7 in that of revision 08bef16, which shared the
+machine with up to four other runs (pending ``model``), against about 3. The held first phase of the integrator deck added about
 10 % to it. Three attempts at its cost are recorded in "Cost of the
 noise and comparator decks" and "Cost of the characterisation, start-up
 common mode and the supply pair":
@@ -2692,17 +2693,18 @@ run of 82 clock periods and a supply step run of 24. Its tolerances are
 already the loosest that end at every corner. What would still cut it is a
 drawn opamp1 with fewer fingers (106 fingers took 11 % less a time point)
 and fewer clocks in the schedule. The compact layout alone would bring the
-top of the range to about 3.3 core-minutes.
+top of the range to about 2.9 core-minutes.
 
 Cost of the whole run
 ~~~~~~~~~~~~~~~~~~~~~
 
-The whole ``signoff run`` of both configurations cost about 512 core-minutes
-in the clean-clone run of revision 08bef16, whose ``.ci/run`` took 73.6
-minutes on eight cores (69 minutes for revision 99d4354 on an idle machine).
-That is above the 480 core-minutes that leave room on eight cores, the aim
-of 240, and 45 and 60 minutes on eight cores (pending ``run_cost``). The
-modulator bench takes 216 of them, the trim bench 124 and psrr 107.
+The whole ``signoff run`` of both configurations cost about 468 core-minutes
+in the clean-clone run of revision 876fff3, whose ``.ci/run`` took 67.7
+minutes on eight cores with nothing else on the machine (512 core-minutes
+and 73.6 minutes for revision 08bef16, which shared the machine). That is
+inside the 480 core-minutes that leave room on eight cores, but above the
+aim of 240 and the 45 and 60 minutes on eight cores (pending ``run_cost``).
+The modulator bench takes 206 of them, the trim bench 101 and psrr 102.
 
 Three attempts at the modulator bench, the largest part, are recorded in
 "Simulation time of the whole modulator":
@@ -2731,7 +2733,7 @@ equations. At 13.6 ms a point with the extracted opamp1 that is about
 25 minutes a run alone, so the bench costs 200 core-minutes or more before any
 other bench runs. Only fewer transistors or fewer time points a clock move
 that, and the compact opamp1 gives about 11 %, which would bring the whole
-run to about 490 core-minutes. The row stays open with these figures.
+run to about 445 core-minutes and ``.ci/run`` to about 65 minutes. The row stays open with these figures.
 
 Header of the modulator's post
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -91,7 +91,7 @@ cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
 | model against transistors, fraction of ones at +0.3 of full scale | at most 0.02 | 0 | 0 | 0 | 0 | model and extracted | modulator |
 | the same at -0.3 of full scale | at most 0.02 | 0.004 | 0 | 0 | 0 | model and extracted | modulator |
 
-The figures are from the clean-clone CI run of revision 08bef16 (`make
+The figures are from the clean-clone CI run of revision 876fff3 (`make
 test`, which runs `signoff run` on `signoff/kapmod.toml` and
 `signoff/opamp1.toml`); both ended SIGNOFF PASS. The model's rows come from
 the same run: the sndr bench and the modulator bench's post each run the
@@ -158,32 +158,35 @@ drawn op-amp's phase margin). `.ci/run` installs what it needs and calls it.
 
 Each bench runs one ngspice process on one core, and `signoff run` spreads
 the runs over the machine's cores. The times below are from the clean-clone
-CI run of revision 08bef16 on eight cores, read from the start and end of
-each run folder. Its first hour shared the machine with up to four ngspice
-runs outside it at the lowest priority.
+CI run of revision 876fff3 on eight cores with nothing else running, read
+from the start and end of each run folder.
 
 | Bench | Runs in `signoff run` | Time a run | Core-minutes |
 |---|---|---|---|
-| modulator, with its post (characterisation, per-clock check, model) | 8 (four corners, +-0.3 of full scale) | 25.6 to 28.4 min | 216 |
-| trim | 80 (20 mismatch samples at each of the four corners) | 1.1 to 4.5 min | 124 |
-| psrr | 25 (four corners, 20 mismatch samples at tt, the null pair at tt) | 4.0 to 5.6 min | 107 |
-| sndr (characterisation and the model's sweep) | 4, and 4 more for the planted circuit fault | 4.1 to 4.8 min | 36 |
-| settling | 4 | 2.0 min | 8 |
+| modulator, with its post (characterisation, per-clock check, model) | 8 (four corners, +-0.3 of full scale) | 24.8 to 27.0 min | 206 |
+| trim | 80 (20 mismatch samples at each of the four corners) | 0.8 to 3.6 min | 101 |
+| psrr | 25 (four corners, 20 mismatch samples at tt, the null pair at tt) | 3.8 to 5.1 min | 102 |
+| sndr (characterisation and the model's sweep) | 4, and 4 more for the planted circuit fault | 4.0 to 4.2 min | 33 |
+| settling | 4 | 2.0 to 2.1 min | 8 |
 | stability | 4 | 0.4 to 0.5 min | 2 |
 | startup | 8 (four corners, two ramps), and 8 more for the planted start-up fault | under 0.2 min | 1 |
-| calibration | 1, and 1 more for the planted logic fault | 6.8 min | 14 |
-| flow | 1 | 2.7 min | 3 |
+| calibration | 1, and 1 more for the planted logic fault | 6.2 min | 12 |
+| flow | 1 | 2.3 min | 2 |
 | loop, DRC, LVS and extraction of opamp1, with its planted fault | 4 | under 1 min in all | 1 |
 
-That is about 512 core-minutes, above both the aim of 240 and the 480 that
-leave room on eight cores, and it stands in `signoff/pending` (`run_cost`).
-The whole `.ci/run` took 73.6 minutes. A trim run takes 1.1 to 1.5 minutes
-with eight side by side; the longer ones repeated a part after a stop with a
-time step too small on node vdd (14 of the 80 runs). The characterisation
-inside each modulator post and sndr run took 3.1 to 3.7 minutes (integrator
-deck 152 to 185 s), against 3 asked. The calibration bench runs the model,
-which integrates each integrator's loss in four passes a clock. The
-modulator's own time is the open step (design notes, rows left open).
+That is about 468 core-minutes, inside the 480 that leave room on eight
+cores but above the aim of 240. The whole `.ci/run` took 67.7 minutes,
+against 45 and 60 minutes asked, and both stand in `signoff/pending`
+(`run_cost`). The clean-clone run of revision 08bef16, which gave the same
+figures, took 73.6 minutes and about 512 core-minutes while up to four other
+ngspice runs shared the machine at the lowest priority. A trim run takes
+0.8 to 1.3 minutes with eight side by side; the longer ones repeated a part
+after a stop with a time step too small on node vdd (14 of the 80 runs).
+The characterisation inside each modulator post and sndr run took 2.7 to
+3.2 minutes (integrator deck 127 to 158 s), against 3 asked. The calibration
+bench runs the model, which integrates each integrator's loss in four passes
+a clock. The modulator's own time is the open step (design notes, rows left
+open).
 
 ## Layout of the repository
 
