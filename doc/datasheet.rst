@@ -272,7 +272,7 @@ Results
      - 85.42 at -2 dBFS
      - 83.76 at -2 dBFS
      - 2.58 at slow
-     - model, characterised blocks with their loss against level
+     - model, thermal noise only, characterised blocks with their loss against level
    * - peak SNDR in 16 kHz, stretch (dB)
      - at least 90 (stretch)
      - 82.95
@@ -280,7 +280,7 @@ Results
      - 85.42
      - 83.76
      - missed by 7.42 at slow
-     - model, characterised blocks with their loss against level
+     - model, thermal noise only, characterised blocks with their loss against level
    * - ripple spur, 10 mV of 1 kHz on VDD (dBFS)
      - at most -80 (stretch)
      - -98.54
@@ -361,6 +361,10 @@ smallest margin is 0.167 mV, in sample 9 at cold, where the trim step read at
 code 40 (0.359 mV a code) differs from the step to the searched code 21
 (0.341 mV a code).
 
+The residual holds at the supply and temperature at which the search ran. A
+later change of either moves the offset, and asserting rst_n runs the search
+again.
+
 The calibration bench (``benches/calibration_tb.sv``) runs the calibration
 logic around the model over offsets across and beyond the trim range, at trim
 steps of 0.85 to 1.15 of nominal and with thermal noise, and reads each
@@ -371,7 +375,10 @@ Noise
 
 ngspice has no periodic noise analysis, and its devices are silent in a
 transient. The thermal noise is therefore an estimate from ``.noise`` of the
-first integrator in each phase. At tt it is 74 uV rms a clock from the
+first integrator in each phase. The estimate leaves out the op-amps' flicker
+noise, which the integrators pass to the input as they pass an offset,
+because neither op-amp is chopped or double-sampled. The peak SNDR figures
+count thermal noise only. At tt it is 74 uV rms a clock from the
 sampling in phase 1 and 276 uV from opamp1 in phase 2, 285 uV a clock in
 all, or 17.8 uV rms in the 16 kHz band referred to the input (27 C). This is
 about twice the 9.5 uV of the noise budget, so the model reads 79.9 to

@@ -1086,7 +1086,7 @@ clock rate, it gives noise_rms/16 in the 16 kHz band at OSR 256. The deck
 runs on the sparse solver, and the driver fails if its log does not say so.
 A 20 um rppd resistor read 9.29 nV/sqrt(Hz) at 1 MHz in ``.noise`` at tt, the
 4kTR of its 5.21 kohm. Flicker noise between 100 kHz and 1 MHz adds about
-2 % to the phase 2 variance.
+2 % to the phase 2 variance. Flicker noise in the 16 kHz band is not counted.
 
 The comparator deck ramps VDD to its corner value in 1 us and starts the
 clock 18 periods in (2.2 us), 1.2 us after VDD has reached its level, because

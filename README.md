@@ -84,9 +84,9 @@ cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
 | setup slack, slow and fast with 5 % derate (ns) | at least 0 | 45.6 | | | | routed | flow |
 | hold slack, slow and fast with 5 % derate (ns) | at least 0 | 0.121 | | | | routed | flow |
 | detailed-route violations | 0 | 0 | | | | routed | flow |
-| peak SNDR in 16 kHz (dB) | at least 80 | 82.95 | 82.58 | 85.42 | 83.76 | model | sndr |
+| peak SNDR in 16 kHz (dB) | at least 80 | 82.95 | 82.58 | 85.42 | 83.76 | model, thermal noise only | sndr |
 | amplitude of the peak (dBFS) | | -3 | -3 | -2 | -2 | model | sndr |
-| peak SNDR, stretch (dB) | at least 90, stretch | 82.95 | 82.58 | 85.42 | 83.76 | model | sndr |
+| peak SNDR, stretch (dB) | at least 90, stretch | 82.95 | 82.58 | 85.42 | 83.76 | model, thermal noise only | sndr |
 | ripple spur, 10 mV of 1 kHz (dBFS) | at most -80, stretch | -98.54 | -100.66 | -101.86 | -98.39 | model | sndr |
 | model against transistors, fraction of ones at +0.3 of full scale | at most 0.02 | 0 | 0 | 0 | 0 | model and extracted | modulator |
 | the same at -0.3 of full scale | at most 0.02 | 0.004 | 0 | 0 | 0 | model and extracted | modulator |
