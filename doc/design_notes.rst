@@ -1471,7 +1471,7 @@ CORNER=cold`` stopped in the integrator deck at 2.5 us with a time step too
 small on node vdd, at the deck's reltol of 1e-3.
 
 Characterisation at every corner
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Three changes brought the integrator deck through every corner. At fast the
 first integrator's downward staircase reached only -1.04 V without losing
