@@ -2,8 +2,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 XIN ?= 0.3
 VENV := build/venv
-CROSSINGS := cold fast_hot_low slow_bcs fast_wcs
+CROSSINGS := cold fast_hot_low fast_hot_high slow_bcs fast_wcs
 CROSSING_BENCHES := startup stability settling decision sampling
+# the op-amps' input pairs have least headroom with fast transistors at 85 C
+CROSSINGS_SNDR := fast_hot_low fast_hot_high
 JOBS ?= 2
 
 .PHONY: run sim test pytest signoff venv crossings layout layout-png calibration flow characterise sndr tone plots
@@ -69,4 +71,9 @@ crossings: venv
 	  echo "== crossing $$corner"; \
 	  signoff sim signoff/crossings/kapmod.toml $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) \
 	    --out build/crossings/$$corner || status=1; \
+	done; \
+	for corner in $(CROSSINGS_SNDR); do \
+	  echo "== crossing $$corner, sndr"; \
+	  signoff sim signoff/crossings/kapmod.toml sndr --corner $$corner \
+	    --out build/crossings/$$corner-sndr || status=1; \
 	done; exit $$status

@@ -5,9 +5,10 @@ XMB1 ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u  ; terminates the 10 uA, 0.36 
 XMB2 pbias ibias vss vss sg13_lv_nmos w=1u l=0.5u  ; 5 uA into the pmos reference
 XMB3 pbias pbias vdd vdd sg13_lv_pmos w=2u l=1u  ; pmos reference diode
 XMB4 ncasc pbias vdd vdd sg13_lv_pmos w=1u l=1u  ; 2.5 uA for the cascode gate
-XMB5 ncasc ncasc vss vss sg13_lv_nmos w=0.5u l=3u  ; long diode, folding nodes at 0.11 to 0.22 V
+XMB5 ncasc ncasc cbot vss sg13_lv_nmos w=1.6u l=0.3u  ; cascode replica at the current density of xm10
+XMB10 cbot cbot vss vss sg13_lv_nmos w=15u l=8u ng=3  ; level diode near its temperature-flat current, so the folding nodes sit at 0.26 to 0.30 V over corners
 XMB6 cmref pbias vdd vdd sg13_lv_pmos w=1u l=1u  ; 2.5 uA for the cm reference
-XMB7 cmref cmref vss vss sg13_lv_nmos w=0.8u l=1u  ; width centres the output cm on vdd/2
+XMB7 cmref cmref vss vss sg13_lv_nmos w=0.64u l=1u  ; width centres the output cm on vdd/2
 XMB8 nbias pbias vdd vdd sg13_lv_pmos w=2u l=1u  ; sink reference, same vds as the tail
 XMB9 nbias nbias vss vss sg13_lv_nmos w=2u l=1u  ; sink reference diode
 
@@ -15,9 +16,9 @@ XMB9 nbias nbias vss vss sg13_lv_nmos w=2u l=1u  ; sink reference diode
 * the sinks are referred to the pmos reference, as the tail is, so their
 * difference (the load current) tracks over corners
 XM3 tail pbias vdd vdd sg13_lv_pmos w=38u l=1u ng=10  ; tail, 97 uA at tt
-XM1 fold_p inp tail tail sg13_lv_pmos w=96u l=0.5u ng=12  ; input pair, 0.86 mS at tt, 48 um2 for offset
-XM2 fold_n inn tail tail sg13_lv_pmos w=96u l=0.5u ng=12
-XM8 fold_p nbias vss vss sg13_lv_nmos w=24u l=1u ng=4  ; sink, 76 uA, 24 um2 for offset
+XM1 fold_p inp tail vdd sg13_lv_pmos w=96u l=0.5u ng=12  ; input pair, 0.85 mS at tt, 48 um2 for offset; bulk at vdd, whose body effect lifts the tail 0.1 V and keeps the pair out of triode
+XM2 fold_n inn tail vdd sg13_lv_pmos w=96u l=0.5u ng=12
+XM8 fold_p nbias vss vss sg13_lv_nmos w=24u l=1u ng=4  ; sink, 77 uA, 24 um2 for offset
 XM9 fold_n nbias vss vss sg13_lv_nmos w=24u l=1u ng=4
 XM10 mid_p ncasc fold_p vss sg13_lv_nmos w=16u l=0.3u ng=4  ; cascode, wide so the compensation node stays low impedance
 XM11 mid_n ncasc fold_n vss sg13_lv_nmos w=16u l=0.3u ng=4

@@ -9,7 +9,7 @@ XMB2 pbias ibias vss vss sg13_lv_nmos w=0.5u l=0.5u  ; 2.6 uA into the pmos refe
 XMB3 pbias pbias vdd vdd sg13_lv_pmos w=2u l=2u  ; pmos reference diode, unit finger
 XMB4 ncasc pbias vdd vdd sg13_lv_pmos w=1u l=2u  ; 1.3 uA for the cascode gate
 XMB5 ncasc ncasc cbot vss sg13_lv_nmos w=0.4u l=0.3u  ; cascode replica
-XMB10 cbot ncasc vss vss sg13_lv_nmos w=0.3u l=4u  ; triode foot, folding nodes at 0.14 to 0.25 V
+XMB10 cbot cbot vss vss sg13_lv_nmos w=8u l=8u  ; level diode near its temperature-flat current, as in opamp1, folding nodes at 0.25 to 0.32 V
 XMB6 cmref pbias vdd vdd sg13_lv_pmos w=2u l=2u  ; 2.6 uA for the cm reference
 XMB7 cmref cmref vss vss sg13_lv_nmos w=1u l=1u  ; cm reference diode, unit finger of xm14
 XMB8 nbias pbias vdd vdd sg13_lv_pmos w=2u l=2u  ; sink reference, unit finger of xm3
@@ -18,9 +18,9 @@ XMB11 nbias ncasc nrep vss sg13_lv_nmos w=0.6u l=0.3u  ; holds xmb9 at the foldi
 
 * input stage
 XM3 tail pbias vdd vdd sg13_lv_pmos w=18u l=2u ng=9  ; tail, 23 uA at tt
-XM1 fold_p inp tail tail sg13_lv_pmos w=24u l=0.5u ng=4  ; input pair, 0.21 mS at tt
-XM2 fold_n inn tail tail sg13_lv_pmos w=24u l=0.5u ng=4
-XM8 fold_p nbias vss vss sg13_lv_nmos w=8u l=1u ng=8  ; sink, 21 uA
+XM1 fold_p inp tail vdd sg13_lv_pmos w=24u l=0.5u ng=4  ; input pair, 0.21 mS at tt, bulk at vdd as in opamp1
+XM2 fold_n inn tail vdd sg13_lv_pmos w=24u l=0.5u ng=4
+XM8 fold_p nbias vss vss sg13_lv_nmos w=8u l=1u ng=8  ; sink, 22 uA
 XM9 fold_n nbias vss vss sg13_lv_nmos w=8u l=1u ng=8
 XM10 mid_p ncasc fold_p vss sg13_lv_nmos w=4u l=0.3u  ; cascode
 XM11 mid_n ncasc fold_n vss sg13_lv_nmos w=4u l=0.3u

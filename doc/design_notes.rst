@@ -2414,7 +2414,7 @@ catch.
 
 The planted fault ``opamp1_cm_reference_width`` draws XMB7, in the schematic
 and the layout, at the 2 um of the sink reference diode XMB9 beside it
-instead of 0.8 um. The reference falls and opamp1's output common mode,
+instead of 0.8 um (0.64 um since the input pairs' fix below). The reference falls and opamp1's output common mode,
 sampled at the end of its running phases in the integrator deck, rises to
 0.708 V at tt and 0.664 V at slow (vdd/2 is 0.60 and 0.54 V). Each output
 meets its rail sooner on both sides of the differential swing, and the first
@@ -2654,6 +2654,144 @@ of that, which leaves 50.2 uV a clock for phase 2, 32 times below today's
 variance, about 3.5 to 4.7 mA in the first stage and six to eight times the
 whole power row. Both stay open (pending ``characterisation_noise`` and
 ``sndr_stretch``).
+
+Input pairs out of saturation with fast transistors at 85 C
+------------------------------------------------------------
+
+The specification asks for the peak SNDR row at every corner, and the
+modulator runs from 1.08 to 1.32 V over -20 to 85 C, but none of the four
+sign-off corners is fast and hot. Run at ff, 85 C with bcs passives
+(crossings fast_hot_high at 1.32 V and fast_hot_low at 1.08 V, ``signoff
+sim signoff/crossings/kapmod.toml sndr --corner CROSSING`` on revision
+9fca539), the sndr bench gave no figure: at fast_hot_high the second
+integrator's first staircase step at 0.756 V already lost 1.55 mV a clock
+("the staircase starts at 0.756 V, already losing 1.0 mV a clock"), and at
+fast_hot_low the characterisation stopped at its start ("the integrators'
+bias is 62.5 mV below its level when the clock starts").
+
+Cause. Each op-amp's folding nodes sat one cascode vgs below the cascode
+gate ncasc, made by a long NMOS diode in opamp1 (XMB5, 0.5 um by 3 um) and by
+a replica on a triode foot in opamp2. ncasc rose with temperature and lifted
+the folding nodes with it, while the input pair's sources sat one PMOS vgs
+above its gates at VSS, least with fast PMOS. A scratch copy of the
+modulator bench (schematic cells, inputs at +0.3 of full scale, eight
+counted clocks, each op-amp read at the end of its own integrating phase,
+``signoff sim --schematic`` with the crossing corners) read, for
+opamp1 and opamp2:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - folding node (V)
+     - input pair vds - vdsat (mV)
+     - input pair gm/gds
+     - folding sink vds - vdsat (mV)
+   * - tt
+     - 0.195, 0.218
+     - 88, 68
+     - 48.5, 43.3
+     - 29, 56
+   * - cold
+     - 0.115, 0.143
+     - 238, 216
+     - 96.5, 96.2
+     - -15, 17
+   * - fast_hot_low
+     - 0.285, 0.307
+     - -82, -102
+     - 2.1, 1.3
+     - 75, 98
+   * - fast_hot_high
+     - 0.312, 0.334
+     - -100, -119
+     - 1.3, 0.8
+     - 96, 121
+
+The folding nodes moved by about 0.2 V over the range, and the 0.2 V between
+the pair's sources and the sinks' saturation could not hold both ends: the
+pairs were in triode when fast and hot, and opamp1's sinks at cold.
+
+Fix. The input pairs' bulk goes from the tail to vdd in both op-amps. The
+body effect lifts the tail by about 0.1 V (0.46 to 0.55 V over the corners)
+at the same gm, which widens the room between the pair and the sinks. The
+cascode gate comes from a replica of the cascode at its current density
+(XMB5, 1.6 um by 0.3 um in opamp1, 0.4 um by 0.3 um in opamp2) stacked on a
+long diode near its temperature-flat current (XMB10, 15 um by 8 um in three
+fingers in opamp1, 8 um by 8 um in opamp2), so each folding node sits at
+about that diode's vgs. The same scratch copy, on the cells as committed,
+reads the folding nodes at 0.256 to 0.298 V in opamp1 and 0.249 to 0.317 V
+in opamp2 over the four sign-off and four crossing corners, every input pair
+41 mV or more above vdsat (gm/gds 30 to 68), every sink 38 mV or more and
+every cascode 91 mV or more; the least margins of both pairs and sinks are at
+fast_hot_low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - folding node (V)
+     - input pair vds - vdsat (mV)
+     - input pair gm/gds
+     - folding sink vds - vdsat (mV)
+   * - tt
+     - 0.276, 0.285
+     - 113, 110
+     - 52.0, 52.1
+     - 111, 125
+   * - cold
+     - 0.285, 0.306
+     - 153, 132
+     - 67.7, 66.0
+     - 155, 184
+   * - fast_hot_low
+     - 0.256, 0.249
+     - 41, 57
+     - 30.1, 34.8
+     - 46, 38
+   * - fast_hot_high
+     - 0.276, 0.268
+     - 54, 73
+     - 32.3, 37.4
+     - 60, 52
+
+The diodes' sizes were set in the same copy. In opamp2, 5 um put its folding
+nodes at 0.30 to 0.34 V, 10 um at 0.227 to 0.29 V and 6 um at 0.279 to
+0.324 V with only 17 mV across the pair at fast_hot_low; 8 um balances the
+pair and the sinks there. In opamp1, 12 um in one finger read 41 and 45 mV
+for the pair and the sinks at fast_hot_low, but drawn in two fingers of 6 um
+it lifted the folding nodes by about 14 mV and left the pair 28 mV; 18 um in
+three fingers left the sinks 31 mV, and 15 um in three fingers reads 41 and
+46 mV.
+
+The sndr bench needed two changes of its own before it could give a figure
+at fast_hot_low. The bias there is still 62.5 mV short of its level
+0.22 us after the supply ramp, so the integrator deck's clock now starts
+four periods later (0.71 us after the ramp), where it is within 7 mV. And
+at fast_hot_low the quiet run at the deck's reltol of 1e-3 gave d1 of clocks
+10, 17 and 66 the wrong sign: the half-delay latch's node m fell from VDD to
+0 V within 0.3 ns at the end of phase 2 with nothing driving it, while the
+same run at reltol 5e-4 held every bit, and at 1e-4 (clocks 0 to 12) m stayed
+within 0.07 V of its level at every edge (a copy of the deck saving fblogic's nodes, run by
+hand with ngspice on that corner's netlist). The driver now compares every
+bit of each run with the schedule's decisions and runs the deck again from
+reltol 5e-4, and then 1e-4, where one differs.
+
+With both op-amps changed (opamp1's XMB10 then at 12 um in two fingers),
+the sndr bench read 83.87 dB at tt (noise
+estimate 17.48 uV in band against 17.84 uV before), 82.31 dB at
+fast_hot_high and 79.62 dB at fast_hot_low, against the 80 dB row. At
+fast_hot_low the first integrator's loss was 0.16 mV a clock at 0.5 V,
+against 0.015 mV at tt, and the model run on that corner's parameters read
+81.09 dB with the first integrator's loss set to zero, 79.56 dB with the
+second's, and 80.17 dB with the noise 10 % lower. The loss came from the
+output that goes up: at +0.81 V the upper output sat 0.13 V below VDD and the
+lower 0.15 V above VSS, with the output common mode at 0.565 V against
+VDD/2 of 0.54 V (29 mV above VDD/2 at tt in the settling bench). The common-mode
+reference diode XMB7 goes from 0.8 um to 0.64 um, which puts the output
+common mode at 602 mV at tt and 525 mV at slow in the settling bench. A
+scratch copy with it read 80.71 dB at fast_hot_low, 82.57 dB at
+fast_hot_high and 82.44 dB at slow, still with XMB10 at 12 um in two fingers.
 
 Rows left open
 --------------

@@ -599,3 +599,9 @@ before the loss was measured and put into the model.
        supply split's terms stand about 14 dB above the loop's.
      - ``make tone``, outside CI; ``tests/test_tone.py``; design notes,
        supply tone in the running loop.
+   * - L9
+     - No sign-off corner is fast and hot; there both op-amps' input pairs
+       left saturation and sndr gave no figure.
+     - Pair bulk at vdd; cascode gate from a replica on a temperature-flat
+       diode; XMB7 0.64 um.
+     - sndr at both fast-hot crossings (``make crossings``).

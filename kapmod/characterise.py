@@ -48,7 +48,7 @@ PARAMETERS = (
 
 INTEGRATOR_COLUMNS = (
     "clk", "o1p", "o1n", "o2p", "o2n", "vdd", "inp", "inn", "refp", "refn",
-    "f1p", "f1n", "f2p", "f2n", "trim4", "opin1", "a1p", "opin2", "a2p", "icmp",
+    "f1p", "f1n", "f2p", "f2n", "trim4", "opin1", "a1p", "opin2", "a2p", "icmp", "decision",
 )
 COMPARATOR_COLUMNS = ("q", "qb", "o2p", "o2n", "clk", "vdd", "icmp")
 
@@ -135,7 +135,21 @@ def clock_table(time_, data, pairs):
         "y2": at("o2p", pairs[:, 0]) - at("o2n", pairs[:, 0]),
         "long1": pairs[:, 0] - starts1 > 0.75 * PERIOD,
         "long2": pairs[:, 1] - pairs[:, 0] > 0.75 * PERIOD,
+        # the scheduled comparator decision in phase 2, a 0 or 1 level
+        "decision": np.where(at("decision", mid2) > 0.5, 1.0, -1.0),
     }
+
+
+def schedule_misses(table):
+    """(bit, clock) of the first dac bit that is not the schedule's: d2 of a
+    clock is the decision of its own phase 2, and d1 that of the clock before,
+    through the half-delay latch of fblogic"""
+    decision = table["decision"]
+    for name, bits, due, first in (("d1", table["d1"][1:], decision[:-1], 1), ("d2", table["d2"], decision, 0)):
+        wrong = np.flatnonzero(bits != due)
+        if len(wrong):
+            return name, int(wrong[0]) + first
+    return None
 
 
 # linear fits of the per-clock increments
@@ -488,6 +502,10 @@ def comparator_trip(time_, data, vdd):
     return (levels[first - 1] + levels[first]) / 2, levels[first] - levels[first - 1]
 
 
+# the integrator deck's tolerance at tighten 0, 1 and 2
+TIGHTER_RELTOL = (1e-3, 5e-4, 1e-4)
+
+
 # lowest supply at which a bench may clock, and how far the comparator's bias
 # diode may still be from its level in the last clock when the clock starts
 SUPPLY_LOW = 1.08
@@ -687,25 +705,40 @@ def loss_note(name, fit):
 
 def characterise(folder, header, netlist, temperature, vdd):
     folder = Path(folder)
-    (folder / "corner.sp").write_text(f'.include "{header}"\n.include "{netlist}"\n')
     seconds = {}
     notes = []
 
-    pair = folder / "integrators_pair.txt"
-    pair.unlink(missing_ok=True)
-    integrator_log = run_deck("integrators", folder, seconds)
-    time_quiet, quiet = read_columns(folder / "integrators_quiet.txt", INTEGRATOR_COLUMNS)
-    time_step, step = read_columns(folder / "integrators_step.txt", INTEGRATOR_COLUMNS)
-    check_end(time_quiet, integrator_log, "quiet_end")
-    check_end(time_step, integrator_log, "step_end")
-    notes += [f"repeated: {line}" for line in repeats(integrator_log)]
-    table = run_table(time_quiet, quiet)
-    # the supply step's quiet partner at the step run's own tolerance, where the deck ran one
-    time_pair, quiet_pair, pair_table = time_quiet, quiet, table
-    if pair.is_file():
-        time_pair, quiet_pair = read_columns(pair, INTEGRATOR_COLUMNS)
-        check_end(time_pair, integrator_log, "step_end")
-        pair_table = run_table(time_pair, quiet_pair)
+    # a bistable node of fblogic may land on its other state in a step at the
+    # deck's loose tolerance (ff, 85 C, 1.08 V: d1 of clocks 10, 17 and 66 at
+    # reltol 1e-3, where the same run at 5e-4 held every bit), so a run whose
+    # bits leave the schedule is repeated from a tighter tolerance
+    for tighten, reltol in enumerate(TIGHTER_RELTOL):
+        (folder / "corner.sp").write_text(f'.include "{header}"\n.include "{netlist}"\n.param tighten={tighten}\n')
+        pair = folder / "integrators_pair.txt"
+        pair.unlink(missing_ok=True)
+        integrator_log = run_deck("integrators", folder, seconds)
+        time_quiet, quiet = read_columns(folder / "integrators_quiet.txt", INTEGRATOR_COLUMNS)
+        time_step, step = read_columns(folder / "integrators_step.txt", INTEGRATOR_COLUMNS)
+        check_end(time_quiet, integrator_log, "quiet_end")
+        check_end(time_step, integrator_log, "step_end")
+        notes += [f"repeated: {line}" for line in repeats(integrator_log)]
+        table = run_table(time_quiet, quiet)
+        # the supply step's quiet partner at the step run's own tolerance, where the deck ran one
+        time_pair, quiet_pair, pair_table = time_quiet, quiet, table
+        if pair.is_file():
+            time_pair, quiet_pair = read_columns(pair, INTEGRATOR_COLUMNS)
+            check_end(time_pair, integrator_log, "step_end")
+            pair_table = run_table(time_pair, quiet_pair)
+        misses = [(run, miss) for run, run_table_ in (("quiet", table), ("supply step", run_table(time_step, step)),
+                                                        ("quiet partner", pair_table))
+                  if (miss := schedule_misses(run_table_)) is not None]
+        if not misses:
+            break
+        run, (bit, clock) = misses[0]
+        where = f"the {run} run's bit {bit} is not the schedule's at clock {clock}"
+        if tighten + 1 == len(TIGHTER_RELTOL):
+            raise CharacterisationError(f"{where}, at reltol {reltol:g} as well")
+        notes.append(f"repeated: {where}, and the deck ran again from reltol {TIGHTER_RELTOL[tighten + 1]:g}")
     start_supply, bias_at_edge, bias_at_fit = integrator_start(time_quiet, quiet, vdd, table)
     small1 = fit_first(table)
     small2 = fit_second(table)

@@ -9,7 +9,7 @@ import pya
 NMOS_LEFT = [
     ("XMB1a", "nmos", "ibias", "ibias", "vss", 1, 0.5, 1),
     ("XMB2a", "nmos", "pbias", "ibias", "vss", 0.5, 0.5, 1),
-    ("XMB7a", "nmos", "cmref", "cmref", "vss", 0.4, 1, 1),
+    ("XMB7a", "nmos", "cmref", "cmref", "vss", 0.32, 1, 1),
     ("XMB9a", "nmos", "nbias", "nbias", "vss", 1, 1, 1),
     ("XM25a", "nmos", "cmtop", "onb", "vss", 0.5, 0.13, 1),
     ("XM16", "nmos", "sink_p", "on", "vss", 20, 0.13, 4),
@@ -24,10 +24,12 @@ NMOS_LEFT = [
     ("DN2", "nmos", "vss", "vss", "vss", 6, 1, 1),
     ("XM22a", "nmos", "mid_p", "onb", "mid_n", 0.5, 0.13, 1),
 ]
-# too narrow to halve, so drawn whole at the two ends of the row
+# too narrow to halve, so drawn whole at the two ends of the row: the
+# cascode bias at the left end, the refresh switch at the right
 NMOS_ENDS = [
-    ("XMB5", "nmos", "ncasc", "ncasc", "vss", 0.5, 3, 1),
-    ("XM26", "nmos", "cmsense", "onb", "cmref", 0.5, 0.13, 1),
+    [("XMB10", "nmos", "cbot", "cbot", "vss", 15, 8, 3),
+     ("XMB5", "nmos", "ncasc", "ncasc", "cbot", 1.6, 0.3, 1)],
+    [("XM26", "nmos", "cmsense", "onb", "cmref", 0.5, 0.13, 1)],
 ]
 PMOS_LEFT = [
     ("XMB3a", "pmos", "pbias", "pbias", "vdd", 1, 1, 1),
@@ -51,7 +53,7 @@ PMOS_LEFT = [
     ("XM23a", "pmos", "mid_p", "on", "mid_n", 0.5, 0.13, 1),
 ]
 PAIR_LEFT = [
-    ("DI1", "pmos", "tail", "tail", "tail", 8, 0.5, 1),
+    ("DI1", "pmos", "vdd", "vdd", "vdd", 8, 0.5, 1),
     ("XM1a", "pmos", "fold_p", "inp", "tail", 24, 0.5, 3),
     ("XM2a", "pmos", "fold_n", "inn", "tail", 24, 0.5, 3),
     ("XM2b", "pmos", "fold_n", "inn", "tail", 24, 0.5, 3),
@@ -70,7 +72,7 @@ PARTNER = {"XM1": "XM2", "XM4": "XM5", "XM6": "XM7", "XM8": "XM9", "XM10": "XM11
 PARTNER.update({b: a for a, b in list(PARTNER.items())})
 
 PORTS = ["inp", "inn", "outp", "outn", "on", "onb", "ibias", "vdd", "vss"]
-NETS = PORTS + ["pbias", "ncasc", "cmref", "nbias", "tail", "fold_p", "fold_n",
+NETS = PORTS + ["pbias", "ncasc", "cbot", "cmref", "nbias", "tail", "fold_p", "fold_n",
                 "mid_p", "mid_n", "comp_p", "comp_n", "sink_p", "sink_n",
                 "cmgate", "cmsense", "cmtop"]
 
@@ -281,12 +283,13 @@ def tracks(nets):
 pairs_linked = ["fold_p", "mid_p", "comp_p", "outp"]
 corridor = (2 * len(pairs_linked) + 1) * TRACK * 2 + 1.0
 spacer = [((None, "corridor", corridor - 2 * GAP, []), False)]
-nmos_parts = ([(draw_transistor(NMOS_ENDS[0]), False)] + mirror_parts(NMOS_LEFT, spacer, draw_transistor)
-              + [(draw_transistor(NMOS_ENDS[1]), False)])
+nmos_parts = ([(draw_transistor(part), False) for part in NMOS_ENDS[0]]
+              + mirror_parts(NMOS_LEFT, spacer, draw_transistor)
+              + [(draw_transistor(part), False) for part in NMOS_ENDS[1]])
 pmos_parts = mirror_parts(PMOS_LEFT, spacer, draw_transistor)
 pair_parts = mirror_parts(PAIR_LEFT, spacer, draw_transistor)
 cap_parts = mirror_parts(CAPS_LEFT, [(draw_capacitor(CAP_MIDDLE), False)], draw_capacitor)
-middles = [len(NMOS_LEFT) + 1, len(PMOS_LEFT), len(PAIR_LEFT)]
+middles = [len(NMOS_ENDS[0]) + len(NMOS_LEFT), len(PMOS_LEFT), len(PAIR_LEFT)]
 halves = [max(sum(drawn[2] + GAP for drawn, _ in parts[:middle]), sum(drawn[2] + GAP for drawn, _ in parts[middle + 1:]))
           + parts[middle][0][2] / 2 + 2.0 - GAP for parts, middle in zip((nmos_parts, pmos_parts, pair_parts), middles)]
 cap_half = row_width(cap_parts, 4.0) / 2
@@ -316,7 +319,8 @@ b_nets = tracks({net for net, _, _ in p_taps})
 pair_y = channel_b + len(b_nets) * TRACK + 3.0
 pair_height = height(pair_parts)
 i_taps = put_row(pair_parts, GAP, pair_y + 2.0, middles[2])
-i_taps += guard_ring(False, halves[2], pair_y, pair_y + pair_height + 4.0, "tail")
+# the pair's well at vdd, as its bulk in the schematic
+i_taps += guard_ring(False, halves[2], pair_y, pair_y + pair_height + 4.0, "vdd")
 box("NWell", axis - halves[2] - 0.3, pair_y - 0.3, axis + halves[2] + 0.3, pair_y + pair_height + 4.3)
 
 # capacitors above the input pair, the gate resistor on the axis below them

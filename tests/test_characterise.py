@@ -547,6 +547,18 @@ def test_supply_pair_with_a_flipped_bit_fails():
         ch.same_bits(quiet, step)
 
 
+def test_bits_off_the_schedule_are_found():
+    # decisions 1, 0, 0, 1, 1: d2 takes its own clock's, d1 the clock before's
+    decision = np.array([1.0, -1, -1, 1, 1])
+    table = {"decision": decision, "d2": decision.copy(), "d1": np.array([-1.0, 1, -1, -1, 1])}
+    assert ch.schedule_misses(table) is None
+    table["d1"][3] = 1.0
+    assert ch.schedule_misses(table) == ("d1", 3)
+    table["d1"][3] = -1.0
+    table["d2"][4] = -1.0
+    assert ch.schedule_misses(table) == ("d2", 4)
+
+
 
 # loss against level
 

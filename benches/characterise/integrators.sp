@@ -24,14 +24,15 @@ kapmod characterisation, both integrators with dac bits from fblogic and known i
 
 .param tck=122.0703125n
 .param tramp=1u
-* clocks start 0.22 us after vdd reaches 1.08 V at slow and 0.27 us after the
-* bias has started, and the fits skip the first four clocks, which give both
+* clocks start 0.71 us after vdd reaches its level, where the bias is within
+* 7 mV of its level even fast and hot at 1.08 V (62 mV short 0.22 us after
+* the ramp there), and the fits skip the first four clocks, which give both
 * common-mode loops their refresh phases. The first phase 1 is held for eight
 * more periods. Opamp1 waits for the clock in its on state, where its
 * common-mode sense is not refreshed, and at cold and slow one refresh phase
 * of half a period restores only part of it. Running clocks instead would let
 * the integrators drift with their offset under the forced bits.
-.param tclk0={18*tck + 1n}
+.param tclk0={22*tck + 1n}
 .param thold={tclk0 - 8*tck}
 .param txin={-tck/2 + 8n}
 .param td2=8n
@@ -46,6 +47,7 @@ kapmod characterisation, both integrators with dac bits from fblogic and known i
 .csparam tend={tend}
 .csparam tstep_end={tstep_end}
 .csparam tmax={tmax}
+.csparam tighten={tighten}
 
 * supply, with the same 110 mV step over eight clocks as the psrr bench
 .param step_sign={vdd > 1.25 ? -1 : 1}
@@ -180,30 +182,44 @@ set num_threads=1
 echo "quiet_end = $&tend"
 echo "step_end = $&tstep_end"
 save v(clk) v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(inp) v(inn) v(refp) v(refn)
-save v(f1p) v(f1n) v(f2p) v(f2n) v(trim4) v(opin1) v(a1p) v(opin2) v(a2p) v(icmp)
+save v(f1p) v(f1n) v(f2p) v(f2n) v(trim4) v(opin1) v(a1p) v(opin2) v(a2p) v(icmp) v(decision)
 
 * quiet run over the whole schedule. A run that stops short is repeated at
 * reltol 5e-4 and then at the header's 1e-4. The supply terms come from the
 * difference of the step run and this one, so both run at one tolerance: the
 * step run starts at the quiet run's, and a repeat of the step run takes a
-* quiet partner over its 14 clocks with it.
+* quiet partner over its 14 clocks with it. The driver sets tighten (in
+* corner.sp) to 1 or 2 to start at 5e-4 or 1e-4, when a run at a looser
+* tolerance gave a dac bit that the schedule does not.
 set tight = 0
+if tighten > 0.5
+  option reltol=5e-4
+  set tight = 1
+end
+if tighten > 1.5
+  option reltol=1e-4
+  set tight = 2
+end
 tran $&tgrid $&tend 0 $&tmax
 let reached = time[length(time) - 1]
 if reached < tend - 1n
-  echo "repeat: quiet run stopped at $&reached s, repeated at reltol 5e-4"
-  option reltol=5e-4
-  set tight = 1
-  tran $&tgrid $&tend 0 $&tmax
-  let reached = time[length(time) - 1]
-  if reached < tend - 1n
-    echo "repeat: quiet run stopped at $&reached s at reltol 5e-4, repeated at reltol 1e-4"
-    option reltol=1e-4
-    set tight = 2
+  if $tight = 0
+    echo "repeat: quiet run stopped at $&reached s, repeated at reltol 5e-4"
+    option reltol=5e-4
+    set tight = 1
     tran $&tgrid $&tend 0 $&tmax
+    let reached = time[length(time) - 1]
+  end
+  if reached < tend - 1n
+    if $tight = 1
+      echo "repeat: quiet run stopped at $&reached s at reltol 5e-4, repeated at reltol 1e-4"
+      option reltol=1e-4
+      set tight = 2
+      tran $&tgrid $&tend 0 $&tmax
+    end
   end
 end
-wrdata integrators_quiet.txt v(clk) v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(inp) v(inn) v(refp) v(refn) v(f1p) v(f1n) v(f2p) v(f2n) v(trim4) v(opin1) v(a1p) v(opin2) v(a2p) v(icmp)
+wrdata integrators_quiet.txt v(clk) v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(inp) v(inn) v(refp) v(refn) v(f1p) v(f1n) v(f2p) v(f2n) v(trim4) v(opin1) v(a1p) v(opin2) v(a2p) v(icmp) v(decision)
 
 * the first 14 clocks again with the supply step, at the quiet run's tolerance
 alterparam step=1
@@ -236,7 +252,7 @@ if reached < tstep_end - 1n
       tran $&tgrid $&tstep_end 0 $&tmax
     end
   end
-  wrdata integrators_step.txt v(clk) v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(inp) v(inn) v(refp) v(refn) v(f1p) v(f1n) v(f2p) v(f2n) v(trim4) v(opin1) v(a1p) v(opin2) v(a2p) v(icmp)
+  wrdata integrators_step.txt v(clk) v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(inp) v(inn) v(refp) v(refn) v(f1p) v(f1n) v(f2p) v(f2n) v(trim4) v(opin1) v(a1p) v(opin2) v(a2p) v(icmp) v(decision)
   alterparam step=0
   reset
   if $tight = 1
@@ -246,9 +262,9 @@ if reached < tstep_end - 1n
     option reltol=1e-4
   end
   tran $&tgrid $&tstep_end 0 $&tmax
-  wrdata integrators_pair.txt v(clk) v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(inp) v(inn) v(refp) v(refn) v(f1p) v(f1n) v(f2p) v(f2n) v(trim4) v(opin1) v(a1p) v(opin2) v(a2p) v(icmp)
+  wrdata integrators_pair.txt v(clk) v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(inp) v(inn) v(refp) v(refn) v(f1p) v(f1n) v(f2p) v(f2n) v(trim4) v(opin1) v(a1p) v(opin2) v(a2p) v(icmp) v(decision)
 else
-  wrdata integrators_step.txt v(clk) v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(inp) v(inn) v(refp) v(refn) v(f1p) v(f1n) v(f2p) v(f2n) v(trim4) v(opin1) v(a1p) v(opin2) v(a2p) v(icmp)
+  wrdata integrators_step.txt v(clk) v(o1p) v(o1n) v(o2p) v(o2n) v(vdd) v(inp) v(inn) v(refp) v(refn) v(f1p) v(f1n) v(f2p) v(f2n) v(trim4) v(opin1) v(a1p) v(opin2) v(a2p) v(icmp) v(decision)
 end
 .endc
 .end
