@@ -99,9 +99,11 @@ set vddv = $&vdd
 
 * newton from zero ends in nan here, and gmin and source stepping fail too,
 * so each operating point comes from a pseudo-transient of 100 us, about
-* 16 time constants of the 1 mohm paths with cint1. Its 1 us step gave the
-* 100 ns step's noise to 1e-8 at all four corners in a third of the time.
-optran 0 0 0 1u 100u 0
+* 16 time constants of the 1 mohm paths with cint1. A 1 us step gave the
+* 100 ns step's noise to 1e-8 at all four corners in a third of the time,
+* but with the op-amps' temperature-flat cascode bias it stopped at tt with a
+* time step too small on vdd, so the step is 100 ns.
+optran 0 0 0 100n 100u 0
 
 * phase 2, opamp1 integrating
 op
