@@ -86,6 +86,29 @@ Operating conditions
 Results
 -------
 
+Both op-amps changed in revision 47448eb: their input pairs' bulk is at
+vdd and their cascode gates come from a temperature-flat bias, so the input
+pairs stay in saturation with fast transistors at 85 C, and opamp1's output
+common mode is centred on VDD/2 (design notes, "Input pairs out of saturation
+with fast transistors at 85 C"). No clean-clone CI run of the changed design
+has ended yet, so the tables, figures and plots below are still those of
+revision 876fff3, before the change. The CI run of revision 47448eb, stopped after its modulator,
+settling, stability and part of its psrr and startup runs, read at tt, slow,
+cold and fast: settling 32.8, 33.0, 34.1 and 28.3 ns; opamp1's phase margin
+71.9, 75.9, 81.8 and 68.9 deg; the supply tone 74.4, 65.7, 76.9 and 71.1 dB
+below VDD (51.0 to 65.9 dB in the 8 of 20 mismatch samples at tt that ended);
+fractions of ones of 0.648 to 0.652 at +0.3 and 0.348 to 0.352 at -0.3 of
+full scale (cold at +0.3 did not end); power 0.623, 0.538 and 0.739 mW at tt, slow and fast. The sndr
+bench on revision efa3a2e (``signoff sim signoff/kapmod.toml sndr --corner
+CORNER``) read 84.36 dB at tt, 82.45 dB at slow and 85.39 dB at cold (noise
+estimates 17.50, 17.00 and 14.89 uV in band); at fast it had not ended
+after the bench's 20 minutes, on a machine shared with seven trim runs,
+because its integrator deck repeated at reltol 5e-4 and 1e-4 after stops
+with a time step too small. On the working tree of revision 47448eb, at
+ff and 85 C with bcs passives, it read 80.89 dB at 1.08 V and 81.75 dB at
+1.32 V (Crossings, Results), all on the model with
+thermal noise only.
+
 .. list-table::
    :header-rows: 1
 

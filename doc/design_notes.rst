@@ -1408,8 +1408,9 @@ fb1 0.5050 and fb2 0.5068 against 0.4996 and 0.4992 fitted on the running
 loop. The deck now drives the DAC through ``fblogic`` itself, with q and qb
 given as return-to-zero levels gated by the deck's own p1b through 5 kohm,
 and the bit schedule makes the decision of clock k the bit that both
-integrators use in clock k+1, as in the loop. Its clocks also start 10
-periods after time zero (1.22 us, 0.22 us after VDD reaches 1.08 V at slow),
+integrators use in clock k+1, as in the loop. Its clocks also started 10
+periods after time zero (1.22 us, 0.22 us after VDD reaches 1.08 V at slow;
+14 periods since "Input pairs out of saturation with fast transistors at 85 C"),
 and the fits and the supply step leave out the first 4 clocks, so that the
 bias has started and the common-mode loops have refreshed. The deck runs at
 reltol 1e-3 with ``trtol`` 25 and a 2 ns maximum step (a 4 ns step stopped
@@ -1951,7 +1952,8 @@ the bits move the first integrator in steps of 0.25 V and cannot cancel a
 drift of a few mV a clock.
 
 The integrator deck therefore holds its first phase 1 for eight more periods.
-The clock still first rises at 1.222 us, and clock 0 now ends eight periods
+The clock still first rose at 1.222 us (1.71 us since "Input pairs out of
+saturation with fast transistors at 85 C"), and clock 0 now ends eight periods
 later, with the rest of the schedule unchanged from clock 0. This is the
 third attempt at the warm-up, after the start from the operating point and
 the schedule eight clocks later (both in "Cost of the characterisation,
@@ -2792,6 +2794,30 @@ reference diode XMB7 goes from 0.8 um to 0.64 um, which puts the output
 common mode at 602 mV at tt and 525 mV at slow in the settling bench. A
 scratch copy with it read 80.71 dB at fast_hot_low, 82.57 dB at
 fast_hot_high and 82.44 dB at slow, still with XMB10 at 12 um in two fingers.
+
+The clean-clone CI run of revision 47448eb, with every change above, was
+stopped after 80 minutes, before its trim, sndr, calibration and flow
+benches had run, because the characterisation inside both modulator posts
+at tt had failed in the noise deck (next paragraph). What it ran read, at
+tt, slow, cold and fast: first integrator settling 32.8, 33.0, 34.1 and
+28.3 ns; opamp1's phase margin 71.9, 75.9, 81.8 and 68.9 deg and opamp2's
+72.4, 77.5, 78.9 and 68.8 deg; the supply tone 74.4, 65.7, 76.9 and
+71.1 dB below VDD, and 51.0 to 65.9 dB in the eight of the 20 mismatch
+samples at tt that ran; fractions of ones of 0.648 to 0.652 at +0.3 and
+0.348 to 0.352 at -0.3 of full scale (cold at +0.3 did not end); power
+0.623 mW at tt, 0.538 mW at slow and 0.739 mW at fast, against 0.597, 0.524
+and 0.701 mW before, because the folding sinks now sit at a larger vds and
+carry more current, which the output stage mirrors.
+
+Noise deck at tt. In that CI run the noise deck's pseudo-transient
+operating point, at a 1 us step, stopped at tt with "Transient op failed,
+timestep too small" on node vdd, on the run's own netlists, and so did the
+same deck run by hand with ngspice on those netlists; a copy with the
+include path pointed at another checkout stopped in one phase instead of two, so the
+stop is numerical and marginal. At a 100 ns step it ran at tt, slow, cold
+and fast on the same netlists without an error, and at slow its phase 1 and
+phase 2 noise agreed with the 1 us step's to 1.2e-8, so the deck now uses
+100 ns (revision efa3a2e).
 
 Rows left open
 --------------
