@@ -729,9 +729,10 @@ def characterise(folder, header, netlist, temperature, vdd):
             time_pair, quiet_pair = read_columns(pair, INTEGRATOR_COLUMNS)
             check_end(time_pair, integrator_log, "step_end")
             pair_table = run_table(time_pair, quiet_pair)
-        misses = [(run, miss) for run, run_table_ in (("quiet", table), ("supply step", run_table(time_step, step)),
-                                                        ("quiet partner", pair_table))
-                  if (miss := schedule_misses(run_table_)) is not None]
+        step_table = run_table(time_step, step)
+        misses = [(run, schedule_misses(runs)) for run, runs in
+                  (("quiet", table), ("supply step", step_table), ("quiet partner", pair_table))]
+        misses = [(run, miss) for run, miss in misses if miss is not None]
         if not misses:
             break
         run, (bit, clock) = misses[0]
@@ -750,7 +751,7 @@ def characterise(folder, header, netlist, temperature, vdd):
     second = fit_second(table, limit=range2, loss_scale=range2, first_limit=range1)
     offset = offsets(small1, small2)
     settle = settling(time_quiet, quiet, table)
-    same_bits(pair_table, run_table(time_step, step))
+    same_bits(pair_table, step_table)
     supply = supply_terms(time_pair, quiet_pair, time_step, step, folder)
 
     noise_log = run_deck("noise", folder, seconds)
