@@ -53,6 +53,14 @@ Cload bitstream 0 50f  ; decimator input
 option trtol=25
 save v(bitstream) v(vdd) v(vsrc) i(vsupply) i(vrefp) v(xdut.a1p) v(xdut.a1n) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n)
 run
+* a run that stops with a time step too small is run once more from the
+* start at a tighter Newton tolerance; a second stop leaves the figures unprinted
+let reached = time[length(time) - 1]
+if reached lt tstop - 1n
+  echo "the transient stopped at $&reached s, run again at reltol 5e-5"
+  option reltol=5e-5
+  tran 0.2n $&tstop 0 2n
+end
 
 * power from the supply and the reference over the counted clocks
 let tend = tcount0 + ncount*tck

@@ -58,6 +58,7 @@ XC5 cmsense cmtop cap_cmim w=18.3u l=18.3u  ; equal to one sense capacitor for v
 XM24 cmtop onb vdd vdd sg13_lv_pmos w=1u l=0.13u  ; reference plate driver
 XM25 cmtop onb vss vss sg13_lv_nmos w=1u l=0.13u
 XM26 cmsense onb cmref vss sg13_lv_nmos w=0.5u l=0.13u  ; refresh switch, small for little injection
+XM27 cmsense on cmref vdd sg13_lv_pmos w=4u l=0.13u  ; its pmos half: cmref sits 0.45 V up at ss, 1.08 V, -20 C, where the nmos alone is near threshold
 XR1 cmsense cmgate vss rppd w=1u l=2u b=0  ; series gate resistor, break point of the cm loop for the stability testbench
 
 .ends opamp1

@@ -36,6 +36,7 @@ PMOS_LEFT = [
     ("XMB4a", "pmos", "ncasc", "pbias", "vdd", 0.5, 1, 1),
     ("XM24a", "pmos", "cmtop", "onb", "vdd", 0.5, 0.13, 1),
     ("XMB6a", "pmos", "cmref", "pbias", "vdd", 0.5, 1, 1),
+    ("XM27a", "pmos", "cmsense", "on", "cmref", 2, 0.13, 1),
     ("XMB8a", "pmos", "nbias", "pbias", "vdd", 1, 1, 1),
     ("XM3a", "pmos", "tail", "pbias", "vdd", 19, 1, 5),
     ("XM18", "pmos", "outp", "on", "vdd", 4, 0.13, 1),
