@@ -2819,6 +2819,75 @@ and fast on the same netlists without an error, and at slow its phase 1 and
 phase 2 noise agreed with the 1 us step's to 1.2e-8, so the deck now uses
 100 ns (revision efa3a2e).
 
+Common-mode refresh switch of opamp1 at ss, 1.08 V, -20 C
+----------------------------------------------------------
+
+The clean-clone CI run of revision d52dcd2 ended with 10 of the 20 trim runs
+at cold without a figure: "opamp1's output common mode still moves 2.25 mV a
+clock over clocks 16 to 20, before the drifts are read", up to 9.43 mV a clock
+(sample 12), against the bench's 2 mV. The same runs at the other three
+corners, and the trim bench at cold on revision 876fff3, ended.
+
+Cause. When opamp1 is off, its sense node cmsense is refreshed to cmref
+through the NMOS XM26 (0.5 um by 0.13 um), whose gate is at VDD. Revision
+47448eb narrowed the reference diode XMB7 from 0.8 to 0.64 um to centre the
+output common mode, which raised cmref; it sat 0.45 V above VSS at cold (clock
+70 of the modulator bench at cold on revision d52dcd2, nominal sample). With
+its source there and its bulk at VSS, XM26 had 0.63 V of gate drive at ss and
+-20 C, against a nominal threshold of 0.50 V raised by the ss corner, the cold
+and 0.45 V of source-to-bulk voltage, so a sample with a higher threshold
+refreshed cmsense by only a part of its error each clock. In the trim run of
+sample 12 opamp1's output common mode at the end of phase 2 climbed from 278
+mV to 545 mV over 35 clocks, about 10 mV a clock, where it settles within
+three clocks at tt.
+
+Fix. A PMOS XM27 in parallel, gate on ``on``, bulk at VDD, makes the refresh
+switch a transmission gate. Its source at cmref gives it 0.45 V of gate drive
+at cold, and it conducts most where the NMOS conducts least. The width came
+from the trim deck on the CI run's own files of cold sample 12 (its header and
+extracted netlist, with the PMOS added by hand to the extracted opamp1): the
+common-mode step over clocks 16 to 20 read 0.371 mV a clock with 2 um and
+0.056 mV a clock with 4 um. A device added to the netlist changes the mismatch
+draws of those after it under the same seed, so those two runs are not the
+draw that failed, only the same seed.
+
+XM27 is 4 um by 0.13 um, drawn as two 2 um halves in the PMOS row beside XMB6,
+one in each half of the layout. ``signoff run signoff/opamp1.toml`` passes
+with it (DRC, LVS, extraction and the loop). On revision 4bc931d, ``signoff
+sim signoff/kapmod.toml trim --corner cold`` ended all 20 runs: common-mode
+step at most 0.13 mV a clock, offset before calibration 0.07 to 8.37 mV, after
+it 0.012 to 0.206 mV against 0.5, no search saturated.
+
+opamp2 has the same switch (XM26, 0.3 um) from a cmref 0.40 V above VSS at
+cold (clock 70 of the same modulator run), and its output common mode held 544
+to 553 mV from the first clock in that run, so it was left as it is.
+
+Modulator bench stopped at cold, +0.3 of full scale
+----------------------------------------------------
+
+In the clean-clone CI runs of revisions 47448eb and d52dcd2 the modulator
+bench at cold, +0.3 of full scale, stopped at 10.3517 us, in clock 72, with
+"Timestep too small; trouble with node vdd", and gave neither the fraction of
+ones nor the model's agreement. The other seven runs ended. A copy of the run
+with every node saved stopped at the same instant. It is 1.7 ns after the
+clock's falling edge, while the comparator resolved a second-integrator output
+of -0.1 mV: its latch nodes were still 0.34 and 0.73 V apart, q and qb were
+both part way up, and the internal nodes of the clock generator's slow
+inverters (xclk.i1) and of the feedback logic's NOR stack (xfb.ds) stood 0.11
+to 0.15 V above VDD. A slow decision there is the circuit's own behaviour, and
+the stop is ngspice's, at the deck's reltol of 1e-4.
+
+Fix. The deck now checks where its transient ended, and a run that stopped is
+run once more from the start at reltol 5e-5 (figures unprinted, and the run
+failing, if that stops as well). The CI run's own files of the stopped run,
+run by hand with ngspice at reltol 5e-5 from the start, ended with a fraction
+of ones of 0.648 and 0.410 mW. The repeat costs nothing in a run that ends.
+The trim bench and the characterisation repeat a stopped run likewise. With
+the cells of revision 4bc931d, whose opamp1 has the PMOS refresh half of the
+note before, ``signoff sim signoff/kapmod.toml modulator --corner cold --at
+xin=0.3`` (the deck before the repeat was added) ended without a stop, at
+0.648 and 0.410 mW.
+
 Rows left open
 --------------
 
