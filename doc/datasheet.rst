@@ -90,24 +90,15 @@ Both op-amps changed in revision 47448eb: their input pairs' bulk is at
 vdd and their cascode gates come from a temperature-flat bias, so the input
 pairs stay in saturation with fast transistors at 85 C, and opamp1's output
 common mode is centred on VDD/2 (design notes, "Input pairs out of saturation
-with fast transistors at 85 C"). No clean-clone CI run of the changed design
-has ended yet, so the tables, figures and plots below are still those of
-revision 876fff3, before the change. The CI run of revision 47448eb, stopped after its modulator,
-settling, stability and part of its psrr and startup runs, read at tt, slow,
-cold and fast: settling 32.8, 33.0, 34.1 and 28.3 ns; opamp1's phase margin
-71.9, 75.9, 81.8 and 68.9 deg; the supply tone 74.4, 65.7, 76.9 and 71.1 dB
-below VDD (51.0 to 65.9 dB in the 8 of 20 mismatch samples at tt that ended);
-fractions of ones of 0.648 to 0.652 at +0.3 and 0.348 to 0.352 at -0.3 of
-full scale (cold at +0.3 did not end); power 0.623, 0.538 and 0.739 mW at tt, slow and fast. The sndr
-bench on revision efa3a2e (``signoff sim signoff/kapmod.toml sndr --corner
-CORNER``) read 84.36 dB at tt, 82.45 dB at slow and 85.39 dB at cold (noise
-estimates 17.50, 17.00 and 14.89 uV in band); at fast it had not ended
-after the bench's 20 minutes, on a machine shared with seven trim runs,
-because its integrator deck repeated at reltol 5e-4 and 1e-4 after stops
-with a time step too small. On the working tree of revision 47448eb, at
-ff and 85 C with bcs passives, it read 80.89 dB at 1.08 V and 81.75 dB at
-1.32 V (Crossings, Results), all on the model with
-thermal noise only.
+with fast transistors at 85 C"). Revision 4bc931d gave opamp1's common-mode
+refresh switch its PMOS half, because at cold some mismatch samples refreshed
+the sense node by only a part of its error each clock, and made the modulator
+deck run a stopped transient once more at reltol 5e-5 (design notes,
+"Common-mode refresh switch of opamp1 at ss, 1.08 V, -20 C" and "Modulator
+bench stopped at cold, +0.3 of full scale"). At ff and 85 C with bcs
+passives the sndr bench on the working tree of revision 47448eb read
+80.89 dB at 1.08 V and 81.75 dB at 1.32 V on the model with thermal noise
+only (Crossings, Results); the crossings have not been run again on revision 4bc931d.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +113,7 @@ thermal noise only.
      - Source
    * - fraction of ones, +0.3 of full scale
      - 0.63 to 0.67
-     - 0.648
+     - 0.652
      - 0.648
      - 0.648
      - 0.648
@@ -130,91 +121,91 @@ thermal noise only.
      - transistors, extracted opamp1
    * - fraction of ones, -0.3 of full scale
      - 0.33 to 0.37
-     - 0.348
      - 0.352
      - 0.352
-     - 0.348
+     - 0.352
+     - 0.352
      - 0.018
      - transistors, extracted opamp1
    * - total power (mW)
      - at most 0.8 at tt
-     - 0.597
-     - 0.524
-     - 0.362
-     - 0.701
-     - 0.203 at tt
+     - 0.624
+     - 0.539
+     - 0.410
+     - 0.741
+     - 0.176 at tt
      - transistors, extracted opamp1
    * - summing-node common mode at the end of phase 2 (mV)
      - 
-     - -4.4 / -4.3
-     - -3.9 / -3.6
-     - -4.0 / -4.0
-     - -4.5 / -4.6
+     - -4.1 / -4.0
+     - -3.8 / -3.6
+     - -3.9 / -4.0
+     - -6.1 / -4.6
      - 
      - transistors, extracted opamp1
    * - first integrator settling to 0.1 % (ns)
      - at most 55
-     - 35.2
-     - 34.5
-     - 38.4
-     - 34.2
-     - 16.6 (cold)
+     - 32.7
+     - 33.1
+     - 41.0
+     - 28.1
+     - 14.0 (cold)
      - extracted opamp1
    * - opamp1 phase margin with its integrator load (deg)
      - at least 55
-     - 68.5
-     - 73.8
-     - 73.0
-     - 63.9
-     - 8.9 (fast)
+     - 72.0
+     - 75.9
+     - 81.8
+     - 68.9
+     - 13.9 (fast)
      - extracted opamp1
    * - opamp1 alone, phase margin (deg)
      - at least 55
-     - 68.5
-     - 73.8
-     - 73.0
-     - 63.9
-     - 8.9 (fast)
+     - 72.0
+     - 75.9
+     - 81.8
+     - 68.9
+     - 13.9 (fast)
      - extracted opamp1
    * - opamp1 CMFB phase margin (deg)
      - at least 55
-     - 104.2
-     - 104.9
-     - 105.2
-     - 103.7
-     - 48.7 (fast)
+     - 104.0
+     - 104.7
+     - 105.4
+     - 103.5
+     - 48.5 (fast)
      - extracted opamp1
    * - opamp2 phase margin (deg)
      - at least 55
-     - 71.9
-     - 76.9
-     - 75.3
-     - 68.4
-     - 13.4 (fast)
+     - 72.4
+     - 77.5
+     - 78.9
+     - 68.8
+     - 13.8 (fast)
      - schematic
    * - opamp2 CMFB phase margin (deg)
      - at least 55
-     - 105.6
-     - 106.3
-     - 105.1
-     - 105.4
-     - 50.1 (cold)
+     - 105.8
+     - 106.6
+     - 106.5
+     - 105.5
+     - 50.5 (fast)
      - schematic
    * - 10 kHz supply tone at opamp1's output, below VDD (dB)
      - at least 50
-     - 77.9
-     - 67.8
-     - 71.8
-     - 72.3
-     - 17.8 (slow)
+     - 70.5
+     - 72.4
+     - 65.1
+     - 72.6
+     - 15.1 (cold)
      - extracted opamp1
    * - the same, 20 mismatch samples at tt (dB)
      - at least 50
-     - 54.8 to 75.5
+     - 49.0 to 81.4
      - 
      - 
      - 
-     - 4.8 (sample 4)
+     - missed by 1.0 (sample 16, pending)
      - extracted opamp1
    * - bias start-up, 10 us and 1 ms ramps (us)
      - at most 5
@@ -234,23 +225,23 @@ thermal noise only.
      - schematic
    * - offset before calibration, largest of 20 samples (mV)
      - 
-     - 6.44
-     - 6.62
-     - 6.53
-     - 6.34
+     - 7.22
+     - 7.01
+     - 8.37
+     - 7.35
      - 
      - extracted opamp1
    * - offset after calibration, largest of 20 samples (mV)
      - at most 0.5
-     - 0.243
-     - 0.239
-     - 0.333
-     - 0.172
-     - 0.167 (cold, sample 9)
+     - 0.221
+     - 0.197
+     - 0.206
+     - 0.195
+     - 0.279 (tt, sample 2)
      - extracted opamp1, code searched on the model
    * - calibration bench failures
      - 0
-     - 0
+     - no value: stopped at its 10-minute time-out after 64 of 86 cases, none with an error
      - 
      - 
      - 
@@ -258,7 +249,7 @@ thermal noise only.
      - RTL and model, no corner
    * - unknown outputs after reset
      - 0
-     - 0
+     - no value: the same run stopped first
      - 
      - 
      - 
@@ -290,39 +281,43 @@ thermal noise only.
      - routed
    * - peak SNDR in 16 kHz (dB)
      - at least 80
-     - 82.95 at -3 dBFS
-     - 82.58 at -3 dBFS
-     - 85.42 at -2 dBFS
-     - 83.76 at -2 dBFS
-     - 2.58 at slow
+     - 84.02 at -2 dBFS
+     - 82.11 at -3 dBFS
+     - 84.85 at -2 dBFS
+     - 84.02 at -2 dBFS
+     - 2.11 at slow
      - model, thermal noise only, characterised blocks with their loss against level
    * - peak SNDR in 16 kHz, stretch (dB)
      - at least 90 (stretch)
-     - 82.95
-     - 82.58
-     - 85.42
-     - 83.76
-     - missed by 7.42 at slow
+     - 84.02
+     - 82.11
+     - 84.85
+     - 84.02
+     - missed by 7.89 at slow
      - model, thermal noise only, characterised blocks with their loss against level
    * - ripple spur, 10 mV of 1 kHz on VDD (dBFS)
      - at most -80 (stretch)
-     - -98.54
-     - -100.66
-     - -101.86
-     - -98.39
-     - 18.39 at fast
+     - -97.90
+     - -100.38
+     - -101.93
+     - -99.64
+     - 17.90 at tt
      - model, characterised blocks
    * - model against transistors, fraction of ones at +-0.3 of full scale
      - at most 0.02
      - 0, 0.004
+     - 0.004, 0
      - 0, 0
      - 0, 0
-     - 0, 0
-     - 0.016 at tt
+     - 0.016 at tt and slow
      - model against extracted opamp1
 
 The transistor, logic and model figures come from the clean-clone CI run of
-revision 876fff3 (``make test``), with opamp1 extracted from its drawn layout
+revision 4bc931d (``make test``), which ended SIGNOFF FAIL for kapmod on the
+supply rejection across mismatch (now in ``signoff/pending``) and the
+calibration bench's time-out, so its opamp1 run did not start; the row
+"opamp1 alone" comes from ``signoff run signoff/opamp1.toml`` on the same
+cells (SIGNOFF PASS). The run has opamp1 extracted from its drawn layout
 (capacitances only) and every other cell a schematic with estimated wire
 loads. The model rows run the characterisation decks at the same corner on
 the same netlists, then the real-number model: the sndr bench sweeps the
@@ -358,31 +353,34 @@ leave at the input through leak1 and leak2 is budgeted, not simulated: about
      - operation minus calibration, sigma and largest (uV)
      - codes
    * - tt
-     - 2.47, 6.44 (sample 16)
-     - 0.079, 0.243 (sample 9)
-     - 6.5, +17.6
-     - 22 to 50
+     - 2.01, 7.22 (sample 12)
+     - 0.084, 0.221 (sample 2)
+     - 3.2, +10.0
+     - 14 to 52
    * - slow
-     - 2.56, 6.62 (sample 16)
-     - 0.107, 0.239 (sample 18)
-     - 12.5, -51.0
-     - 21 to 51
+     - 1.84, 7.01 (sample 12)
+     - 0.092, 0.197 (sample 19)
+     - 5.7, -14.3
+     - 15 to 52
    * - cold
-     - 2.17, 6.53 (sample 16)
-     - 0.113, 0.333 (sample 9)
-     - 9.3, +26.8
-     - 21 to 50
+     - 2.55, 8.37 (sample 12)
+     - 0.084, 0.206 (sample 15)
+     - 9.6, -23.2
+     - 12 to 56
    * - fast
-     - 2.40, 6.34 (sample 16)
-     - 0.076, 0.172 (sample 9)
-     - 9.6, -33.7
-     - 21 to 50
+     - 2.13, 7.35 (sample 12)
+     - 0.072, 0.195 (sample 12)
+     - 8.9, +19.6
+     - 14 to 52
 
 The figures are from the trim bench in the clean-clone CI run of revision
-876fff3, 20 mismatch samples at each corner. No search saturated. The row's
-smallest margin is 0.167 mV, in sample 9 at cold, where the trim step read at
-code 40 (0.359 mV a code) differs from the step to the searched code 21
-(0.341 mV a code).
+4bc931d, 20 mismatch samples at each corner. No search saturated. The
+mismatch draws differ from those of earlier runs under the same seeds,
+because opamp1 has one more device (design notes, common-mode refresh switch
+of opamp1). The row's smallest margin is 0.279 mV, in sample 2 at tt, whose
+offset of 2.35 mV before calibration the search trimmed at code 38 with a
+step of 0.355 mV a code; why the search stopped one code short there was
+not read.
 
 The residual holds at the supply and temperature at which the search ran. A
 later change of either moves the offset, and asserting rst_n runs the search
@@ -402,17 +400,17 @@ first integrator in each phase. The estimate leaves out the op-amps' flicker
 noise, which the integrators pass to the input as they pass an offset,
 because neither op-amp is chopped or double-sampled. The peak SNDR figures
 count thermal noise only. At tt it is 74 uV rms a clock from the
-sampling in phase 1 and 276 uV from opamp1 in phase 2, 285 uV a clock in
-all, or 17.8 uV rms in the 16 kHz band referred to the input (27 C). This is
-about twice the 9.5 uV of the noise budget, so the model reads 79.9 to
-81.4 dB at -6 dBFS and its peak SNDR lies at -3 to -2 dBFS rather than
--6 dBFS. At -2 dBFS the second integrator reaches its measured swing on 1
-of 2^17 clocks at tt, and both integrators on 1 and 2 clocks at slow, so
-at those corners the peak is counted at -3 dBFS. At slow it reads
-82.58 dB, 2.58 dB above the limit, which is the row's smallest margin.
-The noise estimate over the corners is 17.84 uV in band at tt (27 C),
-17.22 uV at slow (85 C), 15.05 uV at cold (-20 C) and 18.15 uV at fast
-(-20 C).
+sampling in phase 1 and 270 uV from opamp1 in phase 2, 280 uV a clock in
+all, or 17.5 uV rms in the 16 kHz band referred to the input (27 C). This is
+about twice the 9.5 uV of the noise budget, so the model reads 80.1 to
+81.5 dB at -6 dBFS and its peak SNDR lies at -3 to -2 dBFS rather than
+-6 dBFS. At -2 dBFS both integrators reach their measured swing at slow (on
+1 and 2 clocks of 2^17), so there the peak is counted at -3 dBFS, where it
+reads 82.11 dB, 2.11 dB above the limit, which is the row's smallest margin.
+At -1 dBFS the second integrator reaches its swing at every corner. The
+noise estimate over the corners is 17.50 uV in band at tt (27 C), 17.00 uV
+at slow (85 C), 14.88 uV at cold (-20 C) and 17.70 uV at fast (-20 C), from
+the sndr bench of the clean-clone CI run of revision 4bc931d.
 
 Linearity of the integrators
 ----------------------------
@@ -429,32 +427,33 @@ equation. The swing is the level at which a step loses 1 mV a clock.
    * - Corner
      - swing, first and second (V)
      - loss at 0.7 V, first and second (mV a clock)
-     - peak SNDR with the loss, and with it set to zero (dB)
+     - peak SNDR with the loss (dB)
    * - tt
-     - 0.956, 0.940
-     - 0.064, 0.144
-     - 82.95, 83.96
+     - 0.929, 0.947
+     - 0.086, 0.134
+     - 84.02
    * - slow
-     - 0.801, 0.802
-     - 0.530, 0.448
-     - 82.58, 83.28
+     - 0.778, 0.811
+     - 0.614, 0.399
+     - 82.11
    * - cold
-     - 0.889, 0.918
-     - 0.078, 0.058
-     - 85.42, 85.43
+     - 0.866, 0.907
+     - 0.222, 0.086
+     - 84.85
    * - fast
-     - 1.097, 1.042
-     - 0.018, 0.063
-     - 83.76, 84.78
+     - 1.078, 1.055
+     - 0.083, 0.060
+     - 84.02
 
 The figures are from the characterisation inside the sndr bench of the
-clean-clone CI run of revision 876fff3, and from the same model run by hand
-on its parameters with the loss and carry set to zero. The loss is the
-positive side's. With the loss the peak is 1.0 dB lower at tt and fast,
-0.7 dB at slow and under 0.1 dB at cold. At tt and fast most of that is the
-amplitude at which the peak is counted, because without the loss the second
-integrator stays inside its swing 1 dB higher (-2 dBFS at tt, -1 dBFS at
-fast). At slow the first integrator's loss reaches 0.1 mV a clock at 0.55 V.
+clean-clone CI run of revision 4bc931d. The swing and the loss are the
+positive side's. The model was not run by hand with the loss set to zero on
+this revision. On the parameters of revision 876fff3 it was, and there the
+loss lowered the peak by 1.0 dB at tt and fast, 0.7 dB at slow and under
+0.1 dB at cold, most of it at tt and fast because without the loss the
+second integrator stayed inside its swing 1 dB higher. The first
+integrator's loss at slow is now 0.614 mV a clock at 0.7 V (0.530 mV in the
+run of revision 876fff3).
 
 Plots
 -----
@@ -462,14 +461,14 @@ Plots
 .. figure:: spectrum.png
 
    Output spectrum at the peak SNDR, model with the characterised blocks of tt
-   (sndr bench of the CI run of revision 876fff3).
+   (sndr bench of the CI run of revision 4bc931d).
 
 .. figure:: sndr_sweep.png
 
    SNDR against input amplitude at each corner, model with the characterised
-   blocks of that corner (sndr bench of the CI run of revision 876fff3). Every
-   amplitude is drawn; those above each corner's peak (from -2 dBFS at tt
-   and slow, -1 dBFS at cold and fast) take an integrator to its measured
+   blocks of that corner (sndr bench of the CI run of revision 4bc931d). Every
+   amplitude is drawn; those above each corner's peak (from -2 dBFS at slow,
+   -1 dBFS at tt, cold and fast) take an integrator to its measured
    swing and are not counted for the peak.
 
 .. figure:: loss.png
@@ -477,7 +476,7 @@ Plots
    Loss a clock against level of each integrator at each corner, as fitted
    by the characterisation over its swing, for a clock that arrives at the
    level (solid) and for a level held (dashed), model parameters from the
-   extracted opamp1 (sndr bench of the CI run of revision 876fff3).
+   extracted opamp1 (sndr bench of the CI run of revision 4bc931d).
 
 .. figure:: settling.png
 
@@ -488,7 +487,7 @@ Plots
 
    Input-referred offset before and after calibration in the 20 mismatch
    samples at each corner, first integrator in transistors with the extracted
-   opamp1, code searched on the model (trim bench of the CI run of revision 876fff3).
+   opamp1, code searched on the model (trim bench of the CI run of revision 4bc931d).
 
 .. figure:: opamp1_layout.png
 

@@ -53,25 +53,16 @@ integrator, 0.5 for the interstage and feedback gains into the second).
 Both op-amps changed in revision 47448eb: their input pairs' bulk is at
 vdd and their cascode gates come from a temperature-flat bias, so the input
 pairs stay in saturation with fast transistors at 85 C, and opamp1's output
-common mode is centred on VDD/2 (design notes, input pairs out of saturation
-with fast transistors at 85 C). No clean-clone CI run of the changed design
-has ended yet, so the table below is still that of revision 876fff3, before
-the change. The CI run of revision 47448eb, stopped after its modulator,
-settling, stability and part of its psrr and startup runs, read at tt, slow,
-cold and fast: settling 32.8, 33.0, 34.1 and 28.3 ns; opamp1's phase margin
-71.9, 75.9, 81.8 and 68.9 deg; the supply tone 74.4, 65.7, 76.9 and 71.1 dB
-below VDD (51.0 to 65.9 dB in the 8 of 20 mismatch samples at tt that ended);
-fractions of ones of 0.648 to 0.652 at +0.3 and 0.348 to 0.352 at -0.3 of
-full scale (cold at +0.3 did not end); power 0.623, 0.538 and 0.739 mW at tt, slow and fast. The sndr
-bench on revision efa3a2e (`signoff sim signoff/kapmod.toml sndr --corner
-CORNER`) read 84.36 dB at tt, 82.45 dB at slow and 85.39 dB at cold (noise
-estimates 17.50, 17.00 and 14.89 uV in band); at fast it had not ended
-after the bench's 20 minutes, on a machine shared with seven trim runs,
-because its integrator deck repeated at reltol 5e-4 and 1e-4 after stops
-with a time step too small. On the working tree of revision 47448eb, at
-ff and 85 C with bcs passives, it read 80.89 dB at 1.08 V and 81.75 dB at
-1.32 V (crossings, results), all on the model with
-thermal noise only.
+common mode is centred on VDD/2 (design notes, Input pairs out of saturation
+with fast transistors at 85 C). Revision 4bc931d gave opamp1's common-mode
+refresh switch its PMOS half, because at cold some mismatch samples refreshed
+the sense node by only a part of its error each clock, and made the modulator
+deck run a stopped transient once more at reltol 5e-5 (design notes,
+Common-mode refresh switch of opamp1 at ss, 1.08 V, -20 C and Modulator
+bench stopped at cold, +0.3 of full scale). At ff and 85 C with bcs
+passives the sndr bench on the working tree of revision 47448eb read
+80.89 dB at 1.08 V and 81.75 dB at 1.32 V on the model with thermal noise
+only (crossings, results); the crossings have not been run again on revision 4bc931d.
 
 The first op-amp is drawn (`layout/opamp1.py`) and extracted with its
 capacitances only. Every bench that holds opamp1 (settling, stability, psrr,
@@ -85,39 +76,46 @@ cold (ss, 1.08 V, -20 C) and fast (ff, 1.32 V, -20 C).
 
 | Row | Limit | tt | slow | cold | fast | Netlist | Bench |
 |---|---|---|---|---|---|---|---|
-| first integrator settling to 0.1 % (ns) | at most 55 | 35.2 | 34.5 | 38.4 | 34.2 | extracted | settling |
-| output common mode left at the end of phase 2 (mV) | | 4.3 | 11.1 | 8.5 | 1.5 | extracted | settling |
-| opamp1 phase margin (deg) | at least 55 | 68.5 | 73.8 | 73.0 | 63.9 | extracted | stability |
-| opamp1 CMFB phase margin (deg) | at least 55 | 104.2 | 104.9 | 105.2 | 103.7 | extracted | stability |
-| opamp2 phase margin (deg) | at least 55 | 71.9 | 76.9 | 75.3 | 68.4 | schematic | stability |
-| opamp2 CMFB phase margin (deg) | at least 55 | 105.6 | 106.3 | 105.1 | 105.4 | schematic | stability |
-| opamp1 alone, phase margin (deg) | at least 55 | 68.5 | 73.8 | 73.0 | 63.9 | extracted | loop |
-| supply tone at opamp1's output, below its level on VDD (dB) | at least 50 | 77.9 | 67.8 | 71.8 | 72.3 | extracted | psrr |
-| the same, 20 mismatch samples at tt (dB) | at least 50 | 54.8 to 75.5 | | | | extracted | psrr |
-| null pair of the same bench (dB) | at least 70 at tt | 86.3 | | | | extracted | psrr |
-| fraction of ones at +0.3 of full scale | 0.63 to 0.67 | 0.648 | 0.648 | 0.648 | 0.648 | extracted | modulator |
-| fraction of ones at -0.3 of full scale | 0.33 to 0.37 | 0.348 | 0.352 | 0.352 | 0.348 | extracted | modulator |
-| total power at +0.3 of full scale (mW) | at most 0.8 at tt | 0.597 | 0.524 | 0.362 | 0.701 | extracted | modulator |
+| first integrator settling to 0.1 % (ns) | at most 55 | 32.7 | 33.1 | 41.0 | 28.1 | extracted | settling |
+| output common mode left at the end of phase 2 (mV) |  | 4.0 | 11.9 | 6.1 | 1.1 | extracted | settling |
+| opamp1 phase margin (deg) | at least 55 | 72.0 | 75.9 | 81.8 | 68.9 | extracted | stability |
+| opamp1 CMFB phase margin (deg) | at least 55 | 104.0 | 104.7 | 105.4 | 103.5 | extracted | stability |
+| opamp2 phase margin (deg) | at least 55 | 72.4 | 77.5 | 78.9 | 68.8 | schematic | stability |
+| opamp2 CMFB phase margin (deg) | at least 55 | 105.8 | 106.6 | 106.5 | 105.5 | schematic | stability |
+| opamp1 alone, phase margin (deg) | at least 55 | 72.0 | 75.9 | 81.8 | 68.9 | extracted | loop |
+| supply tone at opamp1's output, below its level on VDD (dB) | at least 50 | 70.5 | 72.4 | 65.1 | 72.6 | extracted | psrr |
+| the same, 20 mismatch samples at tt (dB) | at least 50 | 49.0 to 81.4 (missed, sample 16) |  |  |  | extracted | psrr |
+| null pair of the same bench (dB) | at least 70 at tt | 75.4 |  |  |  | extracted | psrr |
+| fraction of ones at +0.3 of full scale | 0.63 to 0.67 | 0.652 | 0.648 | 0.648 | 0.648 | extracted | modulator |
+| fraction of ones at -0.3 of full scale | 0.33 to 0.37 | 0.352 | 0.352 | 0.352 | 0.352 | extracted | modulator |
+| total power at +0.3 of full scale (mW) | at most 0.8 at tt | 0.624 | 0.539 | 0.410 | 0.741 | extracted | modulator |
 | bias start-up, 10 us and 1 ms ramps (us) | at most 5 | 0 / 0 | 0 / 0 | 0 / 0 | 0 / 0 | schematic | startup |
 | bias start from the zero-current state (us) | at most 5 | 0.86 | 0.95 | 0.90 | 0.79 | schematic | startup |
-| offset before calibration, largest of 20 mismatch samples (mV) | | 6.44 | 6.62 | 6.53 | 6.34 | extracted | trim |
-| offset after calibration, largest of 20 mismatch samples (mV) | at most 0.5 | 0.243 | 0.239 | 0.333 | 0.172 | extracted, code searched on the model | trim |
-| calibration bench failures | 0 | 0 | | | | RTL and model | calibration |
-| unknown outputs after reset | 0 | 0 | | | | RTL | calibration |
-| setup slack, slow and fast with 5 % derate (ns) | at least 0 | 45.6 | | | | routed | flow |
-| hold slack, slow and fast with 5 % derate (ns) | at least 0 | 0.121 | | | | routed | flow |
-| detailed-route violations | 0 | 0 | | | | routed | flow |
-| peak SNDR in 16 kHz (dB) | at least 80 | 82.95 | 82.58 | 85.42 | 83.76 | model, thermal noise only | sndr |
-| amplitude of the peak (dBFS) | | -3 | -3 | -2 | -2 | model | sndr |
-| peak SNDR, stretch (dB) | at least 90, stretch | 82.95 | 82.58 | 85.42 | 83.76 | model, thermal noise only | sndr |
-| ripple spur, 10 mV of 1 kHz (dBFS) | at most -80, stretch | -98.54 | -100.66 | -101.86 | -98.39 | model | sndr |
-| model against transistors, fraction of ones at +0.3 of full scale | at most 0.02 | 0 | 0 | 0 | 0 | model and extracted | modulator |
-| the same at -0.3 of full scale | at most 0.02 | 0.004 | 0 | 0 | 0 | model and extracted | modulator |
+| offset before calibration, largest of 20 mismatch samples (mV) |  | 7.22 | 7.01 | 8.37 | 7.35 | extracted | trim |
+| offset after calibration, largest of 20 mismatch samples (mV) | at most 0.5 | 0.221 | 0.197 | 0.206 | 0.195 | extracted, code searched on the model | trim |
+| calibration bench failures | 0 | no value: stopped at the bench's 10 minutes after 64 of 86 cases, none with an error |  |  | RTL and model | calibration |
+| unknown outputs after reset | 0 | no value: the same run stopped first |  |  |  | RTL | calibration |
+| setup slack, slow and fast with 5 % derate (ns) | at least 0 | 45.6 |  |  |  | routed | flow |
+| hold slack, slow and fast with 5 % derate (ns) | at least 0 | 0.121 |  |  |  | routed | flow |
+| detailed-route violations | 0 | 0 |  |  |  | routed | flow |
+| peak SNDR in 16 kHz (dB) | at least 80 | 84.02 | 82.11 | 84.85 | 84.02 | model, thermal noise only | sndr |
+| amplitude of the peak (dBFS) |  | -2 | -3 | -2 | -2 | model | sndr |
+| peak SNDR, stretch (dB) | at least 90, stretch | 84.02 | 82.11 | 84.85 | 84.02 | model, thermal noise only | sndr |
+| ripple spur, 10 mV of 1 kHz (dBFS) | at most -80, stretch | -97.90 | -100.38 | -101.93 | -99.64 | model | sndr |
+| model against transistors, fraction of ones at +0.3 of full scale | at most 0.02 | 0 | 0.00391 | 0 | 0 | model and extracted | modulator |
+| the same at -0.3 of full scale | at most 0.02 | 0.00391 | 0 | 0 | 0 | model and extracted | modulator |
 
-The figures are from the clean-clone CI run of revision 876fff3 (`make
-test`, which runs `signoff run` on `signoff/kapmod.toml` and
-`signoff/opamp1.toml`); both ended SIGNOFF PASS. The model's rows come from
-the same run: the sndr bench and the modulator bench's post each run the
+The figures are from the clean-clone CI run of revision 4bc931d (`make
+test`, which runs `signoff run` on `signoff/kapmod.toml` and then
+`signoff/opamp1.toml`). It ended SIGNOFF FAIL for kapmod, so its opamp1 run
+did not start: the supply rejection across mismatch read 48.99 dB in sample
+16 at tt against 50 dB (listed in `signoff/pending`), and the calibration
+bench stopped at its 10-minute time-out after 64 of its 86 cases, none with
+an error (6.2 minutes in the run of revision 876fff3; every bench of this run
+took 1.5 to 2 times as long, bench times below). The time-out is now 20
+minutes, on a revision no CI run has ended on yet. The opamp1 row (loop)
+comes from `signoff run signoff/opamp1.toml` on the cells of revision
+4bc931d, SIGNOFF PASS. The model's rows come from the same CI run: the sndr bench and the modulator bench's post each run the
 characterisation decks at their corner, on the schematic cells with the
 extracted opamp1, and then the model. The sndr bench takes its peak only
 over amplitudes at which neither integrator passes the swing that the
@@ -129,12 +127,12 @@ calibration and at the code that the calibration logic searched on the model
 with the offset and trim step measured in calibration; it runs in the 20
 mismatch samples of every corner, and no search saturated. The psrr bench
 steps the supply by 110 mV over eight clocks in place of the 10 kHz tone's
-first clocks. Its null pair read 86.3 dB in this run, 8 to 19 dB above the
+first clocks. Its null pair read 75.4 dB in this run, 2.8 to 10.3 dB above the
 figures at the four corners, so the higher figures show a rejection above
 about 70 dB rather than an exact value (design notes). The model integrates
-each integrator's measured loss against level, which lowers the peak by 0.7
-to 1.0 dB at tt, slow and fast. The 90 dB stretch row is missed by 4.58 to
-7.42 dB and is listed in `signoff/pending`. The datasheet
+each integrator's measured loss against level, which lowered the peak by 0.7
+to 1.0 dB at tt, slow and fast in the run of revision 876fff3. The 90 dB
+stretch row is missed by 5.15 to 7.89 dB and is listed in `signoff/pending`. The datasheet
 (doc/datasheet.rst) gives the margins and the offsets of every sample.
 
 The comparator's decision window and the sampling switches are judged at
@@ -181,35 +179,36 @@ drawn op-amp's phase margin). `.ci/run` installs what it needs and calls it.
 
 Each bench runs one ngspice process on one core, and `signoff run` spreads
 the runs over the machine's cores. The times below are from the clean-clone
-CI run of revision 876fff3 on eight cores with nothing else running, read
-from the start and end of each run folder.
+CI run of revision 4bc931d on eight cores, read from the start and end of
+each run folder. During its first 40 minutes up to eight other ngspice runs
+shared the machine (a trim run at cold in 20 samples, a modulator run and a
+scratch run), so the modulator, settling and stability times hold that load.
+The sndr, calibration and flow runs came later, with the machine otherwise
+idle, and still took 1.5 to 2 times their time in the run of revision
+876fff3 (in brackets), with the same model and logic.
 
 | Bench | Runs in `signoff run` | Time a run | Core-minutes |
 |---|---|---|---|
-| modulator, with its post (characterisation, per-clock check, model) | 8 (four corners, +-0.3 of full scale) | 24.8 to 27.0 min | 206 |
-| trim | 80 (20 mismatch samples at each of the four corners) | 0.8 to 3.6 min | 101 |
-| psrr | 25 (four corners, 20 mismatch samples at tt, the null pair at tt) | 3.8 to 5.1 min | 102 |
-| sndr (characterisation and the model's sweep) | 4, and 4 more for the planted circuit fault | 4.0 to 4.2 min | 33 |
-| settling | 4 | 2.0 to 2.1 min | 8 |
-| stability | 4 | 0.4 to 0.5 min | 2 |
+| modulator, with its post (characterisation, per-clock check, model) | 8 (four corners, +-0.3 of full scale) | 47.2 to 50.6 min (24.8 to 27.0) | 390 |
+| trim | 80 (20 mismatch samples at each of the four corners) | 1.4 to 5.5 min (0.8 to 3.6) | 167 |
+| psrr | 25 (four corners, 20 mismatch samples at tt, the null pair at tt) | 5.7 to 10.9 min (3.8 to 5.1) | 173 |
+| sndr (characterisation and the model's sweep) | 4, and 4 more for the planted circuit fault | 7.9 to 8.4 min (4.0 to 4.2) | 33, and the fault's |
+| settling | 4 | 2.7 to 3.0 min (2.0 to 2.1) | 12 |
+| stability | 4 | 0.6 to 0.8 min (0.4 to 0.5) | 3 |
 | startup | 8 (four corners, two ramps), and 8 more for the planted start-up fault | under 0.2 min | 1 |
-| calibration | 1, and 1 more for the planted logic fault | 6.2 min | 12 |
-| flow | 1 | 2.3 min | 2 |
-| loop, DRC, LVS and extraction of opamp1, with its planted fault | 4 | under 1 min in all | 1 |
+| calibration | 1, and 1 more for the planted logic fault | stopped at 9.8 min, its time-out (6.2) | 10 |
+| flow | 1 | 3.6 min (2.3) | 4 |
+| loop, DRC, LVS and extraction of opamp1, with its planted fault | 4 | not run in CI (1.2 min by hand) | 1 |
 
-That is about 468 core-minutes, inside the 480 that leave room on eight
-cores but above the aim of 240. The whole `.ci/run` took 67.7 minutes,
-against 45 and 60 minutes asked, and both stand in `signoff/pending`
-(`run_cost`). The clean-clone run of revision 08bef16, which gave the same
-figures, took 73.6 minutes and about 512 core-minutes while up to four other
-ngspice runs shared the machine at the lowest priority. A trim run takes
-0.8 to 1.3 minutes with eight side by side; the longer ones repeated a part
-after a stop with a time step too small on node vdd (14 of the 80 runs).
-The characterisation inside each modulator post and sndr run took 2.7 to
-3.2 minutes (integrator deck 127 to 158 s), against 3 asked. The calibration
-bench runs the model, which integrates each integrator's loss in four passes
-a clock. The modulator's own time is the open step (design notes, rows left
-open).
+That is about 792 core-minutes before the planted faults, against about 468
+in the run of revision 876fff3, above the 480 that leave room on eight cores
+and the aim of 240 (`run_cost` in `signoff/pending`). Its `signoff run` of
+kapmod took 104 minutes of spec checks, so on this machine the whole `.ci/run`
+stands near the 120 minutes of CI. The characterisation inside each sndr run
+took 4.9 to 5.2 minutes (integrator deck 220 to 256 s), against 3 asked. The
+calibration bench runs the model, which integrates each integrator's loss in
+four passes a clock. The modulator's own time is the open step (design
+notes, rows left open).
 
 ## Layout of the repository
 
