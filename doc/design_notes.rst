@@ -2888,6 +2888,23 @@ note before, ``signoff sim signoff/kapmod.toml modulator --corner cold --at
 xin=0.3`` (the deck before the repeat was added) ended without a stop, at
 0.648 and 0.410 mW.
 
+Supply rejection across mismatch below 50 dB
+---------------------------------------------
+
+The clean-clone CI run of revision 4bc931d read the supply tone 48.99 dB
+below VDD at opamp1's output in mismatch sample 16 at tt, against the row's
+50 dB; the 20 samples read 48.99 to 81.41 dB and the nominal runs 70.5, 72.4,
+65.1 and 72.6 dB at tt, slow, cold and fast, with the bench's null pair at
+75.4 dB. In the run of revision 876fff3 the samples read 54.8 to 75.5 dB and
+tt 77.9 dB. The draws of the two runs differ (the note on the refresh
+switch), so no sample can be set beside its earlier self.
+
+Cause not found yet. Revision 47448eb put the input pairs' bulk at vdd, which
+couples the supply into both pair halves, but the CI run's own files of
+sample 16 with every input-pair finger's bulk moved to the tail by hand (the
+same draws, since the device count is unchanged) read 48.77 dB, so that path
+is not the one. The row stands in ``signoff/pending`` with no fix attempted.
+
 Rows left open
 --------------
 

@@ -585,7 +585,8 @@ before the loss was measured and put into the model.
        common-mode reference diode at the width of the sink reference
        diode beside it; the output common mode rises by about 0.1 V, the
        first integrator's swing shrinks by 0.1 V and the peak at slow
-       falls from 82.6 to 78.0 dB (clean-clone run of revision 876fff3).
+       falls from 82.6 to 78.0 dB (clean-clone run of revision 876fff3;
+       82.11 to 78.77 dB in that of revision 4bc931d).
      - ``[[fault]]`` in ``signoff/kapmod.toml``, on row ``sndr``; design
        notes, planted circuit fault of the model.
    * - L8
