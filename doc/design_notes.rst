@@ -2903,7 +2903,34 @@ Cause not found yet. Revision 47448eb put the input pairs' bulk at vdd, which
 couples the supply into both pair halves, but the CI run's own files of
 sample 16 with every input-pair finger's bulk moved to the tail by hand (the
 same draws, since the device count is unchanged) read 48.77 dB, so that path
-is not the one. The row stands in ``signoff/pending`` with no fix attempted.
+is not the one. Three more hand runs of the same files each fed a group of
+cells from a second supply with the same ramp and no step (its own 0.5 ohm),
+which keeps the draws:
+
+.. list-table::
+   :header-rows: 1
+
+   * - cells on the quiet supply
+     - rejection (dB)
+     - opamp1's differential output a volt of supply step (mV/V)
+   * - none (the CI run)
+     - 48.99
+     - 4.34
+   * - opamp1
+     - 54.33
+     - 1.75
+   * - clockgen, sc1 and trimdac
+     - 49.92
+     - 2.43
+   * - bias
+     - 49.59
+     - 4.20
+
+So in this sample the step reaches the output through opamp1's own supply
+(the larger part) and through the clocked cells of the first integrator,
+whose gate drive follows VDD, and hardly through the bias. These are
+diagnostics, not fix attempts; the row stands in ``signoff/pending`` with no
+fix attempted.
 
 Rows left open
 --------------

@@ -203,8 +203,10 @@ idle, and still took 1.5 to 2 times their time in the run of revision
 That is about 792 core-minutes before the planted faults, against about 468
 in the run of revision 876fff3, above the 480 that leave room on eight cores
 and the aim of 240 (`run_cost` in `signoff/pending`). Its `signoff run` of
-kapmod took 104 minutes of spec checks, so on this machine the whole `.ci/run`
-stands near the 120 minutes of CI. The characterisation inside each sndr run
+kapmod took 104 minutes of spec checks and 15 of planted faults, and the
+whole `.ci/run` 121 minutes, above the 120 minutes of CI; without the other
+runs of its first 40 minutes it would have been shorter by an amount that was
+not measured. The characterisation inside each sndr run
 took 4.9 to 5.2 minutes (integrator deck 220 to 256 s), against 3 asked. The
 calibration bench runs the model, which integrates each integrator's loss in
 four passes a clock. The modulator's own time is the open step (design
