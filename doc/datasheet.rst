@@ -98,7 +98,8 @@ deck run a stopped transient once more at reltol 5e-5 (design notes,
 bench stopped at cold, +0.3 of full scale"). At ff and 85 C with bcs
 passives the sndr bench on the working tree of revision 47448eb read
 80.89 dB at 1.08 V and 81.75 dB at 1.32 V on the model with thermal noise
-only (Crossings, Results); the crossings have not been run again on revision 4bc931d.
+only (Crossings, Results); the crossings have not been run again on
+revision 4bc931d.
 
 .. list-table::
    :header-rows: 1

@@ -62,7 +62,8 @@ Common-mode refresh switch of opamp1 at ss, 1.08 V, -20 C and Modulator
 bench stopped at cold, +0.3 of full scale). At ff and 85 C with bcs
 passives the sndr bench on the working tree of revision 47448eb read
 80.89 dB at 1.08 V and 81.75 dB at 1.32 V on the model with thermal noise
-only (crossings, results); the crossings have not been run again on revision 4bc931d.
+only (crossings, results); the crossings have not been run again on
+revision 4bc931d.
 
 The first op-amp is drawn (`layout/opamp1.py`) and extracted with its
 capacitances only. Every bench that holds opamp1 (settling, stability, psrr,
@@ -115,7 +116,8 @@ an error (6.2 minutes in the run of revision 876fff3; every bench of this run
 took 1.5 to 2 times as long, bench times below). The time-out is now 20
 minutes, on a revision no CI run has ended on yet. The opamp1 row (loop)
 comes from `signoff run signoff/opamp1.toml` on the cells of revision
-4bc931d, SIGNOFF PASS. The model's rows come from the same CI run: the sndr bench and the modulator bench's post each run the
+4bc931d, SIGNOFF PASS. The model's rows come from the same CI run: the
+sndr bench and the modulator bench's post each run the
 characterisation decks at their corner, on the schematic cells with the
 extracted opamp1, and then the model. The sndr bench takes its peak only
 over amplitudes at which neither integrator passes the swing that the
@@ -132,7 +134,8 @@ figures at the four corners, so the higher figures show a rejection above
 about 70 dB rather than an exact value (design notes). The model integrates
 each integrator's measured loss against level, which lowered the peak by 0.7
 to 1.0 dB at tt, slow and fast in the run of revision 876fff3. The 90 dB
-stretch row is missed by 5.15 to 7.89 dB and is listed in `signoff/pending`. The datasheet
+stretch row is missed by 5.15 to 7.89 dB and is listed in
+`signoff/pending`. The datasheet
 (doc/datasheet.rst) gives the margins and the offsets of every sample.
 
 The comparator's decision window and the sampling switches are judged at
@@ -183,8 +186,8 @@ CI run of revision 4bc931d on eight cores, read from the start and end of
 each run folder. During its first 40 minutes up to eight other ngspice runs
 shared the machine (a trim run at cold in 20 samples, a modulator run and a
 scratch run), so the modulator, settling and stability times hold that load.
-The sndr, calibration and flow runs came later, with the machine otherwise
-idle, and still took 1.5 to 2 times their time in the run of revision
+The sndr, calibration and flow runs came later, with no other runs beside
+the CI's own, and still took 1.5 to 2 times their time in the run of revision
 876fff3 (in brackets), with the same model and logic.
 
 | Bench | Runs in `signoff run` | Time a run | Core-minutes |
@@ -204,9 +207,9 @@ That is about 792 core-minutes before the planted faults, against about 468
 in the run of revision 876fff3, above the 480 that leave room on eight cores
 and the aim of 240 (`run_cost` in `signoff/pending`). Its `signoff run` of
 kapmod took 104 minutes of spec checks and 15 of planted faults, and the
-whole `.ci/run` 121 minutes, above the 120 minutes of CI; without the other
-runs of its first 40 minutes it would have been shorter by an amount that was
-not measured. The characterisation inside each sndr run
+whole `.ci/run` 121 minutes, above the 120 minutes of CI. Four scratch
+ngspice runs also shared its planted-fault stage, so without the other runs
+it would have been shorter, by an amount that was not measured. The characterisation inside each sndr run
 took 4.9 to 5.2 minutes (integrator deck 220 to 256 s), against 3 asked. The
 calibration bench runs the model, which integrates each integrator's loss in
 four passes a clock. The modulator's own time is the open step (design
